@@ -1,0 +1,177 @@
+`timescale 1ns / 1ps
+
+// Self-checking bench: the sequencer drives a real-number model of the decision
+// core, and every half cycle its outputs are compared with the frame table.
+module seq_tb;
+
+    localparam real FLOOR = 0.010;
+    localparam time HALF = 250us;
+
+    logic       clk = 1'b0, rstn = 1'b0, far = 1'b1, cmp = 1'b0;
+    logic [3:0] b1 = 4'd9, b2 = 4'd0;
+    logic [4:0] th = 5'd8;
+    logic       pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, sh1, sh2, hold, lclk, flen, flag;
+    logic [4:0] r2sh;
+    logic [9:0] sel1, sel2;
+
+    seq dut (.*);
+
+    always #HALF clk = ~clk;
+
+    int failures = 0, checks = 0;
+
+    task automatic expect_bit(input string name, input logic got, input logic want);
+        checks++;
+        if (got !== want) begin
+            failures++;
+            $display("FAIL %0t: %s is %b, expected %b", $time, name, got, want);
+        end
+    endtask
+
+    // core model: E and NL in volts above VREF, 1 - beta = 0.005 per unit
+    real energy[$];
+    real e, nl, vf;
+    int  index = 0;
+
+    always @(posedge samp) begin
+        e = index < energy.size() ? energy[index] : 0.0;
+        index++;
+    end
+
+    always @(posedge clk) begin
+        #1us;
+        if (samp) vf = e;
+        if (nlinit) nl = e;
+    end
+
+    always @(posedge sh1 or posedge sh2) begin : share
+        int units, t;
+        #1us;
+        units = 0;
+        t = 0;
+        if (rstn) begin
+            for (int j = 0; j < 10; j++) units += sh1 ? sel1[j] : sel2[j];
+            nl = nl + 0.005 * units * (e - nl);
+            for (int b = 0; b < 5; b++) if (r2sh[b]) t += 1 << b;
+            vf = 8.0 / (8 + t) * e;
+        end
+    end
+
+    always @(posedge lclk) begin
+        #10us;
+        cmp = flen ? vf >= nl + FLOOR : vf > nl;
+    end
+
+    // frame table
+    typedef enum {NORMAL, INIT, BLANK} kind_t;
+
+    function automatic logic in_window(input int cycle, input bit high, input int first, input int last);
+        // closed from the rise of first to the fall of last
+        return cycle >= first && (cycle < last || cycle == last && high);
+    endfunction
+
+    task automatic check_outputs(input kind_t kind, input int cycle, input bit high, input bit chosen1,
+                                 input int units1, input int units2, input logic [4:0] th_q);
+        bit normal, share;
+        normal = kind == NORMAL;
+        share  = normal && cycle == 30 && high;
+        expect_bit("int_rst", int_rst, cycle == 0 && high);
+        expect_bit("pga_rst", pga_rst, kind == BLANK && cycle == 0 && high);
+        expect_bit("samp", samp, in_window(cycle, high, 0, 28));
+        expect_bit("nlinit", nlinit, kind == INIT && in_window(cycle, high, 0, 28));
+        expect_bit("cr2rst", cr2rst, in_window(cycle, high, 0, 29));
+        expect_bit("swap", swap, cycle >= 15 && cycle < 31 || cycle == 14 && !high || cycle == 31 && high);
+        expect_bit("lclk", lclk, normal && high && (cycle == 29 || cycle == 31));
+        expect_bit("flen", flen, normal && in_window(cycle, high, 30, 31));
+        expect_bit("hold", hold, !(cycle == 29 && !high || cycle == 30));
+        expect_bit("sh1", sh1, share && chosen1);
+        expect_bit("sh2", sh2, share && !chosen1);
+        for (int j = 0; j < 10; j++) begin
+            expect_bit($sformatf("sel1[%0d]", j), sel1[j], share && chosen1 && j < units1);
+            expect_bit($sformatf("sel2[%0d]", j), sel2[j], share && !chosen1 && j < units2);
+        end
+        for (int b = 0; b < 5; b++) expect_bit($sformatf("r2sh[%0d]", b), r2sh[b], share && th_q[b]);
+    endtask
+
+    function automatic int units_of(input logic [3:0] code);
+        return code > 9 ? 1 : 10 - code;
+    endfunction
+
+    // reference equations, as the frame's flag must come out
+    real nl_ref;
+    bit  flag_ref;
+
+    initial begin
+        kind_t kind;
+        bit    chosen1, first;
+        int    units1, units2, frame;
+        logic  far_last;
+        logic [4:0] th_q;
+
+        energy = '{0.020, 0.020, 0.200, 0.200, 0.010, 0.020, 0.300, 0.015, 0.015, 0.400, 0.400, 0.030};
+        #(3 * HALF + 10us);
+        rstn = 1'b1;
+
+        // reset release takes two rising edges, the frame starts at the second
+        @(posedge clk);
+        first = 1'b1;
+        for (frame = 0; frame < 12; frame++) begin
+            @(posedge clk);
+            if (first)                 kind = INIT;
+            else if (far != far_last)  kind = BLANK;
+            else if (kind == BLANK)    kind = INIT;
+            else                       kind = NORMAL;
+            first    = 1'b0;
+            far_last = far;
+            units1   = units_of(b1);
+            units2   = units_of(b2);
+            th_q     = th;
+            if (kind == INIT) nl_ref = energy[frame];
+            for (int cycle = 0; cycle < 32; cycle++) begin
+                if (cycle > 0) @(posedge clk);
+                #2us;
+                if (cycle == 0) expect_bit("far_q", far_q, far);
+                if (cycle == 30) chosen1 = energy[frame] > nl_ref;
+                check_outputs(kind, cycle, 1'b1, chosen1, units1, units2, th_q);
+                @(negedge clk);
+                #2us;
+                check_outputs(kind, cycle, 1'b0, chosen1, units1, units2, th_q);
+
+                // inputs move in mid frame, away from the sampling edge
+                if (cycle == 16 && frame == 5) far = 1'b0;
+                if (cycle == 16 && frame == 8) begin
+                    b1 = 4'd12;
+                    b2 = 4'd3;
+                    th = 5'd16;
+                end
+            end
+            if (kind == NORMAL) begin : update
+                real beta;
+                beta = chosen1 ? 0.950 + 0.005 * (10 - units1) : 0.950 + 0.005 * (10 - units2);
+                nl_ref   = beta * nl_ref + (1 - beta) * energy[frame];
+                flag_ref = 8.0 / (8 + th_q) * energy[frame] >= nl_ref + FLOOR;
+                expect_bit($sformatf("flag of frame %0d", frame), flag, flag_ref);
+                $display("frame %0d: E %.3f NL %.5f model NL %.5f flag %b", frame, energy[frame], nl_ref, nl, flag);
+            end else if (kind == INIT && frame == 0) begin
+                expect_bit("flag after reset", flag, 1'b0);
+            end
+        end
+
+        // reset in mid frame closes every switch onto the integrator output
+        #(5 * HALF);
+        rstn = 1'b0;
+        #1us;
+        expect_bit("samp in reset", samp, 1'b1);
+        expect_bit("nlinit in reset", nlinit, 1'b1);
+        expect_bit("sh1 in reset", sh1, 1'b1);
+        expect_bit("sel2[9] in reset", sel2[9], 1'b1);
+        expect_bit("hold in reset", hold, 1'b0);
+        expect_bit("lclk in reset", lclk, 1'b0);
+        expect_bit("flag in reset", flag, 1'b0);
+
+        $display("%0d checks", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
