@@ -1,9 +1,12 @@
 `timescale 1ns / 1ps
 
-// one input and one output vector, so the order of the bits in the A-device is fixed
+// d_cosim maps the A-device's bits onto vector ports in order, MSB first. The
+// outputs are split in two because an Icarus port wider than 32 bits hangs
+// the co-simulation.
 module seq_cosim (
     input  logic [16:0] din,
-    output logic [37:0] dout
+    output logic [18:0] dout_high,
+    output logic [18:0] dout_low
 );
 
     logic       pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst;
@@ -17,6 +20,6 @@ module seq_cosim (
         .sh1, .sh2, .hold, .lclk, .flen, .flag
     );
 
-    assign dout = {pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, r2sh, sel1, sel2, sh1, sh2, hold, lclk, flen, flag};
+    assign {dout_high, dout_low} = {pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, r2sh, sel1, sel2, sh1, sh2, hold, lclk, flen, flag};
 
 endmodule

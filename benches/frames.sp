@@ -1,0 +1,79 @@
+rolvad frames: INIT frame, then four frames of noise, burst, burst, noise
+.param far=1 b1code=9 b2code=0 thcode=8
+.include ../spice/rolvad.spice
+.include ../tests/cases/frames_input.spice
+
+* supplies and references
+vvdd vdd 0 {vdd}
+vvref vref 0 0.2
+ibias vdd ibias 10n
+
+* microphone: 0.6 V common mode, near-field four times the far-field level, 1 k each side
+vcommon common 0 0.6
+eplus splus common signal 0 {0.5*(4-3*far)}
+eminus sminus common signal 0 {-0.5*(4-3*far)}
+rplus splus inp 1k
+rminus sminus inn 1k
+
+* clock, reset and codes
+vclk clocks 0 pulse(0 {vdd} 0 1u 1u 249u 500u)
+rclk clocks clk 1k
+vrst resets 0 pwl(0 0 3.75m 0 3.751m {vdd})
+rrst resets rstn 1k
+vfar far_pin 0 {far*vdd}
+vb1_3 b1_3 0 {vdd*(floor(b1code/8)-2*floor(b1code/16))}
+vb1_2 b1_2 0 {vdd*(floor(b1code/4)-2*floor(b1code/8))}
+vb1_1 b1_1 0 {vdd*(floor(b1code/2)-2*floor(b1code/4))}
+vb1_0 b1_0 0 {vdd*(b1code-2*floor(b1code/2))}
+vb2_3 b2_3 0 {vdd*(floor(b2code/8)-2*floor(b2code/16))}
+vb2_2 b2_2 0 {vdd*(floor(b2code/4)-2*floor(b2code/8))}
+vb2_1 b2_1 0 {vdd*(floor(b2code/2)-2*floor(b2code/4))}
+vb2_0 b2_0 0 {vdd*(b2code-2*floor(b2code/2))}
+vth_4 th_4 0 {vdd*(floor(thcode/16)-2*floor(thcode/32))}
+vth_3 th_3 0 {vdd*(floor(thcode/8)-2*floor(thcode/16))}
+vth_2 th_2 0 {vdd*(floor(thcode/4)-2*floor(thcode/8))}
+vth_1 th_1 0 {vdd*(floor(thcode/2)-2*floor(thcode/4))}
+vth_0 th_0 0 {vdd*(thcode-2*floor(thcode/2))}
+
+xdut vdd 0 inp inn ibias vref clk rstn far_pin b1_3 b1_2 b1_1 b1_0 b2_3 b2_2 b2_1 b2_0
++ th_4 th_3 th_2 th_1 th_0 flag rolvad
+cflag flag 0 50f
+
+* frames start 4.5 ms + 16 ms k after the reset release (k = 0 is INIT);
+* integration ends 14.25 ms into a frame, the share ends at 15.25 ms, FLAG is taken at 15.75 ms
+.tran 10u 84.5m
+.save v(xdut.e) v(xdut.xcore.nl) v(flag) i(vvdd) i(vvref)
+.meas tran e_end0 find v(xdut.e) at=18.74m
+.meas tran nl_end0 find v(xdut.xcore.nl) at=19.9m
+.meas tran E0 param='e_end0-0.2'
+.meas tran NL0 param='nl_end0-0.2'
+.meas tran e_end1 find v(xdut.e) at=34.74m
+.meas tran nl_end1 find v(xdut.xcore.nl) at=35.9m
+.meas tran E1 param='e_end1-0.2'
+.meas tran NL1 param='nl_end1-0.2'
+.meas tran flag_v1 find v(flag) at=36.45m
+.meas tran e_end2 find v(xdut.e) at=50.74m
+.meas tran nl_end2 find v(xdut.xcore.nl) at=51.9m
+.meas tran E2 param='e_end2-0.2'
+.meas tran NL2 param='nl_end2-0.2'
+.meas tran flag_v2 find v(flag) at=52.45m
+.meas tran e_end3 find v(xdut.e) at=66.74m
+.meas tran nl_end3 find v(xdut.xcore.nl) at=67.9m
+.meas tran E3 param='e_end3-0.2'
+.meas tran NL3 param='nl_end3-0.2'
+.meas tran flag_v3 find v(flag) at=68.45m
+.meas tran e_end4 find v(xdut.e) at=82.74m
+.meas tran nl_end4 find v(xdut.xcore.nl) at=83.9m
+.meas tran E4 param='e_end4-0.2'
+.meas tran NL4 param='nl_end4-0.2'
+.meas tran flag_v4 find v(flag) at=84.45m
+.meas tran b1_code param='b1code'
+.meas tran b2_code param='b2code'
+.meas tran th_code param='thcode'
+.meas tran vdd_v param='vdd'
+
+* supply power over the last frame, reference current and VREF included
+.meas tran i_vdd avg i(vvdd) from=68.5m to=84.5m
+.meas tran i_vref avg i(vvref) from=68.5m to=84.5m
+.meas tran p_uw param='(-i_vdd*vdd + abs(i_vref)*0.2)*1e6'
+.end

@@ -1,0 +1,95 @@
+# usage: tclsh benches/frames_post.tcl [-log RUN_LOG] [-pattern 0110]
+# reads the frames deck's measures and judges its flags against the reference equations
+
+source [file join [file dirname [info script]] .. model vad_ref.tcl]
+
+proc fail {message} {
+    puts stderr "frames_post: $message"
+    exit 1
+}
+
+set log [expr {[info exists env(SIGNOFF_DIR)] ? [file join $env(SIGNOFF_DIR) run.log] : "run.log"}]
+set pattern 0110
+foreach {option value} $argv {
+    switch -- $option {
+        -log     {set log $value}
+        -pattern {set pattern $value}
+        default  {fail "unknown option $option"}
+    }
+}
+if {![regexp {^[01]{4}$} $pattern]} {
+    fail "the meant pattern is four flags of 0 or 1, not $pattern"
+}
+if {![file readable $log]} {
+    fail "no log $log"
+}
+
+# name = value lines; a failed measure or a second value voids the name
+set stream [open $log]
+set text [read $stream]
+close $stream
+array set measured {}
+set void {}
+foreach line [split $text "\n"] {
+    if {[regexp -nocase {^\s*(?:\.?meas\w*\s+\w+\s+)?(\w+).*failed} $line -> name]} {
+        lappend void [string tolower $name]
+    } elseif {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        set name [string tolower $name]
+        if {[info exists measured($name)] && $measured($name) ne $value} {
+            lappend void $name
+        }
+        set measured($name) $value
+    }
+}
+
+proc value {name} {
+    global measured void
+    if {$name in $void} {
+        fail "the measure $name failed"
+    }
+    if {![info exists measured($name)]} {
+        fail "no value of $name in the log"
+    }
+    if {![string is double -strict $measured($name)]} {
+        fail "$name is not a number: $measured($name)"
+    }
+    return $measured($name)
+}
+
+set vdd [value vdd_v]
+set codes {}
+foreach name {b1_code b2_code th_code} {
+    set code [value $name]
+    if {$code != round($code)} {
+        fail "$name is not a whole code: $code"
+    }
+    lappend codes [expr {round($code)}]
+}
+lassign $codes b1 b2 th
+
+set nl0 [value nl0]
+set energies {}
+set flags {}
+for {set k 1} {$k <= 4} {incr k} {
+    lappend energies [value e$k]
+    set level [expr {[value flag_v$k] / $vdd}]
+    if {$level >= 0.9} {
+        lappend flags 1
+    } elseif {$level <= 0.1} {
+        lappend flags 0
+    } else {
+        fail "FLAG of frame $k is undecided at [format %.3f $level] of the supply"
+    }
+}
+
+set reference [lmap pair [vad_ref::run $nl0 $energies $b1 $b2 $th] {lindex $pair 1}]
+set flag_errors 0
+set pattern_errors 0
+set lines {}
+foreach flag $flags want $reference meant [split $pattern ""] k {1 2 3 4} {
+    lappend lines "FLAG$k = $flag" "ref_flag$k = $want"
+    incr flag_errors [expr {$flag != $want}]
+    incr pattern_errors [expr {$flag != $meant}]
+}
+lappend lines "flag_errors = $flag_errors" "pattern_errors = $pattern_errors"
+puts [join $lines "\n"]

@@ -1,0 +1,33 @@
+.include ../build/xschem/int_ota.spice
+.include ../build/xschem/tswitch.spice
+
+.subckt integrator isq e vref ib rst far VDD VSS
+
+* complements
+xrstb rstb rst VDD VSS sg13g2_inv_1
+xfarb farb far VDD VSS sg13g2_inv_1
+
+xota vref isq e ib VDD VSS int_ota
+
+* c_int, 10 pF in 5 pF units, top plates on the summing node
+xcint1 isq e cap_cmim w=57.7u l=57.7u m=1
+xcint2 isq e cap_cmim w=57.7u l=57.7u m=1
+
+* far adds 30 pF
+* its switches sit on the output side, and the plate is parked at vref in near-field so that
+* no leakage of a floating plate reaches the summing node
+xcfar1 isq cf cap_cmim w=57.7u l=57.7u m=1
+xcfar2 isq cf cap_cmim w=57.7u l=57.7u m=1
+xcfar3 isq cf cap_cmim w=57.7u l=57.7u m=1
+xcfar4 isq cf cap_cmim w=57.7u l=57.7u m=1
+xcfar5 isq cf cap_cmim w=57.7u l=57.7u m=1
+xcfar6 isq cf cap_cmim w=57.7u l=57.7u m=1
+xfarn cf far e VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xfarp cf farb e VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xparkn cf farb vref VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xparkp cf far vref VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+
+* reset across c_int, middle node held at vref while open
+xreset isq e vref rst rstb VDD VSS tswitch
+
+.ends

@@ -1,0 +1,121 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pmos-input strongarm, sr latch holds cmp while clk is low} -20 -260 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
+C {ipin.sym} -400 -270 0 0 {name=p2 lab=inn}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=clk}
+C {ipin.sym} -400 -210 0 0 {name=p4 lab=flen}
+C {ipin.sym} -400 -180 0 0 {name=p5 lab=pb}
+C {opin.sym} -400 -150 0 1 {name=p6 lab=cmp}
+C {iopin.sym} -400 -120 0 1 {name=p7 lab=VDD}
+C {iopin.sym} -400 -90 0 1 {name=p8 lab=VSS}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -40 0 0 0 {name=l1 lab=clk}
+C {lab_pin.sym} 40 0 0 1 {name=l2 lab=clkb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 0 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 160 0 0 0 {name=l3 lab=flen}
+C {lab_pin.sym} 240 0 0 1 {name=l4 lab=flenb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M1 l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=pb}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=source}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
+T {100 nA while deciding: the pair stays in weak inversion, so the floor is a fixed fraction of n UT} 440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=source}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=clkb}
+C {lab_pin.sym} 620 30 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
+T {tail switch} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l13 lab=tail}
+C {lab_pin.sym} 780 0 0 0 {name=l14 lab=inp}
+C {lab_pin.sym} 820 30 0 1 {name=l15 lab=p}
+C {lab_pin.sym} 820 0 0 1 {name=l16 lab=tail}
+T {2 um2 each for 2.2 mV sigma} 840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l17 lab=tail}
+C {lab_pin.sym} 980 0 0 0 {name=l18 lab=inn}
+C {lab_pin.sym} 1020 30 0 1 {name=l19 lab=q}
+C {lab_pin.sym} 1020 0 0 1 {name=l20 lab=tail}
+T {matched to M2} 1040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l21 lab=p}
+C {lab_pin.sym} -20 200 0 0 {name=l22 lab=outp}
+C {lab_pin.sym} 20 230 0 1 {name=l23 lab=outm}
+C {lab_pin.sym} 20 200 0 1 {name=l24 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M5 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l25 lab=q}
+C {lab_pin.sym} 180 200 0 0 {name=l26 lab=outm}
+C {lab_pin.sym} 220 230 0 1 {name=l27 lab=outp}
+C {lab_pin.sym} 220 200 0 1 {name=l28 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 170 0 1 {name=l29 lab=outm}
+C {lab_pin.sym} 380 200 0 0 {name=l30 lab=outp}
+C {lab_pin.sym} 420 230 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 420 200 0 1 {name=l32 lab=VSS}
+T {short: longer nmos leaks more here, which starves the tail when hot} 440 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l33 lab=outp}
+C {lab_pin.sym} 580 200 0 0 {name=l34 lab=outm}
+C {lab_pin.sym} 620 230 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 620 200 0 1 {name=l36 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 170 0 1 {name=l37 lab=p}
+C {lab_pin.sym} 780 200 0 0 {name=l38 lab=clkb}
+C {lab_pin.sym} 820 230 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 820 200 0 1 {name=l40 lab=VSS}
+T {reset} 840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=l41 lab=q}
+C {lab_pin.sym} 980 200 0 0 {name=l42 lab=clkb}
+C {lab_pin.sym} 1020 230 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1020 200 0 1 {name=l44 lab=VSS}
+T {reset} 1040 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l45 lab=outm}
+C {lab_pin.sym} -20 400 0 0 {name=l46 lab=clkb}
+C {lab_pin.sym} 20 430 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l48 lab=VSS}
+T {reset} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 370 0 1 {name=l49 lab=outp}
+C {lab_pin.sym} 180 400 0 0 {name=l50 lab=clkb}
+C {lab_pin.sym} 220 430 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 220 400 0 1 {name=l52 lab=VSS}
+T {reset} 240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l53 lab=tail}
+C {lab_pin.sym} 380 400 0 0 {name=l54 lab=flenb}
+C {lab_pin.sym} 420 430 0 1 {name=l55 lab=floor}
+C {lab_pin.sym} 420 400 0 1 {name=l56 lab=VDD}
+T {floor enable} 440 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M13 l=1u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l57 lab=floor}
+C {lab_pin.sym} 580 400 0 0 {name=l58 lab=inn}
+C {lab_pin.sym} 620 430 0 1 {name=l59 lab=p}
+C {lab_pin.sym} 620 400 0 1 {name=l60 lab=tail}
+T {floor: extra current on the inp side, about 10 mV} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l61 lab=tail}
+C {lab_pin.sym} 780 400 0 0 {name=l62 lab=VDD}
+C {lab_pin.sym} 820 430 0 1 {name=l63 lab=dummy}
+C {lab_pin.sym} 820 400 0 1 {name=l64 lab=VDD}
+T {never on, balances the floor load on q} 840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M15 l=1u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=l65 lab=dummy}
+C {lab_pin.sym} 980 400 0 0 {name=l66 lab=inp}
+C {lab_pin.sym} 1020 430 0 1 {name=l67 lab=q}
+C {lab_pin.sym} 1020 400 0 1 {name=l68 lab=tail}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 600 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} -60 580 0 0 {name=l69 lab=outm}
+C {lab_pin.sym} -60 620 0 0 {name=l70 lab=cmpb}
+C {lab_pin.sym} 60 600 0 1 {name=l71 lab=cmp}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 200 600 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 140 580 0 0 {name=l72 lab=outp}
+C {lab_pin.sym} 140 620 0 0 {name=l73 lab=cmp}
+C {lab_pin.sym} 260 600 0 1 {name=l74 lab=cmpb}
