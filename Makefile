@@ -1,13 +1,77 @@
 SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+CONFIG := signoff/rolvad.toml
+RANGE ?= far
+VDD ?= 1.08
+FAR := $(if $(filter near,$(RANGE)),0,1)
+JOBS ?= $(shell nproc)
 
-.PHONY: netlist
+.PHONY: all netlist rtl stimuli typ corners mc seq seq-bench seq-reset unit test core model datasheet clean
+
+all: netlist rtl
+
 netlist: $(NETLISTS)
 
 # xschem leaves its top cell commented out; the blocks above include it as a subcircuit
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+rtl: build/rtl/seq_cosim.vvp
+
+build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+stimuli:
+	tclsh tests/cases/gen_frames.tcl
+
+# whole detector on transistors
+typ: all
+	signoff sim $(CONFIG) frames --corner typ --at far=$(FAR) -j $(JOBS) | tee build/typ.log
+	@tclsh benches/frames_table.tcl build/signoff/rolvad.sim.frames
+
+corners: all
+	signoff sim $(CONFIG) frames --corner typ,slow_cold,fast_hot --at far=$(FAR) -j $(JOBS) | tee build/corners.log
+
+mc: all
+	signoff sim $(CONFIG) threshold --corner slow_cold --at vdd=$(VDD) --samples 40 -j $(JOBS) | tee build/mc.log
+
+# sequencer benches in Icarus
+seq: seq-bench seq-reset
+
+seq-bench:
+	@mkdir -p build/rtl
+	@iverilog -g2012 -o build/rtl/seq_tb.vvp rtl/seq.sv tb/seq_tb.sv
+	@vvp -n build/rtl/seq_tb.vvp | tee build/rtl/seq_tb.log | grep -v '^frame '
+
+seq-reset:
+	@mkdir -p build/rtl
+	@iverilog -g2012 -o build/rtl/seq_reset.vvp rtl/seq.sv tb/seq_reset_tb.sv
+	@vvp -n build/rtl/seq_reset.vvp | tee build/rtl/seq_reset.log
+
+# measurement scripts and reference equations
+unit:
+	@for test in tests/*_test.tcl; do echo "== $$test"; tclsh $$test | tail -1; done
+
+test: all unit
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config -j $(JOBS); \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+core model datasheet:
+	@echo "make $@: not built yet; see signoff/pending"
+	@exit 1
+
+clean:
+	rm -rf build

@@ -20,12 +20,12 @@ C {lab_pin.sym} 80 -100 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 120 -70 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 120 -100 0 1 {name=l4 lab=VDD}
 T {bias diode, 10 nA unit} 60 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -100 0 0 {name=M5 w=1u l=4u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -100 0 0 {name=M5 w=1u l=4u ng=1 m=34 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -130 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 500 -100 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 540 -70 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 540 -100 0 1 {name=l8 lab=VDD}
-T {tail 320 nA, 32 units, most of the budget for noise} 480 -55 0 0 0.2 0.2 {}
+T {tail 340 nA, 34 units, most of the budget for noise} 480 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 -100 0 0 {name=M1 w=80u l=4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -130 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 920 -100 0 0 {name=l10 lab=inp}
@@ -38,13 +38,13 @@ C {lab_pin.sym} 1340 -100 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 1380 -70 0 1 {name=l15 lab=x2}
 C {lab_pin.sym} 1380 -100 0 1 {name=l16 lab=tail}
 T {matches M1} 1320 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 120 0 0 {name=M19 w=20u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 120 0 0 {name=M19 w=40u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 90 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 80 120 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 120 150 0 1 {name=l19 lab=x1}
 C {lab_pin.sym} 120 120 0 1 {name=l20 lab=tail}
 T {off in use, takes the tail if the inputs rise to VDD} 60 165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 120 0 0 {name=M20 w=20u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 120 0 0 {name=M20 w=40u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 90 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 500 120 0 0 {name=l22 lab=ib}
 C {lab_pin.sym} 540 150 0 1 {name=l23 lab=x2}
@@ -62,13 +62,13 @@ C {lab_pin.sym} 1340 120 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 1380 150 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1380 120 0 1 {name=l32 lab=VSS}
 T {nmos bias diode} 1320 165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 340 0 0 {name=M3 w=1u l=40u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 340 0 0 {name=M3 w=1u l=40u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 310 0 1 {name=l33 lab=x1}
 C {lab_pin.sym} 80 340 0 0 {name=l34 lab=nb}
 C {lab_pin.sym} 120 370 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 120 340 0 1 {name=l36 lab=VSS}
-T {fixed load 120 nA} 60 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 340 0 0 {name=M4 w=1u l=40u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+T {fixed load 150 nA} 60 385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 340 0 0 {name=M4 w=1u l=40u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 310 0 1 {name=l37 lab=x2}
 C {lab_pin.sym} 500 340 0 0 {name=l38 lab=nb}
 C {lab_pin.sym} 540 370 0 1 {name=l39 lab=VSS}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 960 310 0 1 {name=l41 lab=x1}
 C {lab_pin.sym} 920 340 0 0 {name=l42 lab=cm}
 C {lab_pin.sym} 960 370 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 960 340 0 1 {name=l44 lab=VSS}
-T {cmfb share 40 nA, a third keeps the cm loop near the dm loop} 900 385 0 0 0.2 0.2 {}
+T {cmfb share 20 nA, small so the cm loop stays near the dm loop} 900 385 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 340 0 0 {name=M18 w=1u l=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 310 0 1 {name=l45 lab=x2}
 C {lab_pin.sym} 1340 340 0 0 {name=l46 lab=cm}
@@ -110,12 +110,12 @@ C {lab_pin.sym} 1340 560 0 0 {name=l62 lab=ib}
 C {lab_pin.sym} 1380 590 0 1 {name=l63 lab=outn}
 C {lab_pin.sym} 1380 560 0 1 {name=l64 lab=VDD}
 T {matches M13} 1320 605 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 780 0 0 {name=M10 w=1u l=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 780 0 0 {name=M10 w=1u l=4u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 750 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 80 780 0 0 {name=l66 lab=ib}
 C {lab_pin.sym} 120 810 0 1 {name=l67 lab=ctail}
 C {lab_pin.sym} 120 780 0 1 {name=l68 lab=VDD}
-T {cmfb tail 40 nA} 60 825 0 0 0.2 0.2 {}
+T {cmfb tail 20 nA} 60 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 780 0 0 {name=M8 w=4u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 750 0 1 {name=l69 lab=ctail}
 C {lab_pin.sym} 500 780 0 0 {name=l70 lab=vcm_sense}
@@ -148,35 +148,35 @@ C {sg13g2_pr/rhigh.sym} 940 1000 0 0 {name=R2 model=rhigh w=0.5u l=610u m=1 b=0 
 C {lab_pin.sym} 940 970 0 1 {name=l87 lab=c2}
 C {lab_pin.sym} 940 1030 0 1 {name=l88 lab=x2}
 T {matches R1} 900 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 1000 0 0 {name=C1 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1360 1000 0 0 {name=C1 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 970 0 1 {name=l89 lab=c1}
 C {lab_pin.sym} 1360 1030 0 1 {name=l90 lab=outp}
-T {miller, 4 x 4.06 pF a side, sets beta GBW} 1320 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1220 0 0 {name=C2 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+T {miller, 4 x 4.2 pF a side, sets beta GBW} 1320 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1220 0 0 {name=C2 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1190 0 1 {name=l91 lab=c1}
 C {lab_pin.sym} 100 1250 0 1 {name=l92 lab=outp}
-T {miller, 4 x 4.06 pF a side, sets beta GBW} 60 1265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1220 0 0 {name=C3 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+T {miller, 4 x 4.2 pF a side, sets beta GBW} 60 1265 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1220 0 0 {name=C3 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1190 0 1 {name=l93 lab=c1}
 C {lab_pin.sym} 520 1250 0 1 {name=l94 lab=outp}
-T {miller, 4 x 4.06 pF a side, sets beta GBW} 480 1265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 1220 0 0 {name=C4 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+T {miller, 4 x 4.2 pF a side, sets beta GBW} 480 1265 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 1220 0 0 {name=C4 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
 C {lab_pin.sym} 940 1190 0 1 {name=l95 lab=c1}
 C {lab_pin.sym} 940 1250 0 1 {name=l96 lab=outp}
-T {miller, 4 x 4.06 pF a side, sets beta GBW} 900 1265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 1220 0 0 {name=C5 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+T {miller, 4 x 4.2 pF a side, sets beta GBW} 900 1265 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 1220 0 0 {name=C5 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 1190 0 1 {name=l97 lab=c2}
 C {lab_pin.sym} 1360 1250 0 1 {name=l98 lab=outn}
-T {miller, 4 x 4.06 pF a side, sets beta GBW} 1320 1265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1440 0 0 {name=C6 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+T {miller, 4 x 4.2 pF a side, sets beta GBW} 1320 1265 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1440 0 0 {name=C6 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1410 0 1 {name=l99 lab=c2}
 C {lab_pin.sym} 100 1470 0 1 {name=l100 lab=outn}
-T {miller, 4 x 4.06 pF a side, sets beta GBW} 60 1485 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1440 0 0 {name=C7 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+T {miller, 4 x 4.2 pF a side, sets beta GBW} 60 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 1440 0 0 {name=C7 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1410 0 1 {name=l101 lab=c2}
 C {lab_pin.sym} 520 1470 0 1 {name=l102 lab=outn}
-T {miller, 4 x 4.06 pF a side, sets beta GBW} 480 1485 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 1440 0 0 {name=C8 model=cap_cmim w=52u l=52u m=1 spiceprefix=X}
+T {miller, 4 x 4.2 pF a side, sets beta GBW} 480 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 940 1440 0 0 {name=C8 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
 C {lab_pin.sym} 940 1410 0 1 {name=l103 lab=c2}
 C {lab_pin.sym} 940 1470 0 1 {name=l104 lab=outn}
-T {miller, 4 x 4.06 pF a side, sets beta GBW} 900 1485 0 0 0.2 0.2 {}
+T {miller, 4 x 4.2 pF a side, sets beta GBW} 900 1485 0 0 0.2 0.2 {}

@@ -1,0 +1,4 @@
+rolvad startup: supply ramp with RSTN low, inputs at the supply
+.param incm=1
+.include startup.inc
+.end
