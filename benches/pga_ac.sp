@@ -13,11 +13,9 @@ Xrst rst rst_in vdd 0 sg13g2_buf_1
 Vswap swap_in 0 0
 Xswap swap swap_in vdd 0 sg13g2_buf_1
 
-* bias from the bench reference
+* bias from the bench reference, outputs for other blocks tied off
 Iref vdd ibias 10n
-Xbias ibias ib_pga ib_int ib_sq ib_nl vdd 0 bias
-Vint ib_int vdd 0
-Vnl ib_nl vdd 0
+Xbias ibias ib_pga vdd ib_sq vdd vdd 0 bias
 
 * differential source, both inputs at mid-supply
 Vinp src_p 0 dc {vdd/2} ac 0.5

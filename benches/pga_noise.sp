@@ -12,15 +12,13 @@ Xrst rst rst_in vdd 0 sg13g2_buf_1
 Vswap swap_in 0 0
 Xswap swap swap_in vdd 0 sg13g2_buf_1
 
-* bias from the bench reference
+* bias from the bench reference, outputs for other blocks tied off
 Iref vdd ibias 10n
-Xbias ibias ib_pga ib_int ib_sq ib_nl vdd 0 bias
-Vint ib_int vdd 0
-Vnl ib_nl vdd 0
+Xbias ibias ib_pga vdd ib_sq vdd vdd 0 bias
 
 * one differential source so the noise is referred to it
 * the source resistors are noiseless, so only the pga is counted
-Vcm src_n 0 {vdd/2}
+Vmid src_n 0 {vdd/2}
 Vdiff src_p src_n dc 0 ac 1
 Rinp src_p inp 10k noisy=0
 Rinn src_n inn 10k noisy=0

@@ -20,12 +20,12 @@ xdut vdd 0 inp inn ibias vref clk rstn far_pin codes codes 0 0 0 0 0 0
 cflag flag 0 50f
 
 .tran 5u 6m
-.save v(xdut.vop) v(xdut.von) v(xdut.vcm) v(xdut.e) v(xdut.xcore.nl) v(vref)
+.save v(xdut.vop) v(xdut.von) v(xdut.vcm) v(xdut.e) v(xdut.xcore.nlh) v(vref)
 
 .control
 run
 let pga = (v(xdut.vop) + v(xdut.von))/2 - v(xdut.vcm)
 let integrator = v(xdut.e) - v(vref)
-let buffer = v(xdut.xcore.nl) - v(vref)
+let buffer = v(xdut.xcore.nlh) - v(vref)
 wrdata startup.txt pga integrator buffer
 .endc

@@ -1,5 +1,3 @@
-* pga: capacitive-feedback fully differential amplifier, 0 or +12 dB
-
 .include ../build/xschem/pga_ota.spice
 .include ../build/xschem/pseudo_res.spice
 
@@ -52,7 +50,7 @@ XMfn4 swn far inp VDD sg13_lv_pmos w=1u l=0.13u
 XCfp sump von cap_cmim w=40.82u l=40.82u
 XCfn sumn vop cap_cmim w=40.82u l=40.82u
 
-* dc path
+* dc path, about 350 M each
 Xprp sump von ib VDD VSS pseudo_res
 Xprn sumn vop ib VDD VSS pseudo_res
 
@@ -62,7 +60,7 @@ XMrp2 sump rstb von VDD sg13_lv_pmos w=0.3u l=0.13u
 XMrn1 sumn rst vop VSS sg13_lv_nmos w=0.3u l=0.13u
 XMrn2 sumn rstb vop VDD sg13_lv_pmos w=0.3u l=0.13u
 
-* output common-mode sense
+* output common-mode sense, 8 M each
 * linear resistors, because a pseudo-resistor here rectifies the output swing
 * and would lift vcm_sense by about 10 mV at full scale
 XRsp vcm_sense vop VSS rhigh w=0.5u l=2700u

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {fully differential two-stage miller ota, cmfb on a third of the first-stage loads} -20 -330 0 0 0.3 0.3 {}
+T {two-stage miller ota, pmos input, cmfb on part of the first-stage load} -20 -330 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -160 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -130 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 -100 0 1 {name=p3 lab=outp}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 120 90 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 80 120 0 0 {name=l18 lab=ib}
 C {lab_pin.sym} 120 150 0 1 {name=l19 lab=x1}
 C {lab_pin.sym} 120 120 0 1 {name=l20 lab=tail}
-T {off in use, takes the tail if the inputs rise to VDD} 60 165 0 0 0.2 0.2 {}
+T {off in use, carries the tail if the inputs rise near VDD, so the amplifier cannot latch with its outputs high} 60 165 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 120 0 0 {name=M20 w=40u l=0.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 90 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 500 120 0 0 {name=l22 lab=ib}
@@ -62,13 +62,13 @@ C {lab_pin.sym} 1340 120 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 1380 150 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1380 120 0 1 {name=l32 lab=VSS}
 T {nmos bias diode} 1320 165 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 340 0 0 {name=M3 w=1u l=40u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 340 0 0 {name=M3 w=1u l=40u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 310 0 1 {name=l33 lab=x1}
 C {lab_pin.sym} 80 340 0 0 {name=l34 lab=nb}
 C {lab_pin.sym} 120 370 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 120 340 0 1 {name=l36 lab=VSS}
-T {fixed load 150 nA} 60 385 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 340 0 0 {name=M4 w=1u l=40u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
+T {fixed load 160 nA, takes the zero replica current too} 60 385 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 340 0 0 {name=M4 w=1u l=40u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 310 0 1 {name=l37 lab=x2}
 C {lab_pin.sym} 500 340 0 0 {name=l38 lab=nb}
 C {lab_pin.sym} 540 370 0 1 {name=l39 lab=VSS}
@@ -140,43 +140,65 @@ C {lab_pin.sym} 80 1000 0 0 {name=l82 lab=cmr}
 C {lab_pin.sym} 120 1030 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 120 1000 0 1 {name=l84 lab=VSS}
 T {dummy diode, balances the pair} 60 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 520 1000 0 0 {name=R1 model=rhigh w=0.5u l=610u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 520 970 0 1 {name=l85 lab=c1}
-C {lab_pin.sym} 520 1030 0 1 {name=l86 lab=x1}
-T {1.8 M, above 1/gm6 so the miller zero sits in the left half plane} 480 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 940 1000 0 0 {name=R2 model=rhigh w=0.5u l=610u m=1 b=0 body=VSS spiceprefix=X}
-C {lab_pin.sym} 940 970 0 1 {name=l87 lab=c2}
-C {lab_pin.sym} 940 1030 0 1 {name=l88 lab=x2}
-T {matches R1} 900 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 1000 0 0 {name=C1 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 970 0 1 {name=l89 lab=c1}
-C {lab_pin.sym} 1360 1030 0 1 {name=l90 lab=outp}
-T {miller, 4 x 4.2 pF a side, sets beta GBW} 1320 1045 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1220 0 0 {name=C2 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 1190 0 1 {name=l91 lab=c1}
-C {lab_pin.sym} 100 1250 0 1 {name=l92 lab=outp}
-T {miller, 4 x 4.2 pF a side, sets beta GBW} 60 1265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1220 0 0 {name=C3 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1190 0 1 {name=l93 lab=c1}
-C {lab_pin.sym} 520 1250 0 1 {name=l94 lab=outp}
-T {miller, 4 x 4.2 pF a side, sets beta GBW} 480 1265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 1220 0 0 {name=C4 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 1190 0 1 {name=l95 lab=c1}
-C {lab_pin.sym} 940 1250 0 1 {name=l96 lab=outp}
-T {miller, 4 x 4.2 pF a side, sets beta GBW} 900 1265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1360 1220 0 0 {name=C5 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
-C {lab_pin.sym} 1360 1190 0 1 {name=l97 lab=c2}
-C {lab_pin.sym} 1360 1250 0 1 {name=l98 lab=outn}
-T {miller, 4 x 4.2 pF a side, sets beta GBW} 1320 1265 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 100 1440 0 0 {name=C6 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
-C {lab_pin.sym} 100 1410 0 1 {name=l99 lab=c2}
-C {lab_pin.sym} 100 1470 0 1 {name=l100 lab=outn}
-T {miller, 4 x 4.2 pF a side, sets beta GBW} 60 1485 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 1440 0 0 {name=C7 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 1410 0 1 {name=l101 lab=c2}
-C {lab_pin.sym} 520 1470 0 1 {name=l102 lab=outn}
-T {miller, 4 x 4.2 pF a side, sets beta GBW} 480 1485 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 940 1440 0 0 {name=C8 model=cap_cmim w=53u l=53u m=1 spiceprefix=X}
-C {lab_pin.sym} 940 1410 0 1 {name=l103 lab=c2}
-C {lab_pin.sym} 940 1470 0 1 {name=l104 lab=outn}
-T {miller, 4 x 4.2 pF a side, sets beta GBW} 900 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=M21 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 970 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 500 1000 0 0 {name=l86 lab=ib}
+C {lab_pin.sym} 540 1030 0 1 {name=l87 lab=z1}
+C {lab_pin.sym} 540 1000 0 1 {name=l88 lab=VDD}
+T {10 nA into the zero replica} 480 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1000 0 0 {name=M22 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 970 0 1 {name=l89 lab=z1}
+C {lab_pin.sym} 920 1000 0 0 {name=l90 lab=z1}
+C {lab_pin.sym} 960 1030 0 1 {name=l91 lab=x1}
+C {lab_pin.sym} 960 1000 0 1 {name=l92 lab=VSS}
+T {replica, its current returns through x1} 900 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1000 0 0 {name=M23 w=0.3u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 970 0 1 {name=l93 lab=c1}
+C {lab_pin.sym} 1340 1000 0 0 {name=l94 lab=z1}
+C {lab_pin.sym} 1380 1030 0 1 {name=l95 lab=x1}
+C {lab_pin.sym} 1380 1000 0 1 {name=l96 lab=VSS}
+T {nulling resistor, 1.3 M at typical, follows 1/gm6 over corners} 1320 1045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1220 0 0 {name=M24 w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1190 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 80 1220 0 0 {name=l98 lab=ib}
+C {lab_pin.sym} 120 1250 0 1 {name=l99 lab=z2}
+C {lab_pin.sym} 120 1220 0 1 {name=l100 lab=VDD}
+T {matches M21} 60 1265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1220 0 0 {name=M25 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1190 0 1 {name=l101 lab=z2}
+C {lab_pin.sym} 500 1220 0 0 {name=l102 lab=z2}
+C {lab_pin.sym} 540 1250 0 1 {name=l103 lab=x2}
+C {lab_pin.sym} 540 1220 0 1 {name=l104 lab=VSS}
+T {matches M22} 480 1265 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1220 0 0 {name=M26 w=0.3u l=0.13u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1190 0 1 {name=l105 lab=c2}
+C {lab_pin.sym} 920 1220 0 0 {name=l106 lab=z2}
+C {lab_pin.sym} 960 1250 0 1 {name=l107 lab=x2}
+C {lab_pin.sym} 960 1220 0 1 {name=l108 lab=VSS}
+T {matches M23} 900 1265 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 1220 0 0 {name=C1 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 1190 0 1 {name=l109 lab=c1}
+C {lab_pin.sym} 1360 1250 0 1 {name=l110 lab=outp}
+T {miller, four 4.7 pF plates a side, sets beta GBW} 1320 1265 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1440 0 0 {name=C2 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1410 0 1 {name=l111 lab=c1}
+C {lab_pin.sym} 100 1470 0 1 {name=l112 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 520 1440 0 0 {name=C3 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1410 0 1 {name=l113 lab=c1}
+C {lab_pin.sym} 520 1470 0 1 {name=l114 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 940 1440 0 0 {name=C4 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 1410 0 1 {name=l115 lab=c1}
+C {lab_pin.sym} 940 1470 0 1 {name=l116 lab=outp}
+C {sg13g2_pr/cap_cmim.sym} 1360 1440 0 0 {name=C5 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 1410 0 1 {name=l117 lab=c2}
+C {lab_pin.sym} 1360 1470 0 1 {name=l118 lab=outn}
+T {matches C1 to C4} 1320 1485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 100 1660 0 0 {name=C6 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+C {lab_pin.sym} 100 1630 0 1 {name=l119 lab=c2}
+C {lab_pin.sym} 100 1690 0 1 {name=l120 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 520 1660 0 0 {name=C7 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1630 0 1 {name=l121 lab=c2}
+C {lab_pin.sym} 520 1690 0 1 {name=l122 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 940 1660 0 0 {name=C8 model=cap_cmim w=56u l=56u m=1 spiceprefix=X}
+C {lab_pin.sym} 940 1630 0 1 {name=l123 lab=c2}
+C {lab_pin.sym} 940 1690 0 1 {name=l124 lab=outn}

@@ -21,10 +21,10 @@ C {lab_pin.sym} 540 -130 0 1 {name=l5 lab=g}
 C {lab_pin.sym} 500 -100 0 0 {name=l6 lab=g}
 C {lab_pin.sym} 540 -70 0 1 {name=l7 lab=b}
 C {lab_pin.sym} 540 -100 0 1 {name=l8 lab=VSS}
-T {replica, eight times M3} 480 -55 0 0 0.2 0.2 {}
+T {replica, eight times M3, minimum length so its Vgs stays positive when fast and hot} 480 -55 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 -100 0 0 {name=M3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 -130 0 1 {name=l9 lab=a}
 C {lab_pin.sym} 920 -100 0 0 {name=l10 lab=g}
 C {lab_pin.sym} 960 -70 0 1 {name=l11 lab=b}
 C {lab_pin.sym} 960 -100 0 1 {name=l12 lab=VSS}
-T {an eighth of the replica current, about 320 M at Vds = 0} 900 -55 0 0 0.2 0.2 {}
+T {an eighth of the replica current at Vds = 0, about 350 M, high-pass edge near 180 Hz} 900 -55 0 0 0.2 0.2 {}
