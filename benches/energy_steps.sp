@@ -7,10 +7,8 @@ energy steps: pga, squarer, integrator and bias at full scale, -6, -12, -18 dBFS
 
 * supplies and references
 vdd vdd 0 {vdd}
-* reference current with its source impedance
 ibias vdd ibias 10n
 cibias ibias 0 1p
-ribias ibias 0 10g
 vrefs vrefs 0 0.2
 rref vrefs vref 1k
 cref vref 0 10p
@@ -33,19 +31,20 @@ rinp p5 inp 1k
 rinn n5 inn 1k
 
 * sequencer outputs through kit buffers
-* 2 ms of reset, then five frames from 2 ms: integrator reset in the first 250 us of each,
-* swap from 7.25 ms into the frame to its end
-vpgarst pgarstx 0 pwl(0 {vdd} 2m {vdd} 2.001m 0)
-vrst rstx 0 pwl(0 {vdd} 2.25m {vdd} 2.251m 0
-+ 18m 0 18.001m {vdd} 18.25m {vdd} 18.251m 0
-+ 34m 0 34.001m {vdd} 34.25m {vdd} 34.251m 0
-+ 50m 0 50.001m {vdd} 50.25m {vdd} 50.251m 0
-+ 66m 0 66.001m {vdd} 66.25m {vdd} 66.251m 0)
-vswap swapx 0 pwl(0 0 9.25m 0 9.251m {vdd}
-+ 18m {vdd} 18.001m 0 25.25m 0 25.251m {vdd}
-+ 34m {vdd} 34.001m 0 41.25m 0 41.251m {vdd}
-+ 50m {vdd} 50.001m 0 57.25m 0 57.251m {vdd}
-+ 66m {vdd} 66.001m 0 73.25m 0 73.251m {vdd})
+* 2 ms of reset, then five frames from 2 ms, each with the integrator reset for its first 250 us
+* and swap high from 7.25 ms to its end
+* the buffer inputs switch in 10 ns, because slow ramps through the buffer threshold stop the time step
+vpgarst pgarstx 0 pwl(0 {vdd} 2m {vdd} 2.00001m 0)
+vrst rstx 0 pwl(0 {vdd} 2.25m {vdd} 2.25001m 0
++ 18m 0 18.00001m {vdd} 18.25m {vdd} 18.25001m 0
++ 34m 0 34.00001m {vdd} 34.25m {vdd} 34.25001m 0
++ 50m 0 50.00001m {vdd} 50.25m {vdd} 50.25001m 0
++ 66m 0 66.00001m {vdd} 66.25m {vdd} 66.25001m 0)
+vswap swapx 0 pwl(0 0 9.25m 0 9.25001m {vdd}
++ 18m {vdd} 18.00001m 0 25.25m 0 25.25001m {vdd}
++ 34m {vdd} 34.00001m 0 41.25m 0 41.25001m {vdd}
++ 50m {vdd} 50.00001m 0 57.25m 0 57.25001m {vdd}
++ 66m {vdd} 66.00001m 0 73.25m 0 73.25001m {vdd})
 vfar farx 0 {far*vdd}
 xbpgarst pgarst pgarstx vdd 0 sg13g2_buf_1
 xbrst rst rstx vdd 0 sg13g2_buf_1
@@ -59,7 +58,7 @@ xsq vop von vcm vcm_sense isq vref ib_sq swap farc vdd 0 squarer
 xint isq e vref ib_int rst farc vdd 0 integrator
 
 * loads: nl buffer bias, and the core sampling bus (c_r1 and 20 unit plates, 1.4 pF)
-xnlload ib_nl vdd vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
+xnlload ib_nl ib_nl vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
 xbus e 0 cap_cmim w=30.5u l=30.5u m=1
 
 .save v(e) v(vref)

@@ -2,12 +2,18 @@
 .include ../build/xschem/tswitch.spice
 
 .subckt integrator isq e vref ib rst far VDD VSS
+xloop isq e e vref ib rst far VDD VSS integrator_loop
+.ends
+
+* the same integrator with the ota output (out) apart from its output node (e),
+* so a testbench can break the loop there
+.subckt integrator_loop isq out e vref ib rst far VDD VSS
 
 * complements
 xrstb rstb rst VDD VSS sg13g2_inv_1
 xfarb farb far VDD VSS sg13g2_inv_1
 
-xota vref isq e ib VDD VSS int_ota
+xota vref isq out ib VDD VSS int_ota
 
 * c_int, 10 pF in 5 pF units, top plates on the summing node
 xcint1 isq e cap_cmim w=57.7u l=57.7u m=1

@@ -6,7 +6,7 @@ S {}
 E {}
 T {stacked-diode cascode mirror from the 10 nA IBIAS pin, one unit per output} -400 -300 0 0 0.3 0.3 {}
 T {every unit is its own instance so that each output draws its own mismatch} -400 -270 0 0 0.3 0.3 {}
-T {the stack holds each unit drain at the reference diode's own Vds, so ib_pga and ib_nl sink exactly 10 nA} -400 -240 0 0 0.3 0.3 {}
+T {the stack holds every unit drain at the Vds of the reference diode, so ib_pga and ib_nl sink 10 nA} -400 -240 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -160 0 1 {name=p1 lab=ibias}
 C {iopin.sym} -400 -130 0 1 {name=p2 lab=ib_pga}
 C {iopin.sym} -400 -100 0 1 {name=p3 lab=ib_int}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {current-mirror OTA, PMOS input: one high-impedance node, so the output reaches down to vref} -400 -300 0 0 0.3 0.3 {}
-T {10 nA reference at ib, 20 nA tail, 10 nA in each output branch} -400 -270 0 0 0.3 0.3 {}
-T {the mirror's own drain is held near 0.2 V by a cascode so that it matches M6 at zero input} -400 -240 0 0 0.3 0.3 {}
+T {current-mirror OTA with PMOS input and one high-impedance node, so the output reaches down to vref} -400 -300 0 0 0.3 0.3 {}
+T {10 nA reference at ib, 40 nA tail, 20 nA in each output branch} -400 -270 0 0 0.3 0.3 {}
+T {MC5 holds the drain of M5 near 0.2 V so that it matches M6 at zero input} -400 -240 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -160 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -130 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 -100 0 1 {name=p3 lab=out}
@@ -19,18 +19,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ib}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {reference diode, 10 nA} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MT l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MT l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 400 0 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 440 30 0 1 {name=l7 lab=t}
 C {lab_pin.sym} 440 0 0 1 {name=l8 lab=VDD}
-T {tail, 20 nA} 480 40 0 0 0.2 0.2 {}
+T {tail, 40 nA for reset settling in near-field} 480 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=t}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=f1}
 C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VDD}
-T {input pair, narrow: gate leakage onto isq scales with width} 900 40 0 0 0.2 0.2 {}
+T {input pair, narrow because gate current onto isq follows width} 900 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=M2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=t}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=inp}
@@ -91,19 +91,19 @@ C {lab_pin.sym} 1660 220 0 0 {name=l50 lab=d7}
 C {lab_pin.sym} 1700 250 0 1 {name=l51 lab=out}
 C {lab_pin.sym} 1700 220 0 1 {name=l52 lab=VDD}
 T {output cascode} 1740 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 220 0 0 {name=MCB l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 220 0 0 {name=MCB l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 190 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 2080 220 0 0 {name=l54 lab=ib}
 C {lab_pin.sym} 2120 250 0 1 {name=l55 lab=vcn}
 C {lab_pin.sym} 2120 220 0 1 {name=l56 lab=VDD}
-T {10 nA into the cascode stack} 2160 260 0 0 0.2 0.2 {}
+T {20 nA into the cascode stack} 2160 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2520 220 0 0 {name=MCD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2540 190 0 1 {name=l57 lab=vcn}
 C {lab_pin.sym} 2500 220 0 0 {name=l58 lab=vcn}
 C {lab_pin.sym} 2540 250 0 1 {name=l59 lab=sb}
 C {lab_pin.sym} 2540 220 0 1 {name=l60 lab=VSS}
 T {cascode diode, same density as MC5} 2580 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 220 0 0 {name=MSD l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 220 0 0 {name=MSD l=10u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 190 0 1 {name=l61 lab=sb}
 C {lab_pin.sym} 2920 220 0 0 {name=l62 lab=sb}
 C {lab_pin.sym} 2960 250 0 1 {name=l63 lab=VSS}
