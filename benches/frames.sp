@@ -4,7 +4,8 @@ rolvad frames: INIT frame, then four frames of noise, burst, burst, noise
 .include ../tests/cases/frames_input.spice
 
 * supplies and references
-vvdd vdd 0 {vdd}
+* the supply ramps up with RSTN low, as at power-up, so no operating point of the whole circuit is needed
+vvdd vdd 0 pwl(0 0 100u {vdd})
 vvref vref 0 0.2
 ibias vdd ibias 10n
 
