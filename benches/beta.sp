@@ -111,10 +111,10 @@ let droop1 = 1e6 * (nlend1 - nl1)
 let droop2 = 1e6 * (nlend2 - nl2)
 let droop3 = 1e6 * (nlend3 - nl3)
 let droop_uv = droop1
-if abs(droop2) > abs(droop_uv)
+if abs(droop2) gt abs(droop_uv)
   let droop_uv = droop2
 end
-if abs(droop3) > abs(droop_uv)
+if abs(droop3) gt abs(droop_uv)
   let droop_uv = droop3
 end
 meas tran supply find v(VDD) at=1m

@@ -44,16 +44,16 @@ xinv_hold holdb hold VDD VSS sg13g2_inv_1
 xcnl nl VSS cap_cmim w=81.6u l=81.6u
 
 * buffered copy of nl for the t-switch middles, common nodes and latch
-xbuf nl nlh ib VDD VSS nl_buf
+xbuf nl nlh nlh ib VDD VSS nl_buf
 
-* sampling switch S
+* sampling switch S, sized to settle C_NL in the INIT frame
 xs_n e samp sbus VSS sg13_lv_nmos w=1u l=0.13u ng=1
 xs_p e sampb sbus VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * init: C_NL onto the sampling bus
 xinit nl sbus nlh nlinit nlinitb VDD VSS tswitch
 
-* C_r1, eight units on the latch input
+* C_r1, eight 50 fF units on the latch input
 xcr1_0 sbus VSS cap_cmim w=5.72u l=5.72u
 xcr1_1 sbus VSS cap_cmim w=5.72u l=5.72u
 xcr1_2 sbus VSS cap_cmim w=5.72u l=5.72u
@@ -121,6 +121,7 @@ xr2sh4_n r2_4 r2sh4 sbus VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xr2sh4_p r2_4 r2sh4b sbus VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * array 1: units sample E on their own plates, the common node waits at nlh
+* minimum switches, because every fF that carries E into the share adds 2 % to 1 - beta at 0.995
 xcu1_0 u1_0 VSS cap_cmim w=5.72u l=5.72u
 xsa1_0_n u1_0 samp sbus VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_0_p u1_0 sampb sbus VDD sg13_lv_pmos w=0.15u l=0.13u ng=1

@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {pmos input follower, body tied to tail for range down to vref} -20 -260 0 0 0.3 0.3 {}
+T {pmos-input follower with fb tied to out by its user, pair body on the tail} -20 -260 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
-C {opin.sym} -400 -270 0 1 {name=p2 lab=out}
-C {iopin.sym} -400 -240 0 1 {name=p3 lab=ib}
-C {iopin.sym} -400 -210 0 1 {name=p4 lab=VDD}
-C {iopin.sym} -400 -180 0 1 {name=p5 lab=VSS}
+C {ipin.sym} -400 -270 0 0 {name=p2 lab=fb}
+C {opin.sym} -400 -240 0 1 {name=p3 lab=out}
+C {iopin.sym} -400 -210 0 1 {name=p4 lab=ib}
+C {iopin.sym} -400 -180 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -400 -150 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
@@ -36,7 +37,7 @@ C {lab_pin.sym} 620 0 0 1 {name=l16 lab=tail}
 T {small gate on NL: its tunnelling current adds to the NL droop} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M5 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=tail}
-C {lab_pin.sym} 780 0 0 0 {name=l18 lab=out}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=fb}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=tail}
 T {matched to M4} 840 40 0 0 0.2 0.2 {}

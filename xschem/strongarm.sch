@@ -64,58 +64,64 @@ C {lab_pin.sym} 620 170 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} 580 200 0 0 {name=l34 lab=outm}
 C {lab_pin.sym} 620 230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l37 lab=p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 170 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 780 200 0 0 {name=l38 lab=clkb}
 C {lab_pin.sym} 820 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l40 lab=VSS}
-T {reset} 840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 1 {name=l41 lab=q}
+T {empties the pair channels after each decision, so the kickback on C_r1 returns} 840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 1 {name=l41 lab=p}
 C {lab_pin.sym} 980 200 0 0 {name=l42 lab=clkb}
 C {lab_pin.sym} 1020 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=l44 lab=VSS}
 T {reset} 1040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l45 lab=outm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l45 lab=q}
 C {lab_pin.sym} -20 400 0 0 {name=l46 lab=clkb}
 C {lab_pin.sym} 20 430 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l48 lab=VSS}
 T {reset} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 370 0 1 {name=l49 lab=outp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 370 0 1 {name=l49 lab=outm}
 C {lab_pin.sym} 180 400 0 0 {name=l50 lab=clkb}
 C {lab_pin.sym} 220 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l52 lab=VSS}
 T {reset} 240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l53 lab=tail}
-C {lab_pin.sym} 380 400 0 0 {name=l54 lab=flenb}
-C {lab_pin.sym} 420 430 0 1 {name=l55 lab=floor}
-C {lab_pin.sym} 420 400 0 1 {name=l56 lab=VDD}
-T {floor enable} 440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M13 l=1u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l57 lab=floor}
-C {lab_pin.sym} 580 400 0 0 {name=l58 lab=inn}
-C {lab_pin.sym} 620 430 0 1 {name=l59 lab=p}
-C {lab_pin.sym} 620 400 0 1 {name=l60 lab=tail}
-T {floor: extra current on the inp side, about 10 mV} 640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 370 0 1 {name=l61 lab=tail}
-C {lab_pin.sym} 780 400 0 0 {name=l62 lab=VDD}
-C {lab_pin.sym} 820 430 0 1 {name=l63 lab=dummy}
-C {lab_pin.sym} 820 400 0 1 {name=l64 lab=VDD}
-T {never on, balances the floor load on q} 840 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M15 l=1u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 370 0 1 {name=l65 lab=dummy}
-C {lab_pin.sym} 980 400 0 0 {name=l66 lab=inp}
-C {lab_pin.sym} 1020 430 0 1 {name=l67 lab=q}
-C {lab_pin.sym} 1020 400 0 1 {name=l68 lab=tail}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 600 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -60 580 0 0 {name=l69 lab=outm}
-C {lab_pin.sym} -60 620 0 0 {name=l70 lab=cmpb}
-C {lab_pin.sym} 60 600 0 1 {name=l71 lab=cmp}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 200 600 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 140 580 0 0 {name=l72 lab=outp}
-C {lab_pin.sym} 140 620 0 0 {name=l73 lab=cmp}
-C {lab_pin.sym} 260 600 0 1 {name=l74 lab=cmpb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l53 lab=outp}
+C {lab_pin.sym} 380 400 0 0 {name=l54 lab=clkb}
+C {lab_pin.sym} 420 430 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 420 400 0 1 {name=l56 lab=VSS}
+T {reset} 440 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 1 {name=l57 lab=tail}
+C {lab_pin.sym} 580 400 0 0 {name=l58 lab=flenb}
+C {lab_pin.sym} 620 430 0 1 {name=l59 lab=floor}
+C {lab_pin.sym} 620 400 0 1 {name=l60 lab=VDD}
+T {floor enable} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M13 l=1u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 1 {name=l61 lab=floor}
+C {lab_pin.sym} 780 400 0 0 {name=l62 lab=inn}
+C {lab_pin.sym} 820 430 0 1 {name=l63 lab=p}
+C {lab_pin.sym} 820 400 0 1 {name=l64 lab=tail}
+T {floor: extra current on the inp side, about 10 mV} 840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=l65 lab=tail}
+C {lab_pin.sym} 980 400 0 0 {name=l66 lab=VDD}
+C {lab_pin.sym} 1020 430 0 1 {name=l67 lab=dummy}
+C {lab_pin.sym} 1020 400 0 1 {name=l68 lab=VDD}
+T {never on, balances the floor load on q} 1040 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=1u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l69 lab=dummy}
+C {lab_pin.sym} -20 600 0 0 {name=l70 lab=inp}
+C {lab_pin.sym} 20 630 0 1 {name=l71 lab=q}
+C {lab_pin.sym} 20 600 0 1 {name=l72 lab=tail}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 200 600 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 140 580 0 0 {name=l73 lab=outm}
+C {lab_pin.sym} 140 620 0 0 {name=l74 lab=cmpb}
+C {lab_pin.sym} 260 600 0 1 {name=l75 lab=cmp}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 600 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 340 580 0 0 {name=l76 lab=outp}
+C {lab_pin.sym} 340 620 0 0 {name=l77 lab=cmp}
+C {lab_pin.sym} 460 600 0 1 {name=l78 lab=cmpb}

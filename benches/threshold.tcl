@@ -1,0 +1,177 @@
+set bracket_low 0.45
+set bracket_high 0.80
+set steps 7
+
+proc fail {message} {
+    puts stderr "threshold: $message"
+    exit 1
+}
+
+# halves the bracket around the flip of a trial that returns {flag nl}; an end
+# of the bracket is simulated only if no trial moved it, to save two runs
+proc bisect {trial low high steps} {
+    set at_low {}
+    set at_high {}
+    for {set k 0} {$k < $steps} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        set result [{*}$trial $middle]
+        if {[lindex $result 0]} {
+            set high $middle
+            set at_high $result
+        } else {
+            set low $middle
+            set at_low $result
+        }
+    }
+
+    if {$at_low eq ""} {
+        set at_low [{*}$trial $low]
+        if {[lindex $at_low 0] != 0} {
+            error "the flag is already set at E = $low V, the bottom of the bracket"
+        }
+    }
+    if {$at_high eq ""} {
+        set at_high [{*}$trial $high]
+        if {[lindex $at_high 0] != 1} {
+            error "the flag is still clear at E = $high V, the top of the bracket"
+        }
+    }
+    return [list $low $high [lindex $at_low 1] [lindex $at_high 1]]
+}
+
+# flag and NL(i) from what one trial printed; a missing or mid-rail value is an error
+proc parse_trial {text} {
+    foreach name {cmp nl vref supply} {
+        if {![regexp -line "^trial_$name = (\\S+)\\s*$" $text -> value($name)]
+                || ![string is double -strict $value($name)]} {
+            error "trial printed no number for $name"
+        }
+    }
+    set level [expr {$value(cmp) / $value(supply)}]
+    if {$level > 0.2 && $level < 0.8} {
+        error "cmp at [format %.3f $value(cmp)] V is neither 0 nor 1"
+    }
+    list [expr {$level >= 0.8}] [expr {$value(nl) - $value(vref)}]
+}
+
+# the figures from a finished bisection
+proc figures {low high nl_low nl_high} {
+    set flip [expr {($low + $high) / 2.0}]
+    set nl [expr {($nl_low + $nl_high) / 2.0}]
+    if {$flip <= 0} {
+        error "flip at a non-positive E"
+    }
+    set ratio [expr {$nl / $flip}]
+    list $ratio [expr {$ratio >= 0.4 && $ratio <= 0.6 ? 1 : 0}] $flip $nl
+}
+
+proc deck {energy} {
+    global env
+    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ENERGY@ $energy @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]] {threshold trial
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELLS@
+.param vr=0.2
+.param ecand=@ENERGY@
+
+vdd VDD 0 {vdd}
+
+* E from a source, through an output resistance like the integrator's
+ve esrc 0 pwl(0 {vr} 20u {vr} 40u {vr+0.3} 100u {vr+0.3} 101u {vr} 130u {vr} 150u {vr+ecand})
+re esrc e 100k
+vvref vrefsrc 0 {vr}
+rvref vrefsrc vref 10k
+
+* ib: sink of the bias block
+iref VDD ibdiode 10n
+xbias_d ibdiode ibdiode 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xbias_m ib ibdiode 0 0 sg13_lv_nmos w=1u l=4u ng=1
+
+* INIT to NL = 300 mV and integration in 20 us steps, then cycles 29 to 31 of the
+* frame at 2 kHz: compare 1, share on array 1 at code 0.995 with C_r2 = 8 units,
+* compare 2 with the floor
+vsamp samp_s 0 pwl(0 {vdd} 100u {vdd} 100.01u {0} 120u {0} 120.01u {vdd} 180u {vdd} 180.01u {0})
+vnlinit nlinit_s 0 pwl(0 {vdd} 100u {vdd} 100.01u {0})
+vcr2rst cr2rst_s 0 pwl(0 {vdd} 680u {vdd} 680.01u {0})
+vsel1_0 sel1_0_s 0 pwl(0 {vdd} 20u {vdd} 20.01u {0} 930u {0} 930.01u {vdd} 1180u {vdd} 1180.01u {0})
+vsel_off sel_off_s 0 pwl(0 {vdd} 20u {vdd} 20.01u {0})
+vsh1 sh1_s 0 pwl(0 {vdd} 20u {vdd} 20.01u {0} 930u {0} 930.01u {vdd} 1180u {vdd} 1180.01u {0})
+vhold hold_s 0 pwl(0 {0} 30u {0} 30.01u {vdd} 680u {vdd} 680.01u {0} 1430u {0} 1430.01u {vdd})
+vlclk lclk_s 0 pwl(0 {0} 430u {0} 430.01u {vdd} 680u {vdd} 680.01u {0} 1430u {0} 1430.01u {vdd} 1680u {vdd} 1680.01u {0})
+vflen flen_s 0 pwl(0 {0} 930u {0} 930.01u {vdd} 1680u {vdd} 1680.01u {0})
+vr2sh3 r2sh3_s 0 pwl(0 {0} 930u {0} 930.01u {vdd} 1180u {vdd} 1180.01u {0})
+vlow low_s 0 0
+
+* kit buffers give the phases real edges
+xb_samp samp samp_s VDD 0 sg13g2_buf_1
+xb_nlinit nlinit nlinit_s VDD 0 sg13g2_buf_1
+xb_cr2rst cr2rst cr2rst_s VDD 0 sg13g2_buf_1
+xb_sel1_0 sel1_0 sel1_0_s VDD 0 sg13g2_buf_1
+xb_sel_off sel_off sel_off_s VDD 0 sg13g2_buf_1
+xb_sh1 sh1 sh1_s VDD 0 sg13g2_buf_1
+xb_hold hold hold_s VDD 0 sg13g2_buf_1
+xb_lclk lclk lclk_s VDD 0 sg13g2_buf_1
+xb_flen flen flen_s VDD 0 sg13g2_buf_1
+xb_r2sh3 r2sh3 r2sh3_s VDD 0 sg13g2_buf_1
+xb_low low low_s VDD 0 sg13g2_buf_1
+
+xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
++ sel1_0 sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off
++ sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off
++ sh1 sel_off hold lclk flen cmp VDD 0 core
+
+.save v(cmp) v(xdut.nl) v(vref) v(VDD)
+
+.control
+set num_threads=1
+tran 0.2u 1720u 0 20u
+meas tran cmp_end find v(cmp) at=1700u
+meas tran nl_end find v(xdut.nl) at=1400u
+meas tran vref_end find v(vref) at=1400u
+meas tran supply_end find v(VDD) at=1400u
+echo "trial_cmp = $&cmp_end"
+echo "trial_nl = $&nl_end"
+echo "trial_vref = $&vref_end"
+echo "trial_supply = $&supply_end"
+.endc
+.end
+}]
+}
+
+# one trial: a deck of its own in the run folder, one ngspice run
+proc simulate {energy} {
+    global env trial_count
+    incr trial_count
+    cd $env(SIGNOFF_DIR)
+    set name trial$trial_count
+    set stream [open $name.sp w]
+    puts $stream [deck $energy]
+    close $stream
+    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
+        error "ngspice failed in trial $trial_count: $message"
+    }
+    set stream [open $name.log]
+    set text [read $stream]
+    close $stream
+    parse_trial $text
+}
+
+if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        if {![info exists env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    set trial_count 0
+    if {[catch {bisect simulate $bracket_low $bracket_high $steps} result]} {
+        fail $result
+    }
+    if {[catch {figures {*}$result} values]} {
+        fail $values
+    }
+    lassign $values ratio in_band flip nl
+    puts "e_flip_mv = [format %.2f [expr {1000 * $flip}]]"
+    puts "nl_mv = [format %.2f [expr {1000 * $nl}]]"
+    puts "r_eff = [format %.4f $ratio]"
+    puts "in_band = $in_band"
+}
