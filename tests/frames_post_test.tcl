@@ -5,19 +5,7 @@ set post [file join $root benches frames_post.tcl]
 set work [file join $root build tests frames_post]
 file delete -force $work
 file mkdir $work
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name $detail"
-    }
-}
+source [file join $root tests check.tcl]
 
 # a log as the deck prints it; changes replace or drop (value "") lines
 proc write_log {name changes} {
@@ -90,5 +78,4 @@ foreach {name changes} {
 lassign [run_post [file join $work absent.log]] code output
 check "missing log fails" [expr {$code != 0 && [figure $output flag_errors] eq ""}] $output
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -6,19 +6,7 @@ set work [file join $root build tests loopgain]
 file delete -force $work
 file mkdir $work
 set pi [expr {acos(-1)}]
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name $detail"
-    }
-}
+source [file join $root tests check.tcl]
 
 # inverting gain a0, poles f1 and f2, output resistance ro into rl at the break
 proc write_loop {folder name a0 f1 f2 ro rl {probe "x y"}} {
@@ -119,5 +107,4 @@ check "garbled file fails" [expr {$code != 0 && [figure $output pm] eq ""}] $out
 lassign [run_reader pm=wide cm=absent] code output
 check "one bad loop voids every figure" [expr {$code != 0 && [figure $output pm] eq ""}] $output
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -2,19 +2,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model vad_ref.tcl]
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name $detail"
-    }
-}
+source [file join $root tests check.tcl]
 
 proc frame_is {name nl e b1 b2 th nl_expected flag_expected} {
     lassign [vad_ref::frame $nl $e $b1 $b2 $th] next flag
@@ -67,5 +55,4 @@ check "code 16 refused" [catch {vad_ref::beta 16}]
 check "garbled energy refused" [catch {vad_ref::frame 0.02 abc 9 0 8}]
 check "negative th refused" [catch {vad_ref::ratio -1}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

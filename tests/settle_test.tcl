@@ -5,19 +5,7 @@ set script [file join $root benches settle.tcl]
 set work [file join $root build tests settle]
 file delete -force $work
 file mkdir $work
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name $detail"
-    }
-}
+source [file join $root tests check.tcl]
 
 # three columns decaying as a exp(-t/tau), sampled every 10 us to 6 ms
 proc write_decay {name amplitudes taus {extra ""}} {
@@ -73,5 +61,4 @@ check "garbled file fails" [expr {$code != 0 && [figure $output settle_ms] eq ""
 lassign [run_settle [file join $work absent.txt]] code output
 check "missing file fails" [expr {$code != 0 && [figure $output settle_ms] eq ""}] $output
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

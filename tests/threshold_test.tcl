@@ -6,19 +6,7 @@ source $script
 set work [file join $root build tests threshold]
 file delete -force $work
 file mkdir $work
-set passed 0
-set failed 0
-
-proc check {name ok {detail ""}} {
-    global passed failed
-    if {$ok} {
-        incr passed
-        puts "pass: $name"
-    } else {
-        incr failed
-        puts "FAIL: $name $detail"
-    }
-}
+source [file join $root tests check.tcl]
 
 # ideal comparator: flag once E reaches the flip, NL moved by the 0.995 share
 set calls 0
@@ -134,5 +122,4 @@ fake_ngspice $folder {exit 1}
 lassign [run_script $folder] status output
 check "script fails when ngspice fails" [expr {$status != 0 && ![string match "*r_eff =*" $output]}] $output
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
