@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pmos-input strongarm, sr latch holds cmp while clk is low} -20 -260 0 0 0.3 0.3 {}
+T {pmos-input strongarm, resets itself once decided} -20 -260 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=clk}
@@ -13,9 +13,6 @@ C {ipin.sym} -400 -180 0 0 {name=p5 lab=pb}
 C {opin.sym} -400 -150 0 1 {name=p6 lab=cmp}
 C {iopin.sym} -400 -120 0 1 {name=p7 lab=VDD}
 C {iopin.sym} -400 -90 0 1 {name=p8 lab=VSS}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 0 0 0 {name=x1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -40 0 0 0 {name=l1 lab=clk}
-C {lab_pin.sym} 40 0 0 1 {name=l2 lab=clkb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 0 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 160 0 0 0 {name=l3 lab=flen}
 C {lab_pin.sym} 240 0 0 1 {name=l4 lab=flenb}
@@ -27,7 +24,7 @@ C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
 T {100 nA while deciding: the pair stays in weak inversion, so the floor is a fixed fraction of n UT} 440 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=source}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=clkb}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=reset}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
 T {tail switch} 640 40 0 0 0.2 0.2 {}
@@ -66,31 +63,31 @@ C {lab_pin.sym} 620 230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 620 200 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l37 lab=tail}
-C {lab_pin.sym} 780 200 0 0 {name=l38 lab=clkb}
+C {lab_pin.sym} 780 200 0 0 {name=l38 lab=reset}
 C {lab_pin.sym} 820 230 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l40 lab=VSS}
 T {empties the pair channels after each decision, so the kickback on C_r1 returns} 840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l41 lab=p}
-C {lab_pin.sym} 980 200 0 0 {name=l42 lab=clkb}
+C {lab_pin.sym} 980 200 0 0 {name=l42 lab=reset}
 C {lab_pin.sym} 1020 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1020 200 0 1 {name=l44 lab=VSS}
 T {reset} 1040 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l45 lab=q}
-C {lab_pin.sym} -20 400 0 0 {name=l46 lab=clkb}
+C {lab_pin.sym} -20 400 0 0 {name=l46 lab=reset}
 C {lab_pin.sym} 20 430 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l48 lab=VSS}
 T {reset} 40 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l49 lab=outm}
-C {lab_pin.sym} 180 400 0 0 {name=l50 lab=clkb}
+C {lab_pin.sym} 180 400 0 0 {name=l50 lab=reset}
 C {lab_pin.sym} 220 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l52 lab=VSS}
 T {reset} 240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l53 lab=outp}
-C {lab_pin.sym} 380 400 0 0 {name=l54 lab=clkb}
+C {lab_pin.sym} 380 400 0 0 {name=l54 lab=reset}
 C {lab_pin.sym} 420 430 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 420 400 0 1 {name=l56 lab=VSS}
 T {reset} 440 440 0 0 0.2 0.2 {}
@@ -125,3 +122,66 @@ C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 600 0 0 {name=x4 VDD=VDD VSS=VSS prefi
 C {lab_pin.sym} 340 580 0 0 {name=l76 lab=outp}
 C {lab_pin.sym} 340 620 0 0 {name=l77 lab=cmp}
 C {lab_pin.sym} 460 600 0 1 {name=l78 lab=cmpb}
+T {sr latch, holds cmp between decisions} 140 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M22 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} -20 800 0 0 {name=l80 lab=clk}
+C {lab_pin.sym} 20 830 0 1 {name=l81 lab=pending}
+C {lab_pin.sym} 20 800 0 1 {name=l82 lab=VDD}
+T {precharge while clk is low, long to leak little} 40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 770 0 1 {name=l83 lab=pending}
+C {lab_pin.sym} 180 800 0 0 {name=l84 lab=outp}
+C {lab_pin.sym} 220 830 0 1 {name=l85 lab=agreep}
+C {lab_pin.sym} 220 800 0 1 {name=l86 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 770 0 1 {name=l87 lab=agreep}
+C {lab_pin.sym} 380 800 0 0 {name=l88 lab=cmp}
+C {lab_pin.sym} 420 830 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 420 800 0 1 {name=l90 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 1 {name=l91 lab=pending}
+C {lab_pin.sym} 580 800 0 0 {name=l92 lab=outm}
+C {lab_pin.sym} 620 830 0 1 {name=l93 lab=agreem}
+C {lab_pin.sym} 620 800 0 1 {name=l94 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M26 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 1 {name=l95 lab=agreem}
+C {lab_pin.sym} 780 800 0 0 {name=l96 lab=cmpb}
+C {lab_pin.sym} 820 830 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 820 800 0 1 {name=l98 lab=VSS}
+T {pending falls only once cmp agrees with the winning output, so the decision is captured before the reset} 180 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 800 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 1 {name=l99 lab=pending}
+C {lab_pin.sym} 1000 830 0 1 {name=l100 lab=VSS}
+T {37 fF holds pending low for the rest of the phase. it is a dynamic node because a static latch here was flipped by the simulator in large time steps.} 1000 860 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1300 600 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1240 580 0 0 {name=l101 lab=clk}
+C {lab_pin.sym} 1240 620 0 0 {name=l102 lab=pending}
+C {lab_pin.sym} 1360 600 0 1 {name=l103 lab=runb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 600 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1460 600 0 0 {name=l104 lab=runb}
+C {lab_pin.sym} 1540 600 0 1 {name=l105 lab=run}
+T {run until decided. the pair must not stay on with its tail at vdd for the rest of the clock phase, because its gate current then pulls C_r1 up by tens of mV.} 1240 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=M18 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l121 lab=pullup}
+C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=reset}
+C {lab_pin.sym} 20 1000 0 1 {name=l124 lab=VDD}
+T {starved: reset edges of several ns} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 180 1000 0 0 {name=l126 lab=run}
+C {lab_pin.sym} 220 1030 0 1 {name=l127 lab=pullup}
+C {lab_pin.sym} 220 1000 0 1 {name=l128 lab=VDD}
+T {switches on the rail side, so the starved channel charges from the rail} 240 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=l129 lab=pulldown}
+C {lab_pin.sym} 380 1000 0 0 {name=l130 lab=run}
+C {lab_pin.sym} 420 1030 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 420 1000 0 1 {name=l132 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=M21 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 1 {name=l133 lab=reset}
+C {lab_pin.sym} 580 1000 0 0 {name=l134 lab=VDD}
+C {lab_pin.sym} 620 1030 0 1 {name=l135 lab=pulldown}
+C {lab_pin.sym} 620 1000 0 1 {name=l136 lab=VSS}
+T {the reset edge is slow on purpose, so cmp has settled long before outp and outm are pulled down.} 0 1080 0 0 0.2 0.2 {}

@@ -21,12 +21,38 @@ near-field (PGA 0 dB, C_int 10 pF) and far-field (+12 dB, 40 pF).
 
 ## Results
 
-First transistor-level cut, schematic netlists (no layout yet). Every figure
-comes from `signoff sim signoff/rolvad.toml BENCH --corner typ` on this
-revision, at the typical corner (tt, 1.2 V, 27 C) unless the row says
-otherwise. Figures that miss their limit are on `signoff/pending`.
+First transistor-level cut, simulated from the schematic netlists (the core is
+not drawn yet, so it carries the wire-load estimate). Every figure is at the
+typical corner (tt, 1.2 V, 27 C) and comes from the `signoff run
+signoff/rolvad.toml` of this revision that `make test` runs; its table is
+written to `build/signoff/rolvad/spec/table.md`. No figure comes from the
+model, which is not built.
 
-RESULTS_TABLE
+| Row | Limit | Far-field (+12 dB) | Near-field (0 dB) | Bench |
+|---|---|---|---|---|
+| Flags against the reference, four frames | 0 frames | 0 | NEAR_FLAG | frames |
+| Flags against the meant pattern 0, 1, 1, 0 | 0 frames | 0 | NEAR_PATTERN | frames |
+| Supply power over a frame, IBIAS and VREF included | at most 1.7 uW | 0.85 uW | 0.83 uW | frames |
+| E of frames 1 to 4 (noise, burst, burst, noise) | | 14.5, 222.8, 223.8, 16.0 mV | NEAR_E | frames |
+| Smallest and largest E ratio of a 6 dB step, FS to -18 dBFS | 3 to 5 | 3.78 to 4.04 | 4.16 to 4.41 | energy_steps |
+| Zero-input E | -1.0 to +2.0 mV | +0.49 mV | -0.63 mV | energy_steps |
+| PGA differential phase margin, squarer load | at least 55 deg | 96.5 deg | 96.3 deg | pga_ac |
+| PGA common-mode loop phase margin | at least 45 deg | 90.3 deg | 89.6 deg | pga_ac |
+| PGA high-pass edge | 100 to 600 Hz | 178 Hz | 180 Hz | pga_ac |
+| PGA low-pass edge | 4760 to 8840 Hz | 6647 Hz | 6661 Hz | pga_ac |
+| PGA input noise, 300 Hz to 6.8 kHz (stretch) | at most 15 uV | 16.0 uV (pseudo-resistors 9.0) | | pga_noise |
+| Integrator phase margin, worst of three loads | at least 45 deg | 88.1 deg | 91.4 deg | int_ac |
+| NL buffer phase margin | at least 45 deg | 88.6 deg | | nlbuf_ac |
+| Start-up, inputs at 0 V / at the supply | at most 5 ms | 0.55 / 0.54 ms | | startup, startup_high |
+| Realized 1 - beta at code 0.95 / 0.995 | 10 % / 20 % | 3.8 % / 12.8 % (NL droop 162 uV) | | beta |
+| Threshold ratio at TH = 8, no mismatch | 0.4 to 0.6 | r_eff THRESHOLD | | threshold |
+| Sequencer bench, reset test | 0 failures, 0 unknown | 0, 0 | | seq_bench, seq_reset |
+
+At slow_cold and fast_hot the first cut does not hold yet: the squarer and the
+NL leakage fail at fast_hot, and the whole-circuit runs at slow_cold stop 1 ms
+after power-up. The open rows, with their best figures, are in
+`signoff/pending`; the review table is `doc/design_review.rst`, and the design
+failures met so far are in `doc/failures/`.
 
 ## Use
 
