@@ -42,6 +42,8 @@ cflag flag 0 50f
 
 * frames start 4.5 ms + 16 ms k after the reset release (k = 0 is INIT);
 * integration ends 14.25 ms into a frame, the share ends at 15.25 ms, FLAG is taken at 15.75 ms
+* the default abstol of 1 pA lets slow_cold stop 1 ms after the ramp
+.option abstol=1e-14
 .tran 10u 84.5m
 .save v(xdut.e) v(xdut.xcore.nl) v(flag) i(vvdd) i(vvref)
 .meas tran e_end0 find v(xdut.e) at=18.74m

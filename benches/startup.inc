@@ -19,6 +19,8 @@ xdut vdd 0 inp inn ibias vref clk rstn far_pin codes codes 0 0 0 0 0 0
 + 0 codes 0 0 0 flag rolvad
 cflag flag 0 50f
 
+* the default abstol of 1 pA lets slow_cold stop 1 ms after the ramp
+.option abstol=1e-14
 .tran 5u 6m
 .save v(xdut.vop) v(xdut.von) v(xdut.vcm) v(xdut.e) v(xdut.xcore.nlh) v(vref)
 

@@ -65,9 +65,9 @@ proc figures {low high nl_low nl_high} {
     list $ratio [expr {$ratio >= 0.4 && $ratio <= 0.6 ? 1 : 0}] $flip $nl
 }
 
-proc deck {energy} {
+proc deck {energy step} {
     global env
-    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ENERGY@ $energy @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]] {threshold trial
+    return [string map [list @STEP@ $step @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ENERGY@ $energy @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]] {threshold trial
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
@@ -124,7 +124,7 @@ xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
 
 .control
 set num_threads=1
-tran 0.2u 1720u 0 20u
+tran 0.2u 1720u 0 @STEP@
 meas tran cmp_end find v(cmp) at=1700u
 meas tran nl_end find v(xdut.nl) at=1400u
 meas tran vref_end find v(vref) at=1400u
@@ -138,17 +138,28 @@ echo "trial_supply = $&supply_end"
 }]
 }
 
-# one trial: a deck of its own in the run folder, one ngspice run
+# one trial: a deck of its own in the run folder, one ngspice run. A run that
+# stops with 'timestep too small' at a latch edge is repeated with a finer step
+# limit; some slow_cold samples need it, and the result does not depend on it.
 proc simulate {energy} {
-    global env trial_count
+    global env trial_count retried
     incr trial_count
     cd $env(SIGNOFF_DIR)
     set name trial$trial_count
-    set stream [open $name.sp w]
-    puts $stream [deck $energy]
-    close $stream
-    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
-        error "ngspice failed in trial $trial_count: $message"
+    foreach step {5u 1u 0.5u} {
+        set stream [open $name.sp w]
+        puts $stream [deck $energy $step]
+        close $stream
+        if {![catch {exec ngspice -b $name.sp >& $name.log} message]} {
+            break
+        }
+        set stream [open $name.log]
+        set text [read $stream]
+        close $stream
+        if {![string match "*Timestep too small*" $text] || $step eq "0.5u"} {
+            error "ngspice failed in trial $trial_count: $message"
+        }
+        incr retried
     }
     set stream [open $name.log]
     set text [read $stream]
@@ -163,6 +174,7 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
         }
     }
     set trial_count 0
+    set retried 0
     if {[catch {bisect simulate $bracket_low $bracket_high $steps} result]} {
         fail $result
     }
@@ -174,4 +186,5 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
     puts "nl_mv = [format %.2f [expr {1000 * $nl}]]"
     puts "r_eff = [format %.4f $ratio]"
     puts "in_band = $in_band"
+    puts "retried_trials = $retried"
 }

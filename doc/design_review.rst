@@ -4,9 +4,9 @@ Design review
 The plan was reviewed twice before any circuit existed, by reading only. The
 first round (R1 to R10) corrected the architecture before the blocks were
 built. The second round (S1 to S5) was taken up with the first transistor-level
-cut. Each row names the test or run that covers it. Status gives what that run
-shows now; "open" means the covering run exists but does not yet pass, and the
-row is on ``signoff/pending``.
+cut. Each row names the test or run that covers it. Status gives what the
+``signoff run signoff/rolvad.toml`` of this revision shows, on the schematic
+netlists; a row still open is on ``signoff/pending`` with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ row is on ``signoff/pending``.
        1.6/0.4 nA by FAR so both ranges share one E scale; summing-node
        leakage at most 0.2 pA.
      - ``energy_steps`` row ``e_zero`` (both ranges, every corner)
-     - see table
+     - met at typ (+0.49 mV far, -0.63 mV near); open at slow_cold and fast_hot
    * - R2
      - Zero input, typical: replica gates at VCM and pair gates at the PGA
        output common mode, and drains at different voltages, give hundreds of
@@ -37,7 +37,7 @@ row is on ``signoff/pending``.
        and mirror cascoded with drains at VREF; SWAP exchanges pair and
        replica.
      - ``energy_steps`` row ``e_zero``
-     - see table
+     - met at typ; open at the corners with R1
    * - R3
      - Beta bench at fast_hot, code 0.995: common-node parasitics, ten unit
        switches and droop add up to about 23 % against 20 %.
@@ -45,20 +45,20 @@ row is on ``signoff/pending``.
      - Each unit samples E through its own switch; the common node is held at
        NL by the NL buffer until the share.
      - ``beta`` rows ``beta_095``, ``beta_0995`` (``droop_uv`` printed)
-     - see table
+     - met at typ and slow_cold; open at fast_hot (NL gate leakage about 1 pA)
    * - R4
      - PGA low-pass edge placed at beta x GBW lands at 9.2 to 11 kHz, above
        8.84 kHz.
      - major
      - beta x GBW about 5.1 kHz, input gate capacitance counted in beta.
      - ``pga_ac`` row ``pga_flp``
-     - see table
+     - met at every corner (4965 to 7970 Hz)
    * - R5
      - Pseudo-resistors of 1 GOhm on 0.64 pF give 18.4 uV rms of input noise.
      - minor
      - C_f = 2.5 pF, C_in = 10 pF a side, R_pr about 250 MOhm.
      - ``pga_noise`` stretch row (``vn_pr_uv`` printed)
-     - see table
+     - 16.0 uV, 9.0 uV of it from the pseudo-resistors; stretch row missed
    * - R6
      - Threshold bench at slow_cold: the flip lies at 0.70 to 0.95 V, above
        the planned 0.8 V input range, so good samples void the row.
@@ -66,7 +66,7 @@ row is on ``signoff/pending``.
      - Core range 0.2 to 1.0 V at 1.08 V with transmission gates; bisection
        bracketed at VREF + 0.45 to 0.80 V, failing when not bracketed.
      - ``threshold`` row ``threshold_mc``
-     - see table
+     - met: 40 of 40 samples in band at slow_cold, r_eff 0.484 to 0.537
    * - R7
      - Power-up leaves C_NL below VREF, so FLAG stays high for up to 19 s of
        silence.
@@ -74,7 +74,7 @@ row is on ``signoff/pending``.
      - RSTN low ties C_NL and the arrays to the integrator output in reset;
        the first frame after reset is an INIT frame (NL(0) = E(0), FLAG 0).
      - ``frames`` (NL0), ``seq_bench``, ``startup``
-     - see table
+     - fixed: NL0 equals E0 in ``frames``; ``seq_bench`` passes; ``startup`` met at typ
    * - R8
      - In silence compare 2 weighs 0.5 mV against a 10 mV latch offset, so
        about half of all parts flag silence.
@@ -96,7 +96,7 @@ row is on ``signoff/pending``.
      - minor
      - B1 = 0.995, B2 = 0.95, noise E about 20 mV, bursts about 200 mV.
      - ``frames`` rows ``pattern_far``, ``pattern_near``
-     - see table
+     - met at typ in both ranges
    * - S1
      - Fast_hot, code 0.995, silence: 50 fA of NL leakage is 86 uV a frame,
        which the share returns only 0.5 % of, so NL settles 17 mV below E
@@ -106,7 +106,8 @@ row is on ``signoff/pending``.
        15 uV or less for code 0.995; start ``silence`` at the equilibrium
        NL computed from the measured error.
      - ``beta`` (``droop_uv``), ``silence`` at fast_hot
-     - not built (rule kept for the silence bench)
+     - open: ``beta`` shows 162 uV of NL droop over the hold at typ; the
+       silence bench is not built
    * - S2
      - C_r2 floats behind an open switch for 14.75 ms; 4 pA of leakage at
        fast_hot moves V_F by 74 mV and flips a frame.
@@ -123,7 +124,7 @@ row is on ``signoff/pending``.
      - Settling is measured against VCM and VREF, with the inputs at 0 V
        (``startup``) and at the supply (``startup_high``).
      - ``startup``, ``startup_high``
-     - see table
+     - met at typ (0.55 and 0.54 ms); at slow_cold the PGA common mode ends 10.6 mV from vcm
    * - S4
      - SWAP at 1 kHz, in phase with a 1 kHz input, turns pair mismatch into an
        E error of up to 38 % at -18 dBFS.

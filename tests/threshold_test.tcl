@@ -122,4 +122,37 @@ fake_ngspice $folder {exit 1}
 lassign [run_script $folder] status output
 check "script fails when ngspice fails" [expr {$status != 0 && ![string match "*r_eff =*" $output]}] $output
 
+# a step that stops at a latch edge is repeated finer; one that always stops fails
+set folder [file join $work stiff]
+file mkdir $folder
+fake_ngspice $folder {
+set deck [open [lindex $argv 1]]
+set text [read $deck]
+close $deck
+regexp -line {^\.param ecand=(\S+)} $text -> energy
+if {[regexp -line {^tran \S+ \S+ 0 5u$} $text]} {
+    puts "doAnalyses: TRAN:  Timestep too small; time = 0.00143, timestep = 6e-18: trouble with node \"e\""
+    exit 1
+}
+puts "trial_cmp = [expr {$energy >= 0.62 ? 1.2 : 0.0}]"
+puts "trial_nl = [expr {0.2 + 0.995 * 0.3 + 0.005 * $energy}]"
+puts "trial_vref = 0.2"
+puts "trial_supply = 1.2"
+}
+lassign [run_script $folder] status output
+set reported ""
+regexp -line {^r_eff = (\S+)$} $output -> reported
+set retried ""
+regexp -line {^retried_trials = (\S+)$} $output -> retried
+check "stiff trials repeated with a finer step" [expr {$status == 0 && $reported ne "" && abs($reported - $expected) < 0.003 && $retried > 0}] "$status $output"
+
+set folder [file join $work always_stiff]
+file mkdir $folder
+fake_ngspice $folder {
+puts "doAnalyses: TRAN:  Timestep too small; time = 0.00143, timestep = 6e-18: trouble with node \"e\""
+exit 1
+}
+lassign [run_script $folder] status output
+check "script fails when every step limit stops" [expr {$status != 0 && ![string match "*r_eff =*" $output]}] $output
+
 finish

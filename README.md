@@ -30,10 +30,10 @@ model, which is not built.
 
 | Row | Limit | Far-field (+12 dB) | Near-field (0 dB) | Bench |
 |---|---|---|---|---|
-| Flags against the reference, four frames | 0 frames | 0 | NEAR_FLAG | frames |
-| Flags against the meant pattern 0, 1, 1, 0 | 0 frames | 0 | NEAR_PATTERN | frames |
+| Flags against the reference, four frames | 0 frames | 0 | 0 | frames |
+| Flags against the meant pattern 0, 1, 1, 0 | 0 frames | 0 | 0 | frames |
 | Supply power over a frame, IBIAS and VREF included | at most 1.7 uW | 0.85 uW | 0.83 uW | frames |
-| E of frames 1 to 4 (noise, burst, burst, noise) | | 14.5, 222.8, 223.8, 16.0 mV | NEAR_E | frames |
+| E of frames 1 to 4 (noise, burst, burst, noise) | | 14.5, 223.0, 224.0, 16.0 mV | 12.1, 209.0, 210.4, 13.2 mV | frames |
 | Smallest and largest E ratio of a 6 dB step, FS to -18 dBFS | 3 to 5 | 3.78 to 4.04 | 4.16 to 4.41 | energy_steps |
 | Zero-input E | -1.0 to +2.0 mV | +0.49 mV | -0.63 mV | energy_steps |
 | PGA differential phase margin, squarer load | at least 55 deg | 96.5 deg | 96.3 deg | pga_ac |
@@ -45,12 +45,14 @@ model, which is not built.
 | NL buffer phase margin | at least 45 deg | 88.6 deg | | nlbuf_ac |
 | Start-up, inputs at 0 V / at the supply | at most 5 ms | 0.55 / 0.54 ms | | startup, startup_high |
 | Realized 1 - beta at code 0.95 / 0.995 | 10 % / 20 % | 3.8 % / 12.8 % (NL droop 162 uV) | | beta |
-| Threshold ratio at TH = 8, no mismatch | 0.4 to 0.6 | r_eff THRESHOLD | | threshold |
+| Threshold ratio at TH = 8, 40 mismatch samples at slow_cold (1.08 V, 0 C) | 0.4 to 0.6 in 38 samples | 40 in band, r_eff 0.484 to 0.537 | | threshold |
 | Sequencer bench, reset test | 0 failures, 0 unknown | 0, 0 | | seq_bench, seq_reset |
 
-At slow_cold and fast_hot the first cut does not hold yet: the squarer and the
-NL leakage fail at fast_hot, and the whole-circuit runs at slow_cold stop 1 ms
-after power-up. The open rows, with their best figures, are in
+The corners are not closed yet. At slow_cold (1.08 V, 0 C) the frames still
+give the right flags, but the energy steps, the zero-input E and the PGA's
+common mode after start-up miss their rows. At fast_hot (1.32 V, 70 C) the
+squarer's devices leak more than I0 and NL leaks about 1 pA, so the energy
+rows, beta and one frame fail. The open rows, with their best figures, are in
 `signoff/pending`; the review table is `doc/design_review.rst`, and the design
 failures met so far are in `doc/failures/`.
 
