@@ -95,15 +95,22 @@ proc run_script {folder} {
 
 set folder [file join $work good]
 file mkdir $folder
-fake_ngspice $folder {
+# flip at 0.62 V; a stiff run first fails at the 5 us step limit
+set flip_at_062 {
 set deck [open [lindex $argv 1]]
-regexp -line {^\.param ecand=(\S+)} [read $deck] -> energy
+set text [read $deck]
 close $deck
+regexp -line {^\.param ecand=(\S+)} $text -> energy
+if {$stiff && [regexp -line {^tran \S+ \S+ 0 5u$} $text]} {
+    puts "doAnalyses: TRAN:  Timestep too small; time = 0.00143, timestep = 6e-18: trouble with node \"e\""
+    exit 1
+}
 puts "trial_cmp = [expr {$energy >= 0.62 ? 1.2 : 0.0}]"
 puts "trial_nl = [expr {0.2 + 0.995 * 0.3 + 0.005 * $energy}]"
 puts "trial_vref = 0.2"
 puts "trial_supply = 1.2"
 }
+fake_ngspice $folder "set stiff 0\n$flip_at_062"
 lassign [run_script $folder] status output
 set reported ""
 regexp -line {^r_eff = (\S+)$} $output -> reported
@@ -125,20 +132,7 @@ check "script fails when ngspice fails" [expr {$status != 0 && ![string match "*
 # a step that stops at a latch edge is repeated finer; one that always stops fails
 set folder [file join $work stiff]
 file mkdir $folder
-fake_ngspice $folder {
-set deck [open [lindex $argv 1]]
-set text [read $deck]
-close $deck
-regexp -line {^\.param ecand=(\S+)} $text -> energy
-if {[regexp -line {^tran \S+ \S+ 0 5u$} $text]} {
-    puts "doAnalyses: TRAN:  Timestep too small; time = 0.00143, timestep = 6e-18: trouble with node \"e\""
-    exit 1
-}
-puts "trial_cmp = [expr {$energy >= 0.62 ? 1.2 : 0.0}]"
-puts "trial_nl = [expr {0.2 + 0.995 * 0.3 + 0.005 * $energy}]"
-puts "trial_vref = 0.2"
-puts "trial_supply = 1.2"
-}
+fake_ngspice $folder "set stiff 1\n$flip_at_062"
 lassign [run_script $folder] status output
 set reported ""
 regexp -line {^r_eff = (\S+)$} $output -> reported
