@@ -140,7 +140,7 @@ echo "trial_supply = $&supply_end"
 
 # one trial: a deck of its own in the run folder, one ngspice run. A run that
 # stops with 'timestep too small' at a latch edge is repeated with a finer step
-# limit; some slow_cold samples need it, and the result does not depend on it.
+# limit, which some slow_cold samples need.
 proc simulate {energy} {
     global env trial_count retried
     incr trial_count
@@ -150,20 +150,18 @@ proc simulate {energy} {
         set stream [open $name.sp w]
         puts $stream [deck $energy $step]
         close $stream
-        if {![catch {exec ngspice -b $name.sp >& $name.log} message]} {
-            break
-        }
+        set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
         set stream [open $name.log]
         set text [read $stream]
         close $stream
+        if {!$failed} {
+            break
+        }
         if {![string match "*Timestep too small*" $text] || $step eq "0.5u"} {
             error "ngspice failed in trial $trial_count: $message"
         }
         incr retried
     }
-    set stream [open $name.log]
-    set text [read $stream]
-    close $stream
     parse_trial $text
 }
 
