@@ -9,10 +9,13 @@ vvdd vdd 0 pwl(0 0 100u {vdd})
 vvref vref 0 0.2
 ibias vdd ibias 10n
 
-* microphone: 0.6 V common mode, near-field four times the far-field level, 1 k each side
-vcommon common 0 0.6
-eplus splus common signal 0 {0.5*(4-3*far)}
-eminus sminus common signal 0 {-0.5*(4-3*far)}
+* microphone: near-field four times the far-field level, 1 k each side
+* the sides sit 50 mV apart about 0.6 V, the widest the inputs allow, so a range
+* switch that moves after the PGA reset would show in NL0
+vcommon_p common_p 0 0.625
+vcommon_n common_n 0 0.575
+eplus splus common_p signal 0 {0.5*(4-3*far)}
+eminus sminus common_n signal 0 {-0.5*(4-3*far)}
 rplus splus inp 1k
 rminus sminus inn 1k
 
@@ -41,10 +44,10 @@ xdut vdd 0 inp inn ibias vref clk rstn far_pin b1_3 b1_2 b1_1 b1_0 b2_3 b2_2 b2_
 cflag flag 0 50f
 
 * frames start 4.5 ms + 16 ms k after the reset release (k = 0 is INIT);
-* integration ends 14.25 ms into a frame, the share ends at 15.25 ms, FLAG is taken at 15.75 ms
+* integration ends 14.25 ms into a frame, the share ends at 15.25 ms, and FLAG is taken as the next frame begins
 * the default abstol of 1 pA lets slow_cold stop 1 ms after the ramp
 .option abstol=1e-14
-.tran 10u 84.5m
+.tran 10u 84.8m
 .save v(xdut.e) v(xdut.xcore.nl) v(flag) i(vvdd) i(vvref)
 .meas tran e_end0 find v(xdut.e) at=18.74m
 .meas tran nl_end0 find v(xdut.xcore.nl) at=19.9m
@@ -54,22 +57,22 @@ cflag flag 0 50f
 .meas tran nl_end1 find v(xdut.xcore.nl) at=35.9m
 .meas tran E1 param='e_end1-0.2'
 .meas tran NL1 param='nl_end1-0.2'
-.meas tran flag_v1 find v(flag) at=36.45m
+.meas tran flag_v1 find v(flag) at=36.7m
 .meas tran e_end2 find v(xdut.e) at=50.74m
 .meas tran nl_end2 find v(xdut.xcore.nl) at=51.9m
 .meas tran E2 param='e_end2-0.2'
 .meas tran NL2 param='nl_end2-0.2'
-.meas tran flag_v2 find v(flag) at=52.45m
+.meas tran flag_v2 find v(flag) at=52.7m
 .meas tran e_end3 find v(xdut.e) at=66.74m
 .meas tran nl_end3 find v(xdut.xcore.nl) at=67.9m
 .meas tran E3 param='e_end3-0.2'
 .meas tran NL3 param='nl_end3-0.2'
-.meas tran flag_v3 find v(flag) at=68.45m
+.meas tran flag_v3 find v(flag) at=68.7m
 .meas tran e_end4 find v(xdut.e) at=82.74m
 .meas tran nl_end4 find v(xdut.xcore.nl) at=83.9m
 .meas tran E4 param='e_end4-0.2'
 .meas tran NL4 param='nl_end4-0.2'
-.meas tran flag_v4 find v(flag) at=84.45m
+.meas tran flag_v4 find v(flag) at=84.7m
 .meas tran b1_code param='b1code'
 .meas tran b2_code param='b2code'
 .meas tran th_code param='thcode'

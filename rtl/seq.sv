@@ -24,7 +24,8 @@ module seq (
     output logic [9:0] sel2,
     output logic       sh1,
     output logic       sh2,
-    output logic       hold,
+    output logic       hold1,
+    output logic       hold2,
     output logic       lclk,
     output logic       flen,
     output logic       flag
@@ -90,21 +91,24 @@ module seq (
 
     // window marks at the rising edge, for the cycle that begins
     logic int_rise, pga_rise, samp_rise, nlinit_rise, cr2_rise, share_rise, cmp_rise, flen_rise, rel_rise;
-    logic int_fall, pga_fall, samp_fall, nlinit_fall, cr2_fall, share_fall, cmp_fall, flen_fall, rel_fall;
+    logic int_fall, pga_fall, samp_fall, nlinit_fall, cr2_fall, share_fall, cmp_fall, rel_fall, late_fall;
 
+    // The INIT frame resets the PGA in cycle 0 too, because far_q leaves its
+    // reset value on the edge that starts the frame and moves three input
+    // units per side; with the inputs apart that charge must not reach E(0).
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
             {int_rise, pga_rise, samp_rise, nlinit_rise, cr2_rise} <= '0;
             {share_rise, cmp_rise, flen_rise, rel_rise} <= '0;
         end else if (go) begin
             int_rise    <= start;
-            pga_rise    <= start && kind_new == BLANK;
+            pga_rise    <= start && kind_new != NORMAL;
             samp_rise   <= next <= 5'd28;
             nlinit_rise <= next <= 5'd28 && kind_at == INIT;
             cr2_rise    <= next <= 5'd29;
             share_rise  <= next == 5'd30 && kind_at == NORMAL;
-            cmp_rise    <= (next == 5'd29 || next == 5'd31) && kind_at == NORMAL;
-            flen_rise   <= next >= 5'd30 && kind_at == NORMAL;
+            cmp_rise    <= next == 5'd29 && kind_at == NORMAL;
+            flen_rise   <= next == 5'd31 && kind_at == NORMAL;
             rel_rise    <= next == 5'd31;
         end
 
@@ -112,7 +116,7 @@ module seq (
     always_ff @(negedge clk or negedge rstn)
         if (!rstn) begin
             {int_fall, pga_fall, samp_fall, nlinit_fall, cr2_fall} <= '0;
-            {share_fall, cmp_fall, flen_fall, rel_fall} <= '0;
+            {share_fall, cmp_fall, rel_fall, late_fall} <= '0;
         end else begin
             int_fall    <= int_rise;
             pga_fall    <= pga_rise;
@@ -121,22 +125,20 @@ module seq (
             cr2_fall    <= cr2_rise && cycle == 5'd29;
             share_fall  <= share_rise;
             cmp_fall    <= cmp_rise;
-            flen_fall   <= flen_rise && cycle == 5'd31;
-            rel_fall    <= run && (cycle == 5'd29 || cycle == 5'd30);
+            rel_fall    <= run && kind == NORMAL && (cycle == 5'd29 || cycle == 5'd30);
+            late_fall   <= run && kind == NORMAL && cycle == 5'd31;
         end
 
-    // decisions: array at the fall of cycle 29, flag at the fall of cycle 31
+    // decisions: array at the fall of cycle 29, flag at the rise of the next cycle 0
     logic sel;
 
     always_ff @(negedge clk or negedge rstn)
-        if (!rstn) begin
-            sel  <= 1'b0;
-            flag <= 1'b0;
-        end else if (cmp_rise && cycle == 5'd29) begin
-            sel <= cmp;
-        end else if (cmp_rise && cycle == 5'd31) begin
-            flag <= cmp;
-        end
+        if (!rstn)                           sel <= 1'b0;
+        else if (cmp_rise && cycle == 5'd29) sel <= cmp;
+
+    always_ff @(posedge clk or negedge rstn)
+        if (!rstn)          flag <= 1'b0;
+        else if (late_fall) flag <= cmp;
 
     // squarer pair and replica exchanged at mid integration, back after it
     always_ff @(negedge clk or negedge rstn)
@@ -156,9 +158,11 @@ module seq (
         cr2rst  = !run | (cr2_rise & ~cr2_fall);
         sh1     = !run | (share & sel);
         sh2     = !run | (share & ~sel);
-        hold    = run & ~(rel_fall & ~rel_rise);
-        lclk    = run & cmp_rise & ~cmp_fall;
-        flen    = run & flen_rise & ~flen_fall;
+        hold1   = run & ~(rel_fall & ~rel_rise & sel);
+        hold2   = run & ~(rel_fall & ~rel_rise & ~sel);
+        // compare 1 in the high half of cycle 29, compare 2 in the low half of cycle 31
+        lclk    = run & (cmp_rise & ~cmp_fall | late_fall & ~int_rise);
+        flen    = run & flen_rise;
         for (int b = 0; b < 5; b++)
             r2sh[b] = run & share & th_q[b];
         for (int j = 0; j < 10; j++) begin

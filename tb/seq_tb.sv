@@ -10,7 +10,7 @@ module seq_tb;
     logic       clk = 1'b0, rstn = 1'b0, far = 1'b1, cmp = 1'b0;
     logic [3:0] b1 = 4'd9, b2 = 4'd0;
     logic [4:0] th = 5'd8;
-    logic       pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, sh1, sh2, hold, lclk, flen, flag;
+    logic       pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, sh1, sh2, hold1, hold2, lclk, flen, flag;
     logic [4:0] r2sh;
     logic [9:0] sel1, sel2;
 
@@ -62,6 +62,24 @@ module seq_tb;
         cmp = flen ? vf >= nl + FLOOR : vf > nl;
     end
 
+    // the range may change only while the PGA is in reset
+    always @(far_q) begin
+        #1us;
+        expect_bit("pga_rst while far_q changes", pga_rst, 1'b1);
+    end
+
+    // no switch of the core moves while the latch decides
+    always @(posedge lclk) begin : still
+        logic [32:0] switches;
+        switches = {samp, nlinit, cr2rst, r2sh, sel1, sel2, sh1, sh2, hold1, hold2, flen};
+        #(HALF - 1us);
+        checks++;
+        if ({samp, nlinit, cr2rst, r2sh, sel1, sel2, sh1, sh2, hold1, hold2, flen} !== switches) begin
+            failures++;
+            $display("FAIL %0t: a core switch moved while lclk was high", $time);
+        end
+    end
+
     // frame table
     typedef enum {NORMAL, INIT, BLANK} kind_t;
 
@@ -72,18 +90,20 @@ module seq_tb;
 
     task automatic check_outputs(input kind_t kind, input int cycle, input bit high, input bit chosen1,
                                  input int units1, input int units2, input logic [4:0] th_q);
-        bit normal, share;
-        normal = kind == NORMAL;
-        share  = normal && cycle == 30 && high;
+        bit normal, share, released;
+        normal   = kind == NORMAL;
+        share    = normal && cycle == 30 && high;
+        released = normal && (cycle == 29 && !high || cycle == 30);
         expect_bit("int_rst", int_rst, cycle == 0 && high);
-        expect_bit("pga_rst", pga_rst, kind == BLANK && cycle == 0 && high);
+        expect_bit("pga_rst", pga_rst, kind != NORMAL && cycle == 0 && high);
         expect_bit("samp", samp, in_window(cycle, high, 0, 28));
         expect_bit("nlinit", nlinit, kind == INIT && in_window(cycle, high, 0, 28));
         expect_bit("cr2rst", cr2rst, in_window(cycle, high, 0, 29));
         expect_bit("swap", swap, cycle >= 15 && cycle < 31 || cycle == 14 && !high || cycle == 31 && high);
-        expect_bit("lclk", lclk, normal && high && (cycle == 29 || cycle == 31));
-        expect_bit("flen", flen, normal && in_window(cycle, high, 30, 31));
-        expect_bit("hold", hold, !(cycle == 29 && !high || cycle == 30));
+        expect_bit("lclk", lclk, normal && (cycle == 29 && high || cycle == 31 && !high));
+        expect_bit("flen", flen, normal && cycle == 31);
+        expect_bit("hold1", hold1, !(released && chosen1));
+        expect_bit("hold2", hold2, !(released && !chosen1));
         expect_bit("sh1", sh1, share && chosen1);
         expect_bit("sh2", sh2, share && !chosen1);
         for (int j = 0; j < 10; j++) begin
@@ -97,18 +117,59 @@ module seq_tb;
         return code > 9 ? 1 : 10 - code;
     endfunction
 
-    // reference equations, as the frame's flag must come out
+    // reference equations; flag_ref is what FLAG must show now, flag_next
+    // what it must show once the next frame has begun
     real nl_ref;
-    bit  flag_ref;
+    bit  flag_ref = 1'b0, flag_next = 1'b0;
+
+    task automatic run_frame(input kind_t kind, input int frame);
+        bit   chosen1;
+        int   units1, units2;
+        logic [4:0] th_q;
+
+        units1 = units_of(b1);
+        units2 = units_of(b2);
+        th_q   = th;
+        if (kind == INIT) nl_ref = energy[frame];
+        for (int cycle = 0; cycle < 32; cycle++) begin
+            if (cycle > 0) @(posedge clk);
+            #2us;
+            if (cycle == 0) begin
+                expect_bit("far_q", far_q, far);
+                flag_ref = flag_next;
+            end
+            if (cycle == 29) chosen1 = energy[frame] > nl_ref;
+            check_outputs(kind, cycle, 1'b1, chosen1, units1, units2, th_q);
+            expect_bit("flag", flag, flag_ref);
+            @(negedge clk);
+            #2us;
+            check_outputs(kind, cycle, 1'b0, chosen1, units1, units2, th_q);
+            expect_bit("flag", flag, flag_ref);
+
+            // inputs move in mid frame, away from the sampling edge
+            if (cycle == 16 && frame == 5) far = 1'b0;
+            if (cycle == 16 && frame == 8) begin
+                b1 = 4'd12;
+                b2 = 4'd3;
+                th = 5'd16;
+            end
+        end
+        if (kind == NORMAL) begin : update
+            real beta;
+            beta = chosen1 ? 0.950 + 0.005 * (10 - units1) : 0.950 + 0.005 * (10 - units2);
+            nl_ref    = beta * nl_ref + (1 - beta) * energy[frame];
+            flag_next = 8.0 / (8 + th_q) * energy[frame] >= nl_ref + FLOOR;
+            $display("frame %0d: E %.3f NL %.5f model NL %.5f flag %b", frame, energy[frame], nl_ref, nl, flag_next);
+        end
+    endtask
 
     initial begin
         kind_t kind;
-        bit    chosen1, first;
-        int    units1, units2, frame;
+        bit    first;
+        int    frame;
         logic  far_last;
-        logic [4:0] th_q;
 
-        energy = '{0.020, 0.020, 0.200, 0.200, 0.010, 0.020, 0.300, 0.015, 0.015, 0.400, 0.400, 0.030};
+        energy = '{0.020, 0.020, 0.200, 0.200, 0.010, 0.020, 0.300, 0.015, 0.015, 0.400, 0.400, 0.030, 0.020};
         #(3 * HALF + 10us);
         rstn = 1'b1;
 
@@ -123,39 +184,13 @@ module seq_tb;
             else                       kind = NORMAL;
             first    = 1'b0;
             far_last = far;
-            units1   = units_of(b1);
-            units2   = units_of(b2);
-            th_q     = th;
-            if (kind == INIT) nl_ref = energy[frame];
-            for (int cycle = 0; cycle < 32; cycle++) begin
-                if (cycle > 0) @(posedge clk);
-                #2us;
-                if (cycle == 0) expect_bit("far_q", far_q, far);
-                if (cycle == 30) chosen1 = energy[frame] > nl_ref;
-                check_outputs(kind, cycle, 1'b1, chosen1, units1, units2, th_q);
-                @(negedge clk);
-                #2us;
-                check_outputs(kind, cycle, 1'b0, chosen1, units1, units2, th_q);
-
-                // inputs move in mid frame, away from the sampling edge
-                if (cycle == 16 && frame == 5) far = 1'b0;
-                if (cycle == 16 && frame == 8) begin
-                    b1 = 4'd12;
-                    b2 = 4'd3;
-                    th = 5'd16;
-                end
-            end
-            if (kind == NORMAL) begin : update
-                real beta;
-                beta = chosen1 ? 0.950 + 0.005 * (10 - units1) : 0.950 + 0.005 * (10 - units2);
-                nl_ref   = beta * nl_ref + (1 - beta) * energy[frame];
-                flag_ref = 8.0 / (8 + th_q) * energy[frame] >= nl_ref + FLOOR;
-                expect_bit($sformatf("flag of frame %0d", frame), flag, flag_ref);
-                $display("frame %0d: E %.3f NL %.5f model NL %.5f flag %b", frame, energy[frame], nl_ref, nl, flag);
-            end else if (kind == INIT && frame == 0) begin
-                expect_bit("flag after reset", flag, 1'b0);
-            end
+            run_frame(kind, frame);
         end
+
+        // the last flag is taken as the next frame begins
+        @(posedge clk);
+        #2us;
+        expect_bit("flag of the last frame", flag, flag_next);
 
         // reset in mid frame closes every switch onto the integrator output
         #(5 * HALF);
@@ -165,9 +200,21 @@ module seq_tb;
         expect_bit("nlinit in reset", nlinit, 1'b1);
         expect_bit("sh1 in reset", sh1, 1'b1);
         expect_bit("sel2[9] in reset", sel2[9], 1'b1);
-        expect_bit("hold in reset", hold, 1'b0);
+        expect_bit("hold1 in reset", hold1, 1'b0);
+        expect_bit("hold2 in reset", hold2, 1'b0);
         expect_bit("lclk in reset", lclk, 1'b0);
+        expect_bit("flen in reset", flen, 1'b0);
         expect_bit("flag in reset", flag, 1'b0);
+        expect_bit("far_q in reset", far_q, 1'b0);
+
+        // release in far-field: the INIT frame resets the PGA while far_q is loaded
+        far = 1'b1;
+        flag_next = 1'b0;
+        #(3 * HALF);
+        rstn = 1'b1;
+        @(posedge clk);
+        @(posedge clk);
+        run_frame(INIT, 12);
 
         $display("%0d checks", checks);
         $display("failures = %0d", failures);
