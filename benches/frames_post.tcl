@@ -1,5 +1,5 @@
 # usage: tclsh benches/frames_post.tcl [-log RUN_LOG] [-pattern 0110]
-# reads the frames deck's measures and judges its flags against the reference equations
+# reads the frames deck's measures and judges its flags and NL chain against the reference equations
 
 source [file join [file dirname [info script]] .. model vad_ref.tcl]
 
@@ -69,9 +69,11 @@ lassign $codes b1 b2 th
 
 set nl0 [value nl0]
 set energies {}
+set levels {}
 set flags {}
 for {set k 1} {$k <= 4} {incr k} {
     lappend energies [value e$k]
+    lappend levels [value nl$k]
     set level [expr {[value flag_v$k] / $vdd}]
     if {$level >= 0.9} {
         lappend flags 1
@@ -82,14 +84,19 @@ for {set k 1} {$k <= 4} {incr k} {
     }
 }
 
-set reference [lmap pair [vad_ref::run $nl0 $energies $b1 $b2 $th] {lindex $pair 1}]
+# the NL chain is judged against the reference fed with the measured NL0 and E
+set reference [vad_ref::run $nl0 $energies $b1 $b2 $th]
 set flag_errors 0
 set pattern_errors 0
+set nl_err 0.0
 set lines {}
-foreach flag $flags want $reference meant [split $pattern ""] k {1 2 3 4} {
-    lappend lines "FLAG$k = $flag" "ref_flag$k = $want"
+foreach pair $reference level $levels flag $flags meant [split $pattern ""] k {1 2 3 4} {
+    lassign $pair want_nl want
+    lappend lines "FLAG$k = $flag" "ref_flag$k = $want" [format "ref_nl%d_mv = %.4f" $k [expr {$want_nl*1e3}]]
     incr flag_errors [expr {$flag != $want}]
     incr pattern_errors [expr {$flag != $meant}]
+    set nl_err [expr {max($nl_err, abs($level - $want_nl))}]
 }
 lappend lines "flag_errors = $flag_errors" "pattern_errors = $pattern_errors"
+lappend lines [format "nl_err_mv = %.4f" [expr {$nl_err*1e3}]]
 puts [join $lines "\n"]

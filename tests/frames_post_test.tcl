@@ -63,6 +63,20 @@ check "pattern counted apart" [expr {[figure $output flag_errors] eq "0" && [fig
 lassign [run_post [write_log low_supply {vdd_v 1.08 flag_v2 1.0 flag_v3 1.0}] -pattern 0100] code output
 check "low supply levels and pattern option" [expr {[figure $output FLAG2] eq "1" && [figure $output pattern_errors] eq "1"}] $output
 
+# NL chain: the reference from NL0 = 20 mV gives NL2 20.9 mV and NL4 21.2057 mV
+proc near {value want tolerance} {
+    expr {[string is double -strict $value] && abs($value - $want) <= $tolerance}
+}
+lassign [run_post [write_log clean {}]] code output
+check "clean chain within 6 uV" [near [figure $output nl_err_mv] 0.0057 0.0005] $output
+check "reference NL4 printed in mV" [near [figure $output ref_nl4_mv] 21.2057 0.0005] $output
+lassign [run_post [write_log nl2_high {nl2 0.0219 nl4 0.0206}]] code output
+check "NL2 1 mV high outweighs NL4 0.6 mV low" [near [figure $output nl_err_mv] 1.0 0.001] $output
+lassign [run_post [write_log nl4_low {nl2 0.0215 nl4 0.0202}]] code output
+check "NL4 1 mV low outweighs NL2 0.6 mV high" [near [figure $output nl_err_mv] 1.0057 0.001] $output
+lassign [run_post [write_log nl0_high {nl0 0.021}]] code output
+check "the chain starts from the measured NL0" [near [figure $output ref_nl1_mv] 20.95 0.001] $output
+
 # every broken input fails with no figure
 foreach {name changes} {
     missing_e3   {e3 ""}
@@ -71,9 +85,12 @@ foreach {name changes} {
     undecided    {flag_v4 0.6}
     half_code    {th_code 8.5}
     missing_vdd  {vdd_v ""}
+    missing_nl3  {nl3 ""}
+    garbled_nl1  {nl1 1.2.3}
+    failed_nl4   {nl4 failed}
 } {
     lassign [run_post [write_log $name $changes]] code output
-    check "$name fails" [expr {$code != 0 && [figure $output flag_errors] eq ""}] $output
+    check "$name fails" [expr {$code != 0 && [figure $output flag_errors] eq "" && [figure $output nl_err_mv] eq ""}] $output
 }
 lassign [run_post [file join $work absent.log]] code output
 check "missing log fails" [expr {$code != 0 && [figure $output flag_errors] eq ""}] $output
