@@ -10,7 +10,7 @@ VDD ?= 1.08
 FAR := $(if $(filter near,$(RANGE)),0,1)
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist rtl stimuli typ corners mc seq seq-bench seq-reset unit test core model datasheet clean
+.PHONY: all netlist rtl stimuli typ corners range-corners mc seq seq-bench seq-reset unit test core model datasheet clean
 
 all: netlist rtl
 
@@ -31,6 +31,7 @@ build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 
 stimuli:
 	tclsh tests/cases/gen_frames.tcl
+	tclsh tests/cases/gen_range.tcl
 
 # whole detector on transistors
 typ: all
@@ -39,6 +40,10 @@ typ: all
 
 corners: all
 	signoff sim $(CONFIG) frames --corner typ,slow_cold,fast_hot --at far=$(FAR) -j $(JOBS) | tee build/corners.log
+
+# range changes at the extreme corners, recorded in doc/range_change.md
+range-corners: all
+	signoff sim $(CONFIG) range_change --corner slow_cold,fast_hot --at incm=0,1 -j $(JOBS) | tee build/range_change.log
 
 mc: all
 	signoff sim $(CONFIG) threshold --corner slow_cold --at vdd=$(VDD) --samples 40 -j $(JOBS) | tee build/mc.log

@@ -2,6 +2,7 @@
 # reads the frames deck's measures and judges its flags and NL chain against the reference equations
 
 source [file join [file dirname [info script]] .. model vad_ref.tcl]
+source [file join [file dirname [info script]] measures.tcl]
 
 proc fail {message} {
     puts stderr "frames_post: $message"
@@ -20,41 +21,8 @@ foreach {option value} $argv {
 if {![regexp {^[01]{4}$} $pattern]} {
     fail "the meant pattern is four flags of 0 or 1, not $pattern"
 }
-if {![file readable $log]} {
-    fail "no log $log"
-}
-
-# name = value lines; a failed measure or a second value voids the name
-set stream [open $log]
-set text [read $stream]
-close $stream
-array set measured {}
-set void {}
-foreach line [split $text "\n"] {
-    if {[regexp -nocase {^\s*(?:\.?meas\w*\s+\w+\s+)?(\w+).*failed} $line -> name]} {
-        lappend void [string tolower $name]
-    } elseif {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-        set name [string tolower $name]
-        if {[info exists measured($name)] && $measured($name) ne $value} {
-            lappend void $name
-        }
-        set measured($name) $value
-    }
-}
-
-proc value {name} {
-    global measured void
-    if {$name in $void} {
-        fail "the measure $name failed"
-    }
-    if {![info exists measured($name)]} {
-        fail "no value of $name in the log"
-    }
-    if {![string is double -strict $measured($name)]} {
-        fail "$name is not a number: $measured($name)"
-    }
-    return $measured($name)
-}
+measures::read $log frames_post
+namespace import measures::value
 
 set vdd [value vdd_v]
 set codes {}
@@ -74,14 +42,7 @@ set flags {}
 for {set k 1} {$k <= 4} {incr k} {
     lappend energies [value e$k]
     lappend levels [value nl$k]
-    set level [expr {[value flag_v$k] / $vdd}]
-    if {$level >= 0.9} {
-        lappend flags 1
-    } elseif {$level <= 0.1} {
-        lappend flags 0
-    } else {
-        fail "FLAG of frame $k is undecided at [format %.3f $level] of the supply"
-    }
+    lappend flags [measures::flag flag_v$k $vdd]
 }
 
 # the NL chain is judged against the reference fed with the measured NL0 and E
