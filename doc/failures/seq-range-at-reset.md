@@ -19,9 +19,9 @@ apart.
 
 The frames bench at typical, far-field, with the inputs 50 mV apart, on a
 core with the hold split per array, read E0 = 20.05 mV and NL0 = 20.08 mV
-with the old sequencer and E0 = 17.54 mV and NL0 = 17.57 mV with the INIT
-reset; the noise frames after it read E = 13.7 to 16.0 mV in both runs. In
-that run the kit buffers switch the reset and the range switches within a few
-nanoseconds of each other and the reset switch takes most of the charge, so
-the error was 2.5 mV rather than tens of millivolts, and the flags were right
-in both runs.
+with the old sequencer and E0 = 16.61 mV and NL0 = 16.64 mV with the INIT
+reset, while E1 to E4 agreed within 10 uV between the two runs (13.73,
+211.96, 212.93 and 15.16 mV). In that run the kit buffers switch the reset
+and the range switches within a few nanoseconds of each other and the reset
+switch takes most of the charge, so the error was 3.4 mV rather than tens of
+millivolts, and the flags were right in both runs.
