@@ -27,5 +27,5 @@ frames 1 and 4 (2 errors against the reference), where the first cut flagged
 frame 1 only. FLAG is 1 with r E = 1.5 mV against NL + 10 mV = 19 mV, so the
 latch sees V_F far above its share value. C_r1 is known to rise by itself at
 fast_hot, and it now waits 250 us longer for compare 2 (from the falling edge
-of cycle 28 to the rising edge of the next cycle 0), so the hold of C_r1 in the
+of cycle 28 to the falling edge of cycle 31), so the hold of C_r1 in the
 core has to cover 1.5 ms. That run did not save C_r1.
