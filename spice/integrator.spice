@@ -1,5 +1,5 @@
 .include ../build/xschem/int_ota.spice
-.include ../build/xschem/tswitch.spice
+.include ../build/xschem/int_reset.spice
 
 .subckt integrator isq e vref ib rst far VDD VSS
 xloop isq e e vref ib rst far VDD VSS integrator_loop
@@ -34,6 +34,6 @@ xparkn cf farb vref VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 xparkp cf far vref VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 
 * reset across c_int, middle node held at vref while open
-xreset isq e vref rst rstb VDD VSS tswitch
+xreset isq e vref rst rstb VDD VSS int_reset
 
 .ends

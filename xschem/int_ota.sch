@@ -29,13 +29,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_
 C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=t}
 C {lab_pin.sym} 820 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 860 30 0 1 {name=l11 lab=f1}
-C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VDD}
-T {input pair, narrow because gate current onto isq follows width} 900 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 860 0 0 1 {name=l12 lab=t}
+T {input pair, wells on the tail: lower Vsg, half the gate current onto isq} 900 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=M2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=t}
 C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=f2}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VDD}
+C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=t}
 T {input pair} 1320 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=f1}
