@@ -9,8 +9,9 @@ RANGE ?= far
 VDD ?= 1.08
 FAR := $(if $(filter near,$(RANGE)),0,1)
 JOBS ?= $(shell nproc)
+SAMPLES ?= 20
 
-.PHONY: all netlist rtl stimuli typ corners mc seq seq-bench seq-reset unit test core model datasheet clean
+.PHONY: all netlist rtl stimuli typ corners mc energy-mc seq seq-bench seq-reset unit test core model datasheet clean
 
 all: netlist rtl
 
@@ -42,6 +43,10 @@ corners: all
 
 mc: all
 	signoff sim $(CONFIG) threshold --corner slow_cold --at vdd=$(VDD) --samples 40 -j $(JOBS) | tee build/mc.log
+
+# energy path over mismatch at typical, both ranges
+energy-mc: all
+	signoff sim $(CONFIG) energy_steps --corner typ --at far=0,1 --samples $(SAMPLES) -j $(JOBS) | tee build/energy_mc.log
 
 # sequencer benches in Icarus
 seq: seq-bench seq-reset
