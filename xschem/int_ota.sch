@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {current-mirror OTA with PMOS input and one high-impedance node, so the output reaches down to vref} -100 -520 0 0 0.3 0.3 {}
-T {MC5 holds the drain of M5 near 0.2 V so that it matches M6 at zero input} -100 -480 0 0 0.3 0.3 {}
+T {MC5 holds the drain of M5 at vref, the output level at zero input, so that M5 matches M6} -100 -480 0 0 0.3 0.3 {}
 N -100 -400 1020 -400 {lab=VDD}
 N 20 -350 20 -400 {lab=VDD}
 N 220 -350 220 -400 {lab=VDD}
@@ -13,7 +13,6 @@ N 420 -350 420 -400 {lab=VDD}
 N 820 -350 820 -400 {lab=VDD}
 N 1020 -350 1020 -400 {lab=VDD}
 N -100 220 1020 220 {lab=VSS}
-N 220 170 220 220 {lab=VSS}
 N 420 170 420 220 {lab=VSS}
 N 620 170 620 220 {lab=VSS}
 N 820 170 820 220 {lab=VSS}
@@ -30,9 +29,7 @@ N 180 -50 220 -50 {lab=vcn}
 N 220 -90 740 -90 {lab=vcn}
 N 740 -90 740 -20 {lab=vcn}
 N 740 -20 780 -20 {lab=vcn}
-N 220 10 220 110 {lab=sb}
-N 180 140 180 110 {lab=sb}
-N 180 110 220 110 {lab=sb}
+N 220 10 220 60 {lab=inp}
 N 420 -290 420 -210 {lab=t}
 N 420 -240 620 -240 {lab=t}
 N 620 -240 620 -210 {lab=t}
@@ -99,23 +96,21 @@ C {lab_pin.sym} 1020 -180 0 1 {name=l9 lab=VDD}
 T {output cascode} 1040 -145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -20 0 0 {name=MCD l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -20 0 1 {name=l10 lab=VSS}
-T {cascode diode, same density as MC5} 240 15 0 0 0.2 0.2 {}
+T {cascode diode on inp (vref), same density as MC5, so c5 sits at vref at every corner} 240 15 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -20 0 0 {name=MC5 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -20 0 1 {name=l11 lab=VSS}
 T {holds c5 near the output level} 840 15 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=MSD l=10u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 140 0 1 {name=l12 lab=VSS}
-T {narrow diode, about 0.2 V} 240 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 140 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 140 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 420 140 0 1 {name=l12 lab=VSS}
 T {input diodes} 440 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=M4 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 140 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 620 140 0 1 {name=l13 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 140 0 0 {name=M5 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 140 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 820 140 0 1 {name=l14 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 140 0 0 {name=M6 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 140 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 1020 140 0 1 {name=l15 lab=VSS}
 T {output sink} 1040 175 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 60 0 1 {name=l99 lab=inp}
 C {lab_wire.sym} 520 -240 0 0 {name=w1 sig_type=std_logic lab=t}
 C {lab_wire.sym} 420 0 0 0 {name=w2 sig_type=std_logic lab=f1}
 C {lab_wire.sym} 620 0 0 0 {name=w3 sig_type=std_logic lab=f2}
@@ -124,4 +119,3 @@ C {lab_wire.sym} 820 -100 0 0 {name=w5 sig_type=std_logic lab=d7}
 C {lab_wire.sym} 820 -230 0 0 {name=w6 sig_type=std_logic lab=y7}
 C {lab_wire.sym} 1020 -250 0 0 {name=w7 sig_type=std_logic lab=y8}
 C {lab_wire.sym} 220 -150 0 0 {name=w8 sig_type=std_logic lab=vcn}
-C {lab_wire.sym} 220 60 0 0 {name=w9 sig_type=std_logic lab=sb}
