@@ -1,21 +1,67 @@
-# Squarer at the corners (open)
+# Energy path at the corners (fast_hot near-field open)
 
-The energy path meets its rows at typical in both ranges, but not at the
-corners, for three reasons found in a first look.
+The first cut met the energy rows at typical only. At fast_hot in near-field
+the 0.3/10 um square-law NMOS passed 0.68 nA at Vgs = 0, more than I0
+(0.43 nA), so the followers and the vcm replica ran into the ground and the
+squarer did not work. At slow_cold the stacked-diode PMOS mirror left its input
+at 0.33 V, below what the second replica cascode MC2 needs, and the squarer
+drew 6.6 pA at zero input. About 3 pA more reached the summing node from the
+integrator at fast_hot.
 
-At fast_hot in near-field the squarer stops working (E at full scale is
--3.6 mV). The 0.3/10 um square-law NMOS passes 0.68 nA at Vgs = 0 there, more
-than I0 (0.43 nA), so the follower and the vcm replica run into the ground
-and vcm falls to 35 mV. In far-field the same device sits at Vgs = 47 mV and
-still works, but E at full scale drops to 0.21 V. An sg13_lv_pmos of the same
-size needs Vsg = 0.16 V for 0.43 nA at fast_hot, so PMOS square-law devices
-(with an NMOS subtracting mirror) are the likely fix.
+The squarer now uses stacks of sixteen 0.5/0.13 um NMOS as square-law devices
+(the halo implant of the short device keeps Vgs at I0 positive at fast_hot),
+drives them without followers, and takes the mirror's input cascode gate from
+a weak diode, so the mirror is a low-voltage cascode. The integrator input
+wells sit on the tail, the reset has no PMOS on the summing node, and the
+OTA's M5 cascode is biased from vref. Figures from `signoff sim
+signoff/rolvad.toml energy_steps` on the schematic netlists of this revision:
 
-At slow_cold (1.08 V) the PMOS stacked-diode mirror leaves its input node at
-0.31 V, below the 0.73 V gate of the second replica cascode MC2, so MC2 drops
-out of saturation, the replica drain sits 2 mV below vref, and the squarer
-draws 12.5 pA at zero input (E = +5.6 mV in far-field, E ratio 2.7 at the last
-step). A low-voltage cascode mirror would give back about 0.3 V.
+| Corner, range | e_ratio_min | e_ratio_max | e_zero_mv | e_fs_mv |
+|---|---|---|---|---|
+| typ, near | 3.63 | 4.22 | +0.84 | 389.5 |
+| typ, far | 3.73 | 4.15 | +0.59 | 389.2 |
+| slow_cold, near | 3.85 | 4.35 | +0.54 | 622.6 |
+| slow_cold, far | 4.03 | 4.21 | -0.02 | 596.6 |
+| fast_hot, near | -147.8 | 5.10 | -4.89 | 319.2 |
+| fast_hot, far | 3.51 | 4.07 | +0.85 | 285.8 |
 
-At fast_hot in far-field about 10 pA of junction and gate leakage reaches the
-summing node besides the squarer residue, and E at zero input is -5.6 mV.
+Every row is met except fast_hot near-field, where about 3.5 pA flow into the
+summing node over the integration and the last step collapses.
+
+## Causes left at fast_hot near-field
+
+- The OTA input device still tunnels about 1.1 pA into isq (1.5 mV of E on
+  10 pF). Devices narrow enough to stay below 0.1 pA (W of 0.15 um) have an
+  offset spread of more than 10 mV, which adds straight to E.
+- The replica cascode MC and its bias diode MCB run at Vgs = Vds of 37 mV, below
+  the saturation voltage, so the replica drain sits 4.9 mV above isq.
+- The mirror devices need only Vsg = 0.23 V there, so the input cascode MQI has
+  49 mV across it and the two halves differ by 6.8 mV in Vsd.
+
+## Attempts at the fast_hot near-field rows
+
+1. Integrator input wells on the tail and an NMOS-only reset on isq. The
+   integrator's current into isq at fast_hot fell from 2.9 to 0.95 pA, and
+   e_zero from -17.5 to -14.8 mV (-5.6 to -4.9 mV far-field).
+2. The squarer rebuilt as above. The near-field squarer works at fast_hot
+   (e_fs_mv 315.9) and e_zero went to -7.74 mV; far-field reached ratios 4.19
+   to 6.16 with e_zero -1.77 mV, slow_cold met every row.
+3. The OTA's M5 cascode biased from vref instead of a narrow diode. The OTA's
+   systematic offset at fast_hot went from -1.68 to +0.34 mV (slow_cold +0.96
+   to -0.10 mV), which closed fast_hot far-field and left near-field at
+   -4.89 mV.
+4. MC and MCB as stacks of two 0.6/0.13 um NMOS (not kept). The replica drain
+   came within 0.8 mV of vref at fast_hot and near-field e_zero rose to
+   -2.89 mV, with ratios 4.27 to 8.62, but at slow_cold far-field MC2 kept only
+   40 mV of Vds and the run stopped with a time step too small at 50 ms.
+
+Two further squarer variants were tried before the present one and dropped:
+MC and MCB as stacks of four 0.6/0.13 um with a 4/1 um mirror cascode (e_zero
+-92 mV at fast_hot near-field, the input cascode in triode), and single
+sixteen-device MC and MCB stacks with a second output cascode on isq (e_zero
+-4.2 mV at typical near-field).
+
+The next step is a regulated replica drain: a small amplifier holding nr at
+vref, with both mirror halves cascoded into nodes near 0.2 V. Its input device
+on nr can be a copy of the OTA input device at the same current, so that its
+gate current cancels that of the OTA on isq.

@@ -11,3 +11,7 @@ vcm replica is the same follower and device in a diode loop. The follower
 lifts vcm to 0.29 V (near-field) and 0.35 V (far-field) at typical. It is
 swapped together with its device, so its offset averages out with the rest.
 The follower attenuates the signal by 1/n, which the choice of I0 absorbs.
+
+The followers were later removed. The square-law devices are now stacks of
+short NMOS, whose higher threshold sets vcm at 0.18 to 0.44 V over the corners
+without a level shift (see the note on the energy path at the corners).

@@ -6,3 +6,6 @@ their gate current, drawn through the PGA's common-mode sense resistors
 pair's common mode. The squarer then drew 5.9 pA at zero input instead of
 2.6 pA, and E at zero input rose from 0.5 to 1.6 mV in far-field. The
 followers stay at 0.15/20 um, where the offset is 9 uV.
+
+With the followers gone, vcm_sense drives only the replica steering switches
+and the gates of the short-device stacks.
