@@ -8,11 +8,11 @@ into
 
     E = T_int I0 A^2 / (8 n^2 U_T^2 C_int)
 
-The PGA gain is a capacitor ratio and I0 is a mirror copy of IBIAS, so neither
-moves much with the corner. A at the gates is the PGA output divided by the
-slope factor of the source follower in front of each device. The corner
-therefore moves E through U_T, through the slope factors of the square-law
-device and its follower, and through C_int (the MIM corner).
+The PGA gain is a capacitor ratio, the pair gates take the PGA outputs
+directly, and I0 is a mirror copy of IBIAS (one unit of 0.43 nA in near-field,
+four in far-field). The corner therefore moves E through U_T, through the
+slope factor n of the stacked square-law device, and through C_int (the MIM
+corner).
 
 ## Measured full-scale E
 
@@ -22,27 +22,23 @@ on the schematic netlists of this revision.
 
 | Corner | Near-field (far=0) | Far-field (far=1) |
 |---|---|---|
-| typ (tt, 1.2 V, 27 C) | 373.6 mV | 391.2 mV |
-| slow_cold (ss, 1.08 V, 0 C) | 515.9 mV | 490.1 mV |
-| fast_hot (ff, 1.32 V, 70 C) | -0.9 mV (squarer dead) | 208.6 mV |
+| typ (tt, 1.2 V, 27 C) | 389.5 mV | 389.2 mV |
+| slow_cold (ss, 1.08 V, 0 C) | 622.6 mV | 596.6 mV |
+| fast_hot (ff, 1.32 V, 70 C) | 319.2 mV | 285.8 mV |
 
 U_T alone accounts for a factor (343/273)^2 = 1.58 between 0 C and 70 C. The
-rest of the far-field spread (2.35 between slow_cold and fast_hot) comes from
-the operating point at fast_hot, where the 0.3/10 um square-law device sits at
-Vgs of about 47 mV and its follower sink has little headroom, so the follower
-slope factor and the device's own slope factor both grow. In near-field at
-fast_hot the device needs a negative Vgs at I0 = 0.43 nA and the squarer does
-not work at all (see the failure note on the squarer at the corners).
-
-With the fixed 10 mV floor of compare 2, the spread of 117 mV to 281 mV of
-burst E seen in the frames bench is a spread of 3.8 dB in the input level that
-the floor stands for.
+measured ratio between slow_cold and fast_hot is 1.95 in near-field and 2.09
+in far-field. The rest comes from the slope factor, which is larger in the ss
+corner at 0 C, and from the capacitor corner, which acts the other way (wcs
+raises C_int at slow_cold). The spread of 2.09 is 3.2 dB of input level, so
+the fixed 10 mV floor of compare 2 stands for input levels 3.2 dB apart over
+the corners (the followers of the first cut gave 208 to 490 mV far-field,
+3.7 dB). At slow_cold E at full scale is above the 0.50 V that the plan
+allows; the core's input range (0.2 to 1.0 V) still takes it.
 
 ## Narrowing the spread
 
-An I0 that rises as T^2 would cancel the U_T term, which is the largest single
-part of the spread. It is not built. It needs a PTAT reference on the squarer
-side of IBIAS (for example a weak-inversion Delta-Vgs cell over a kit
-resistor), and in near-field at fast_hot it does not help on its own, because
-I0 would rise only to about 0.56 nA against the 0.68 nA that the square-law
-device passes at Vgs = 0.
+An I0 that rises as T^2 would cancel the U_T term, the largest part of the
+spread. It is not built: it needs a PTAT reference on the squarer side of
+IBIAS, for example a weak-inversion Delta-Vgs cell over a kit resistor, at the
+cost of one more bias loop and its start-up.
