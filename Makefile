@@ -10,7 +10,7 @@ VDD ?= 1.08
 FAR := $(if $(filter near,$(RANGE)),0,1)
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist rtl stimuli typ corners mc seq seq-bench seq-reset unit test core model datasheet clean
+.PHONY: all netlist rtl stimuli typ corners mc silence core-corners seq seq-bench seq-reset unit test core model datasheet clean
 
 all: netlist rtl
 
@@ -42,6 +42,16 @@ corners: all
 
 mc: all
 	signoff sim $(CONFIG) threshold --corner slow_cold --at vdd=$(VDD) --samples 40 -j $(JOBS) | tee build/mc.log
+
+# silence over 40 mismatch samples at both extremes, results in doc/silence.md
+silence: all
+	signoff sim $(CONFIG) silence --corner slow_cold,fast_hot --samples 40 -j $(JOBS) --out build/signoff/silence | tee build/silence.log
+
+# the decision core's own benches at the three corners
+core-corners: all
+	for bench in beta floor silence nlbuf_ac threshold_full; do \
+	    signoff sim $(CONFIG) $$bench --corner typ,slow_cold,fast_hot -j $(JOBS) --out build/signoff/core-$$bench; \
+	done | tee build/core-corners.log
 
 # sequencer benches in Icarus
 seq: seq-bench seq-reset

@@ -16,6 +16,22 @@ proc comparator {flip energy} {
     list [expr {$energy >= $flip ? 1 : 0}] [expr {0.995 * 0.3 + 0.005 * $energy}]
 }
 
+# frame timings: compare 2 in the low half of cycle 31, the selected hold closed 250 us before it
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /
+}
+set text [deck 0.6 5u short]
+check "short frame: compare 2 from 1680 us to 1930 us" [string match "*vlclk lclk_s 0 pwl(0 {0} 430u {0} 430.01u {vdd} 680u {vdd} 680.01u {0} 1680u {0} 1680.01u {vdd} 1930u {vdd} 1930.01u {0})*" $text]
+check "short frame: hold1 open from 680 us to 1430 us" [string match "*vhold1 hold1_s 0 pwl(0 {0} 30u {0} 30.01u {vdd} 680u {vdd} 680.01u {0} 1430u {0} 1430.01u {vdd})*" $text]
+check "short frame: flag read after compare 2" [string match "*meas tran cmp_end find v(cmp) at=1920u*" $text]
+set text [deck 0.6 5u full]
+check "full frame: S opens at the fall of cycle 28, 31.25 ms" [string match "*vsamp samp_s 0 pwl(0 {vdd} 15250u {vdd} 15250.01u {0} 17000u {0} 17000.01u {vdd} 31250u {vdd} 31250.01u {0})*" $text]
+check "full frame: C_r2 held at vref until the fall of cycle 29" [string match "*vcr2rst cr2rst_s 0 pwl(0 {vdd} 31750u {vdd} 31750.01u {0})*" $text]
+check "full frame: compare 2 from 32750 us" [string match "*32750u {0} 32750.01u {vdd} 33000u {vdd}*" $text]
+check "unknown frame mode fails" [catch {deck 0.6 5u long}]
+
 # known flip inside the bracket
 set calls 0
 lassign [bisect {comparator 0.6137} 0.45 0.80 7] low high nl_low nl_high

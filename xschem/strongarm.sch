@@ -10,9 +10,10 @@ C {ipin.sym} -400 -270 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=clk}
 C {ipin.sym} -400 -210 0 0 {name=p4 lab=flen}
 C {ipin.sym} -400 -180 0 0 {name=p5 lab=pb}
-C {opin.sym} -400 -150 0 1 {name=p6 lab=cmp}
-C {iopin.sym} -400 -120 0 1 {name=p7 lab=VDD}
-C {iopin.sym} -400 -90 0 1 {name=p8 lab=VSS}
+C {iopin.sym} -400 -150 0 1 {name=p9 lab=park}
+C {opin.sym} -400 -120 0 1 {name=p6 lab=cmp}
+C {iopin.sym} -400 -90 0 1 {name=p7 lab=VDD}
+C {iopin.sym} -400 -60 0 1 {name=p8 lab=VSS}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 0 0 0 {name=x2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 160 0 0 0 {name=l3 lab=flen}
 C {lab_pin.sym} 240 0 0 1 {name=l4 lab=flenb}
@@ -28,13 +29,13 @@ C {lab_pin.sym} 580 0 0 0 {name=l10 lab=reset}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=VDD}
 T {tail switch} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M2 l=1.4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 820 30 0 1 {name=l15 lab=p}
 C {lab_pin.sym} 820 0 0 1 {name=l16 lab=tail}
-T {2 um2 each for 2.2 mV sigma} 840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 um2 each for 2.2 mV sigma, square so that less drain overlap faces C_r1} 840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M3 l=1.4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 1020 30 0 1 {name=l19 lab=q}
@@ -64,9 +65,9 @@ C {lab_pin.sym} 620 200 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 780 200 0 0 {name=l38 lab=reset}
-C {lab_pin.sym} 820 230 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 820 230 0 1 {name=l39 lab=park}
 C {lab_pin.sym} 820 200 0 1 {name=l40 lab=VSS}
-T {empties the pair channels after each decision, so the kickback on C_r1 returns} 840 240 0 0 0.2 0.2 {}
+T {empties the pair channels after each decision, so the kickback on C_r1 returns. the tail parks at vref, at or below both inputs, because a channel far below C_r1 draws picoamperes through the gate. p and q stay at vss: parked at vref they left the latch undecided near its floor} 840 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l41 lab=p}
 C {lab_pin.sym} 980 200 0 0 {name=l42 lab=reset}
@@ -97,7 +98,7 @@ C {lab_pin.sym} 580 400 0 0 {name=l58 lab=flenb}
 C {lab_pin.sym} 620 430 0 1 {name=l59 lab=floor}
 C {lab_pin.sym} 620 400 0 1 {name=l60 lab=VDD}
 T {floor enable} 640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M13 l=1u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M13 l=1.4u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l61 lab=floor}
 C {lab_pin.sym} 780 400 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 820 430 0 1 {name=l63 lab=p}
@@ -108,10 +109,10 @@ C {lab_pin.sym} 1020 370 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} 980 400 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1020 430 0 1 {name=l67 lab=dummy}
 C {lab_pin.sym} 1020 400 0 1 {name=l68 lab=VDD}
-T {never on, balances the floor load on q} 1040 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=1u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {never on, balances the floor load on q. its gate is on inn, to keep gate area off C_r1} 1040 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=1.4u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l69 lab=dummy}
-C {lab_pin.sym} -20 600 0 0 {name=l70 lab=inp}
+C {lab_pin.sym} -20 600 0 0 {name=l70 lab=inn}
 C {lab_pin.sym} 20 630 0 1 {name=l71 lab=q}
 C {lab_pin.sym} 20 600 0 1 {name=l72 lab=tail}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 200 600 0 0 {name=x3 VDD=VDD VSS=VSS prefix=sg13g2_}

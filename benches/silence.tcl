@@ -1,0 +1,310 @@
+set quiet 0.010
+set codes {0.995 0.95 0.995}
+
+proc fail {message} {
+    puts stderr "silence: $message"
+    exit 1
+}
+
+# pwl text of a phase that is high in the given windows (ms), edges of 10 ns
+proc pwl {windows} {
+    set points [list "0 {0}"]
+    set high 0
+    foreach window [lsort -real -index 0 $windows] {
+        lassign $window on off
+        if {$on == 0} {
+            set points [list "0 {vdd}"]
+        } else {
+            lappend points "${on}m {0}" "[format %.5f [expr {$on + 1e-5}]]m {vdd}"
+        }
+        lappend points "${off}m {vdd}" "[format %.5f [expr {$off + 1e-5}]]m {0}"
+    }
+    return "pwl([join $points])"
+}
+
+# phases of reset, then frames of {kind array units} in the agreed 32-cycle timing; times in ms
+proc phases {frames start} {
+    foreach name {samp nlinit cr2rst sel1_0 sel1_n sel2_0 sel2_n sh1 sh2 lclk flen r2sh3} {
+        set window($name) {}
+    }
+    foreach name {samp nlinit cr2rst sel1_0 sel1_n sel2_0 sel2_n sh1 sh2} {
+        lappend window($name) [list 0 $start]
+    }
+    set window(hold1) {}
+    set window(hold2) {}
+    set open(1) {}
+    set open(2) {}
+    set index 0
+    foreach frame $frames {
+        lassign $frame kind array units
+        set t [expr {$start + 16.0 * $index}]
+        incr index
+        lappend window(samp) [list $t [expr {$t + 14.25}]]
+        lappend window(cr2rst) [list $t [expr {$t + 14.75}]]
+        if {$kind eq "init"} {
+            lappend window(nlinit) [list $t [expr {$t + 14.25}]]
+            continue
+        }
+        lappend window(lclk) [list [expr {$t + 14.5}] [expr {$t + 14.75}]] [list [expr {$t + 15.75}] [expr {$t + 16.0}]]
+        lappend window(flen) [list [expr {$t + 15.5}] [expr {$t + 16.0}]]
+        lappend window(sel${array}_0) [list [expr {$t + 15.0}] [expr {$t + 15.25}]]
+        if {$units > 1} {
+            lappend window(sel${array}_n) [list [expr {$t + 15.0}] [expr {$t + 15.25}]]
+        }
+        lappend window(sh$array) [list [expr {$t + 15.0}] [expr {$t + 15.25}]]
+        lappend window(r2sh3) [list [expr {$t + 15.0}] [expr {$t + 15.25}]]
+        lappend open($array) [expr {$t + 14.75}]
+    }
+
+    # the selected array's hold opens from the fall of cycle 29 to the rise of cycle 31
+    set end [expr {$start + 16.0 * [llength $frames] + 1}]
+    foreach array {1 2} {
+        set from $start
+        foreach at $open($array) {
+            lappend window(hold$array) [list $from $at]
+            set from [expr {$at + 0.75}]
+        }
+        lappend window(hold$array) [list $from $end]
+    }
+    set text {}
+    foreach name [lsort [array names window]] {
+        set merged {}
+        foreach w [lsort -real -index 0 $window($name)] {
+            if {[llength $merged] && [lindex $w 0] <= [lindex $merged end 1]} {
+                lset merged end 1 [expr {max([lindex $merged end 1], [lindex $w 1])}]
+            } else {
+                lappend merged $w
+            }
+        }
+        append text "v$name ${name}_s 0 [pwl $merged]\n"
+    }
+    return $text
+}
+
+# E holds through compare 2 and resets with the next frame
+proc energy {levels start} {
+    set points [list "0 {vr}"]
+    set index 0
+    foreach level $levels {
+        set t [expr {$start + 16.0 * $index}]
+        incr index
+        if {$index > 1} {
+            lappend points "[format %.5f [expr {$t + 1e-5}]]m {vr}"
+        }
+        lappend points "[expr {$t + 0.25}]m {vr}" "[expr {$t + 13.75}]m {vr+$level}" "[expr {$t + 16.0}]m {vr+$level}"
+    }
+    return "pwl([join $points])"
+}
+
+proc deck {frames levels} {
+    global env
+    set start 1.25
+    set stop [expr {$start + 16.0 * [llength $frames]}]
+    set measures {}
+    set index 0
+    foreach frame $frames {
+        set t [expr {$start + 16.0 * $index}]
+        append measures "meas tran e$index find v(e) at=[expr {$t + 14.2}]m\n"
+        append measures "meas tran nl$index find v(xdut.nl) at=[expr {$t + 15.45}]m\n"
+        append measures "echo \"frame_${index}_e = \$&e$index\"\n"
+        append measures "echo \"frame_${index}_nl = \$&nl$index\"\n"
+        if {[lindex $frame 0] ne "init"} {
+            append measures "meas tran flag$index find v(cmp) at=[expr {$t + 15.99}]m\n"
+            append measures "echo \"frame_${index}_flag = \$&flag$index\"\n"
+        }
+        incr index
+    }
+    set buffers {}
+    foreach name {samp nlinit cr2rst sel1_0 sel1_n sel2_0 sel2_n sh1 sh2 hold1 hold2 lclk flen r2sh3 low} {
+        append buffers "xb_$name $name ${name}_s VDD 0 sg13g2_buf_1\n"
+    }
+    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
+        @ENERGY@ [energy $levels $start] @PHASES@ [phases $frames $start] @BUFFERS@ $buffers \
+        @STOP@ $stop @MEASURES@ $measures] {silence trial
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELLS@
+.param vr=0.2
+
+vdd VDD 0 {vdd}
+
+* E from a source, through an output resistance like the integrator's
+ve esrc 0 @ENERGY@
+re esrc e 100k
+vvref vrefsrc 0 {vr}
+rvref vrefsrc vref 10k
+
+* ib: sink of the bias block
+iref VDD ibdiode 10n
+xbias_d ibdiode ibdiode 0 0 sg13_lv_nmos w=1u l=4u ng=1
+xbias_m ib ibdiode 0 0 sg13_lv_nmos w=1u l=4u ng=1
+
+* sequencer phases, TH = 8
+@PHASES@vlow low_s 0 0
+
+* kit buffers give the phases real edges
+@BUFFERS@
+xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
++ sel1_0 sel1_n sel1_n sel1_n sel1_n sel1_n sel1_n sel1_n sel1_n sel1_n
++ sel2_0 sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n
++ sh1 sh2 hold1 hold2 lclk flen cmp VDD 0 core
+
+.save v(e) v(xdut.nl) v(cmp) v(VDD)
+
+.control
+set num_threads=1
+tran 2u @STOP@m 0 20u
+meas tran supply find v(VDD) at=1m
+echo "supply = $&supply"
+@MEASURES@.endc
+.end
+}]
+}
+
+# E, NL and flag of every frame from what one run printed; a missing or mid-rail value is an error
+proc parse_run {text frames} {
+    if {![regexp -line {^supply = (\S+)\s*$} $text -> supply] || ![string is double -strict $supply]} {
+        error "the run printed no supply"
+    }
+    set result {}
+    set index 0
+    foreach frame $frames {
+        set row {}
+        foreach name {e nl flag} {
+            if {$name eq "flag" && [lindex $frame 0] eq "init"} {
+                continue
+            }
+            if {![regexp -line "^frame_${index}_$name = (\\S+)\\s*$" $text -> value]
+                    || ![string is double -strict $value]} {
+                error "frame $index printed no number for $name"
+            }
+            if {$name eq "flag"} {
+                set level [expr {$value / $supply}]
+                if {$level > 0.2 && $level < 0.8} {
+                    error "frame $index: cmp at [format %.3f $value] V is neither 0 nor 1"
+                }
+                set value [expr {$level >= 0.8}]
+            }
+            dict set row $name $value
+        }
+        lappend result $row
+        incr index
+    }
+    return $result
+}
+
+# per-frame NL error against beta NL(i-1) + (1 - beta) E(i), and the flags, of the normal frames
+proc frame_errors {frames rows} {
+    set errors {}
+    set flags 0
+    set previous {}
+    foreach frame $frames row $rows {
+        lassign $frame kind array units
+        if {$kind ne "init"} {
+            if {$previous eq ""} {
+                error "a normal frame has no frame before it"
+            }
+            set beta [expr {1.0 - 0.005 * $units}]
+            lappend errors [expr {[dict get $row nl] - $beta * $previous - (1.0 - $beta) * [dict get $row e]}]
+            incr flags [dict get $row flag]
+        }
+        set previous [dict get $row nl]
+    }
+    list $errors $flags
+}
+
+# the value of largest magnitude, keeping its sign
+proc worst {values} {
+    if {![llength $values]} {
+        error "no values"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {abs($value) > abs($result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# NL - E at which the frame error is returned by the share: an NL pushed up sits above E,
+# where code b2 acts, and one pushed down sits below, where b1 acts
+proc equilibrium {error_b1 error_b2 b1 b2} {
+    if {$error_b2 > 0} {
+        return [expr {$error_b2 / (1.0 - $b2)}]
+    }
+    if {$error_b1 < 0} {
+        return [expr {$error_b1 / (1.0 - $b1)}]
+    }
+    return 0.0
+}
+
+proc units {code} {
+    expr {int(round((1.0 - $code) / 0.005))}
+}
+
+# one run: a deck of its own in the run folder
+proc simulate {name frames levels} {
+    global env
+    cd $env(SIGNOFF_DIR)
+    set stream [open $name.sp w]
+    puts $stream [deck $frames $levels]
+    close $stream
+    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
+        error "ngspice failed in $name: $message"
+    }
+    set stream [open $name.log]
+    set text [read $stream]
+    close $stream
+    parse_run $text $frames
+}
+
+if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        if {![info exists env($name)]} {
+            fail "$name is not set"
+        }
+    }
+    lassign $codes b1 b2 b2_alt
+
+    # the frame error of each code with E = NL, array 1 at b1 and array 2 at b2
+    set frames [list {init 0 0} [list normal 1 [units $b1]] [list normal 2 [units $b2]]]
+    if {[catch {
+        set rows [simulate steady $frames [list $quiet $quiet $quiet]]
+        lassign [frame_errors $frames $rows] errors flags
+    } message]} {
+        fail $message
+    }
+    lassign $errors error_b1 error_b2
+
+    # start each pair of codes at its equilibrium NL and run two frames on the array that acts there
+    set frames {}
+    set levels {}
+    set offsets {}
+    foreach second [list $b2 $b2_alt] {
+        set error_second [expr {$second == $b2 ? $error_b2 : $error_b1}]
+        set offset [equilibrium $error_b1 $error_second $b1 $second]
+        lappend offsets $offset
+        if {$offset > 0} {
+            set frame [list normal 2 [units $second]]
+        } else {
+            set frame [list normal 1 [units $b1]]
+        }
+        lappend frames {init 0 0} $frame $frame
+        lappend levels [expr {$quiet + $offset}] $quiet $quiet
+    }
+    if {[catch {
+        set rows [simulate equilibrium $frames $levels]
+        lassign [frame_errors $frames $rows] errors_eq flags_eq
+    } message]} {
+        fail $message
+    }
+
+    puts "nl_error_uv = [format %.2f [expr {1e6 * [worst $errors]}]]"
+    puts "nl_error_b1_uv = [format %.2f [expr {1e6 * $error_b1}]]"
+    puts "nl_error_b2_uv = [format %.2f [expr {1e6 * $error_b2}]]"
+    puts "nl_offset_mv = [format %.3f [expr {1e3 * [worst $offsets]}]]"
+    puts "nl_error_eq_uv = [format %.2f [expr {1e6 * [worst $errors_eq]}]]"
+    puts "false_flags = [expr {$flags + $flags_eq}]"
+}

@@ -1,0 +1,127 @@
+# phases, parsing and the figures of benches/silence.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root benches silence.tcl]
+source $script
+set work [file join $root build tests silence]
+file delete -force $work
+file mkdir $work
+source [file join $root tests check.tcl]
+
+# the points of one phase from the deck text
+proc points {text name} {
+    regexp -line "^v$name ${name}_s 0 pwl\\((.*)\\)$" $text -> body
+    regsub -all {[{}m]} $body {} body
+    return $body
+}
+
+# INIT frame, then array 2 at ten units: hold2 opens at the fall of cycle 29 of frame 1
+# (17.25 + 14.75 ms) and closes at the rise of cycle 31; hold1 stays closed
+set text [phases {{init 0 0} {normal 2 10}} 1.25]
+check "hold2 opens at 32 ms and closes at 32.75 ms" [string match "*32.0 vdd 32.00001 0 32.75 0 32.75001 vdd*" [points $text hold2]] [points $text hold2]
+check "hold1 closes after reset and stays closed" [expr {[points $text hold1] eq "0 0 1.25 0 1.25001 vdd 34.25 vdd 34.25001 0"}] [points $text hold1]
+check "both arrays' units in the share of frame 1" [string match "*32.25 0 32.25001 vdd 32.5 vdd*" [points $text sel2_n]] [points $text sel2_n]
+check "no unit of array 1 in the share" [expr {[points $text sel1_n] eq "0 vdd 1.25 vdd 1.25001 0"}] [points $text sel1_n]
+check "compare 2 in the low half of cycle 31" [string match "*33.0 0 33.00001 vdd 33.25 vdd 33.25001 0*" [points $text lclk]] [points $text lclk]
+check "floor on from the rise of cycle 31" [string match "*32.75 0 32.75001 vdd 33.25 vdd*" [points $text flen]] [points $text flen]
+check "INIT frame keeps C_NL on the bus until the fall of cycle 28" [expr {[points $text nlinit] eq "0 vdd 15.5 vdd 15.50001 0"}] [points $text nlinit]
+
+# frame errors against the reference
+set frames {{init 0 0} {normal 1 1} {normal 2 10}}
+set rows [list {e 0.21 nl 0.2100} \
+    [dict create e 0.2100 nl [expr {0.21 + 20e-6}] flag 0] \
+    [dict create e 0.2300 nl [expr {0.95 * (0.21 + 20e-6) + 0.05 * 0.23 - 30e-6}] flag 1]]
+lassign [frame_errors $frames $rows] errors flags
+check "error at code 0.995" [expr {abs([lindex $errors 0] - 20e-6) < 1e-9}] $errors
+check "error at code 0.95" [expr {abs([lindex $errors 1] + 30e-6) < 1e-9}] $errors
+check "flags counted" [expr {$flags == 1}] $flags
+check "a normal frame first fails" [catch {frame_errors {{normal 1 1}} {{e 0.2 nl 0.2 flag 0}}}]
+
+# worst keeps its sign, in either order
+check "worst of 1 and -3" [expr {[worst {1e-6 -3e-6}] == -3e-6 && [worst {-3e-6 1e-6}] == -3e-6}]
+check "worst of 3 and -1" [expr {[worst {3e-6 -1e-6}] == 3e-6 && [worst {-1e-6 3e-6}] == 3e-6}]
+check "worst of nothing fails" [catch {worst {}}]
+
+# equilibrium: up-drift sits above E on code b2, down-drift below E on code b1
+check "NL pushed up sits 2 mV above E at 0.95" [expr {abs([equilibrium -50e-6 100e-6 0.995 0.95] - 2e-3) < 1e-12}]
+check "NL pushed down sits 10 mV below E at 0.995" [expr {abs([equilibrium -50e-6 -10e-6 0.995 0.95] + 10e-3) < 1e-12}]
+check "NL pushed towards E stays at E" [expr {[equilibrium 10e-6 -10e-6 0.995 0.95] == 0}]
+check "units of a code" [expr {[units 0.995] == 1 && [units 0.95] == 10}]
+
+# run output
+set good "supply = 1.2\nframe_0_e = 0.21\nframe_0_nl = 0.2101\nframe_1_e = 0.21\nframe_1_nl = 0.2102\nframe_1_flag = 6e-08\n"
+set rows [parse_run $good {{init 0 0} {normal 1 1}}]
+check "parses a frame" [expr {[dict get [lindex $rows 1] nl] == 0.2102 && [dict get [lindex $rows 1] flag] == 0}] $rows
+check "missing NL fails" [catch {parse_run [string map {"frame_1_nl = 0.2102\n" ""} $good] {{init 0 0} {normal 1 1}}}]
+check "garbled E fails" [catch {parse_run [string map {"frame_1_e = 0.21" "frame_1_e = 0.2x"} $good] {{init 0 0} {normal 1 1}}}]
+check "mid-rail flag fails" [catch {parse_run [string map {"frame_1_flag = 6e-08" "frame_1_flag = 0.6"} $good] {{init 0 0} {normal 1 1}}}]
+check "missing supply fails" [catch {parse_run [string map {"supply = 1.2\n" ""} $good] {{init 0 0} {normal 1 1}}}]
+
+# whole script with a stand-in ngspice that echoes every frame at E, with NL = E + 40 uV: the
+# frame error is (1 - beta) 40 uV, 0.2 uV at code 0.995 and 2 uV at 0.95
+proc fake_ngspice {folder body} {
+    set path [file join $folder ngspice]
+    set stream [open $path w]
+    puts $stream "#!/usr/bin/env tclsh"
+    puts $stream $body
+    close $stream
+    file attributes $path -permissions 0755
+}
+proc run_script {folder} {
+    global script env
+    set names {PATH SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT}
+    foreach name $names {
+        set saved($name) [expr {[info exists env($name)] ? $env($name) : ""}]
+    }
+    set env(PATH) "$folder:$env(PATH)"
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_HEADER) [file join $folder header.spice]
+    set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
+    set env(PDK_ROOT) $folder
+    set status [catch {exec tclsh $script 2>@1} output]
+    foreach name $names {
+        if {$saved($name) eq ""} {
+            unset -nocomplain env($name)
+        } else {
+            set env($name) $saved($name)
+        }
+    }
+    list $status $output
+}
+
+set folder [file join $work steady]
+file mkdir $folder
+fake_ngspice $folder {
+set deck [open [lindex $argv 1]]
+set text [read $deck]
+close $deck
+puts "supply = 1.2"
+foreach {- index} [regexp -all -inline -line {^echo "frame_(\d+)_e} $text] {
+    puts "frame_${index}_e = 0.21"
+    puts "frame_${index}_nl = [expr {0.21 + 40e-6}]"
+    if {[string match "*frame_${index}_flag*" $text]} {
+        puts "frame_${index}_flag = 0"
+    }
+}
+}
+lassign [run_script $folder] status output
+set reported ""
+regexp -line {^nl_error_uv = (\S+)$} $output -> reported
+check "script reports the worst frame error" [expr {$status == 0 && $reported ne "" && abs($reported - 2.0) < 0.05}] "$status $output"
+set offset ""
+regexp -line {^nl_offset_mv = (\S+)$} $output -> offset
+check "script starts above E when NL drifts up" [expr {$offset ne "" && $offset > 0}] $output
+
+set folder [file join $work silent]
+file mkdir $folder
+fake_ngspice $folder {puts "no figures here"}
+lassign [run_script $folder] status output
+check "script fails on a run without figures" [expr {$status != 0 && ![string match "*false_flags =*" $output]}] $output
+
+set folder [file join $work crash]
+file mkdir $folder
+fake_ngspice $folder {exit 1}
+lassign [run_script $folder] status output
+check "script fails when ngspice fails" [expr {$status != 0 && ![string match "*nl_error_uv =*" $output]}] $output
+
+finish
