@@ -60,7 +60,7 @@ xdut e vref ib samp nlinit cr2rst low low low low low
 foreach preset 0.02 0.3
   alterparam preset=$preset
   reset
-  tran 2u 28.5m 0 20u
+  tran 1u 28.5m 0 10u
 
   * V_F - NL before each compare 2, the decision after it, the C_r1 drift since the sampling edge
   meas tran supply find v(VDD) at=1m

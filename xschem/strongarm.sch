@@ -32,13 +32,13 @@ T {tail switch} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M2 l=1.4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 780 0 0 0 {name=l14 lab=inp}
-C {lab_pin.sym} 820 30 0 1 {name=l15 lab=p}
+C {lab_pin.sym} 820 30 0 1 {name=l15 lab=pa}
 C {lab_pin.sym} 820 0 0 1 {name=l16 lab=tail}
 T {2 um2 each for 2.2 mV sigma, square so that less drain overlap faces C_r1} 840 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M3 l=1.4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=inn}
-C {lab_pin.sym} 1020 30 0 1 {name=l19 lab=q}
+C {lab_pin.sym} 1020 30 0 1 {name=l19 lab=qa}
 C {lab_pin.sym} 1020 0 0 1 {name=l20 lab=tail}
 T {matched to M2} 1040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -98,19 +98,19 @@ C {lab_pin.sym} 580 400 0 0 {name=l58 lab=flenb}
 C {lab_pin.sym} 620 430 0 1 {name=l59 lab=floor}
 C {lab_pin.sym} 620 400 0 1 {name=l60 lab=VDD}
 T {floor enable} 640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M13 l=1.4u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=M13 l=1.4u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l61 lab=floor}
 C {lab_pin.sym} 780 400 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 820 430 0 1 {name=l63 lab=p}
 C {lab_pin.sym} 820 400 0 1 {name=l64 lab=tail}
-T {floor: extra current on the inp side, about 10 mV} 840 440 0 0 0.2 0.2 {}
+T {floor: extra current on the inp side, about 10 mV with the buffer offset} 840 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l65 lab=tail}
 C {lab_pin.sym} 980 400 0 0 {name=l66 lab=VDD}
 C {lab_pin.sym} 1020 430 0 1 {name=l67 lab=dummy}
 C {lab_pin.sym} 1020 400 0 1 {name=l68 lab=VDD}
 T {never on, balances the floor load on q. its gate is on inn, to keep gate area off C_r1} 1040 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=1.4u w=0.32u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M15 l=1.4u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l69 lab=dummy}
 C {lab_pin.sym} -20 600 0 0 {name=l70 lab=inn}
 C {lab_pin.sym} 20 630 0 1 {name=l71 lab=q}
@@ -186,3 +186,15 @@ C {lab_pin.sym} 580 1000 0 0 {name=l134 lab=VDD}
 C {lab_pin.sym} 620 1030 0 1 {name=l135 lab=pulldown}
 C {lab_pin.sym} 620 1000 0 1 {name=l136 lab=VSS}
 T {the reset edge is slow on purpose, so cmp has settled long before outp and outm are pulled down.} 0 1080 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M27 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l137 lab=pa}
+C {lab_pin.sym} 1180 0 0 0 {name=l138 lab=reset}
+C {lab_pin.sym} 1220 30 0 1 {name=l139 lab=p}
+C {lab_pin.sym} 1220 0 0 1 {name=l140 lab=tail}
+T {cascode, off with the tail switch: while p is reset to vss, pa rests near the tail at vref, so little drain overlap field pulls on C_r1} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l141 lab=qa}
+C {lab_pin.sym} 1380 0 0 0 {name=l142 lab=reset}
+C {lab_pin.sym} 1420 30 0 1 {name=l143 lab=q}
+C {lab_pin.sym} 1420 0 0 1 {name=l144 lab=tail}
+T {matched to M27} 1440 40 0 0 0.2 0.2 {}
