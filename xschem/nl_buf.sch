@@ -41,13 +41,13 @@ C {lab_pin.sym} 780 0 0 0 {name=l18 lab=fb}
 C {lab_pin.sym} 820 30 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 820 0 0 1 {name=l20 lab=tail}
 T {matched to M4} 840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M6 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M6 l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l21 lab=mirror}
 C {lab_pin.sym} 980 0 0 0 {name=l22 lab=mirror}
 C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=VSS}
-T {long: its Early voltage sets the systematic offset} 1040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M7 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long: its Early voltage sets the systematic offset, which the latch floor sees in full} 1040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M7 l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=out}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=mirror}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=VSS}
