@@ -13,3 +13,23 @@ the floor is a width ratio times n UT. The floor device has the pair's length
 and its body on the tail, and a matched dummy that is never switched on sits
 on q. The floor reads 9 to 20 mV over 0.2 to 0.8 V and the three corners, and
 the offset with flen low is below 1 mV.
+
+## Floor against the 5 to 15 mV row (open)
+
+The latch compares C_r1 with the buffer output, so the floor that compare 2
+applies to NL is the latch floor plus the buffer offset, which moves with NL.
+The floor bench reads it at NL 20 mV and 300 mV above vref in 2 mV steps of
+E. Three attempts are recorded, each on the schematic:
+
+| Attempt | Change | fast_hot (20 / 300 mV) | slow_cold (20 / 300 mV) |
+|---|---|---|---|
+| 1 | first cut, 2/1 um pair, floor device 0.45/1 um, tail parked at vss | 9 to 20 mV over levels and corners | |
+| 2 | 1.4/1.4 um pair with switched cascodes, tail at vref, floor device 0.22/1.4 um (ratio 0.16) | 13.7 / 8.7 mV | 8.7 / 2.8 mV |
+| 3 | buffer mirror 0.5/16 um instead of 0.5/8 um | 15.4 / 10.6 mV | 8.7 / 4.8 mV |
+
+The latch part alone runs from about 8 mV at slow_cold to 17 mV at fast_hot,
+twice what n UT gives, and the buffer offset takes another 4 mV off between
+the two levels. No width ratio fits both ends into 10 mV: fast_hot at 20 mV
+needs a floor 3 % smaller and slow_cold at 300 mV one 3 % larger. What is left
+is a buffer whose offset does not move with NL (a cascoded or Vds-matched
+mirror) and a floor that tracks n UT more closely than the StrongARM does.

@@ -1,18 +1,31 @@
-# NL droop from gate tunnelling (open)
+# NL error per frame (open)
 
-Between shares NL rises by 160 uV at typical (about 0.1 pA), 35 uV at
-slow_cold and 1.6 mV at fast_hot (about 1 pA, twenty times the 50 fA budget).
-Junction leakage is a small part. Most of it is gate tunnelling through the
-thin lv oxide: the PMOS halves of the three T-switches on NL, gate at VDD over
-a drain at NL (about 30 fA each at typical and 0.35 to 0.5 pA at fast_hot,
-at 0.15 um width), only partly offset by the NMOS halves, and the buffer's
-0.3/1 um input gate (10 to 60 fA). At code 0.995 the typical droop is about
-10 % of the 1.5 mV step and sets err_0995_pct there; at fast_hot the beta bench
-reads 22 % at 0.95 and 129 % at 0.995.
+The silence bench measures the NL error of one frame against the reference
+with E = NL, 10 mV above vref: the leakage over the 16 ms hold and the charge
+the share leaves behind. The budget is 15 uV at every corner, so that NL
+settles within 3 mV of E in steady noise at code 0.995.
 
-Not fixed yet. The overlap current falls steeply with the voltage across it,
-so the fix in view drives the NL-side devices of the T-switches, when off, to
-levels a few hundred mV either side of nlh (from two small followers) instead
-of VDD and VSS. Sizing the PMOS and NMOS halves so that their currents cancel
-works at one NL level and one corner only, and one T-switch on NL in front of a
-node shared by both arrays and the INIT path would only remove two thirds.
+In the first cut NL rose 160 uV a frame at typical and 1.6 mV at fast_hot.
+Three T-switches sat on NL, each with a PMOS half whose gate was at VDD over a
+drain at NL (0.4 to 0.66 pA each at fast_hot), and the units, common nodes and
+C_r1 leaked the same way.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | One minimum NMOS from NL to a bus held at nlh, branches from the bus to both arrays and the INIT path; every held node switched by NMOS with their gates at 0 V when off, or PMOS with their gates at ehi; share gates at two \|Vgs\| above NL | NL leakage at fast_hot falls from about 1.5 pA to the buffer's input gate (+0.11 pA at 0.22 V, -0.13 pA at 0.7 V; +50 fA at typical); silence at typical +105 uV at code 0.995 and +293 uV at 0.95 |
+| 2 | Share and hold gates at one \|Vgs\| above NL, so the select switches draw little channel charge | +92 uV and +173 uV at typical |
+| 3 | Buffer mirror 0.5/16 um (for the floor, see core-latch-floor-regime.md) | +96 uV and +176 uV at typical |
+
+At code 0.995 about 75 uV of the typical figure is the buffer's input device:
+its gate sits on NL with the channel 0.3 V above it, and this kit's gate
+current is close to linear in voltage at these levels (about 1 pA/um2 per
+0.3 V at fast_hot), so no bias point of a PMOS input pair removes it. The rest,
+about 20 uV for the share path and 9 uV for each selected unit, is charge that
+the NMOS switches draw from the share network when they close and that C_NL
+keeps. The positive sign keeps NL above E in silence (19 mV at code 0.995 at
+typical), where compare 2 cannot flag, so false_flags is 0.
+
+What remains open is an input stage whose gate current cancels over level
+and corner, or one that samples NL only while nothing leaks, and a share path
+whose channel charge returns (complementary or dummy devices sized for a
+signal near vref).

@@ -1,0 +1,19 @@
+# Realized 1 - beta depends on the NL level
+
+The first beta bench preset NL at vref + 300 mV only, while the frames run NL
+about 20 mV above vref, where the first cut gave +47 % at typical and -75 % at
+slow_cold at code 0.995. The bench now runs both levels in one run, four
+frames each, and each row reads the worst of both levels and both arrays.
+
+At NL 20 mV above vref (E about 300 mV above NL in every frame) the new core
+reads, at code 0.995, 8.3 % at typical, 4.6 % at slow_cold and 18 % at
+fast_hot. At 300 mV the fast_hot figure is 26 %: NL loses 0.12 mV over the
+hold (about -80 fA from the buffer input and the NL-side switch at 0.5 V), and
+the share of a single unit 300 mV below NL leaves another 0.25 mV, which the
+ten-unit share of frame 4 does not show. Its cause is not isolated.
+
+The slow_cold step seen in the first cut's frames (about 1 mV lost in every
+normal frame) is not in the new core: at slow_cold the frames at 20 mV above
+vref realize 1 - beta within 5 % of code and NL moves by 3 uV over the hold.
+Its cause in the first cut was not isolated either. The frames bench with the
+new sequencer is the run that will show whether it is gone.
