@@ -12,8 +12,14 @@ hold (about -80 fA from the buffer input and the NL-side switch at 0.5 V), and
 the share of a single unit 300 mV below NL leaves another 0.25 mV, which the
 ten-unit share of frame 4 does not show. Its cause is not isolated.
 
+At slow_cold the 300 mV level has the least margin at code 0.95 (8.7 %). With
+its gates one |Vgs| above NL, the NMOS share path is just below threshold at
+0.5 V and 1.08 V, so the INIT frame leaves NL 6.5 mV short of E and ten units
+at 0.8 V do not quite reach NL within the 250 us share.
+
 The slow_cold step seen in the first cut's frames (about 1 mV lost in every
 normal frame) is not in the new core: at slow_cold the frames at 20 mV above
-vref realize 1 - beta within 5 % of code and NL moves by 3 uV over the hold.
+vref realize 1 - beta within 5 % of code and NL moves by about 20 uV over the
+hold.
 Its cause in the first cut was not isolated either. The frames bench with the
 new sequencer is the run that will show whether it is gone.
