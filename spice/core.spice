@@ -34,11 +34,14 @@ xdrv_samp_n sampoff samp VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xdrv_sampon_p samp_on sampb ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sampon_n samp_on sampb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* share path: C_NL joins nlbus through one nmos, nlbus waits at nlh otherwise
+* share path: C_NL joins nlbus through one nmos, nlbus waits at nlh otherwise. The INIT path
+* closes at ehi through a second nmos, because at nlon it is too weak to follow E up to 0.5 V
+* at slow_cold.
 xnor_link linkb sh1 sh2 nlinit VDD VSS sg13g2_nor3_1
 xdrv_link_p link_on linkb nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_link_n link_on linkb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xlink nl link_on nlbus VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+xlink_init nl nlinit_on nlbus VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xinv_link link linkb VDD VSS sg13g2_inv_1
 xdrv_linkb_p linkb_on link nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_linkb_n linkb_on link VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
@@ -50,7 +53,7 @@ xinv_sh2 sh2b sh2 VDD VSS sg13g2_inv_1
 xdrv_sh2_p sh2_on sh2b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sh2_n sh2_on sh2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xinv_nlinit nlinitb nlinit VDD VSS sg13g2_inv_1
-xdrv_nlinit_p nlinit_on nlinitb nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_nlinit_p nlinit_on nlinitb ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_nlinit_n nlinit_on nlinitb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xbranch1 c1 sh1_on nlbus VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xbranch2 c2 sh2_on nlbus VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
