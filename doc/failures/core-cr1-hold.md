@@ -11,3 +11,10 @@ sides until the share.
 
 The S and unit sampling NMOS now close at ehi rather than VDD, which cut the
 pedestal at the sampling edge from -0.67 mV to -0.18 mV at fast_hot.
+
+With these changes and the latch of core-latch-idle.md, the floor bench reads
+C_r1 at compare 2 against the sampled E (no C_r2 share, 1.5 ms after the
+sampling edge, NL 20 mV above vref) at -0.23 mV at typical, -0.15 mV at
+slow_cold and -0.86 mV at fast_hot. With NL 300 mV above vref the fast_hot
+figure is -6.5 mV, most of it the latch input (1.2 pA with E at 0.5 V), which
+the row does not cover.
