@@ -9,10 +9,11 @@
 
 * every switch on a held node is a minimum nmos with its gate at 0 V when off, or a pmos
 * whose gate rests at ehi, two |Vgs| above E, and whose well is on e. One |Vgs| is too little
-* once a selected unit has shared onto an NL 300 mV above E. nmos gates of the
-* share path and the holds are driven to nlon, one |Vgs| above NL, because the channel
-* charge a select switch draws when it closes stays on C_NL (20 uV a unit with its gate at
-* two |Vgs|), and a gate at VDD over a channel near vref tunnels picoamperes into the share. Driver nmos are short, since the leakage of
+* once a selected unit has shared onto an NL 300 mV above E. The link, branch and hold nmos
+* are driven to nlon, one |Vgs| above NL, because the channel charge a switch draws when it
+* closes stays on C_NL, and a gate at VDD over a channel near vref tunnels picoamperes into
+* the share. The select switches close at ehi instead: at nlon ten units at 0.8 V did not
+* reach an NL of 0.5 V within the share at slow_cold. Driver nmos are short, since the leakage of
 * a long one at fast_hot (nanoamperes) would pull the followers that make these levels down.
 
 * noise-level capacitor, 10 pF
@@ -154,70 +155,70 @@ xcu1_0 u1_0 VSS cap_cmim w=5.72u l=5.72u
 xsa1_0_n u1_0 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_0_p u1_0 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel1_0 sel1_0b sel1_0 VDD VSS sg13g2_inv_1
-xdrv_sel1_0_p sel1_0_on sel1_0b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel1_0_p sel1_0_on sel1_0b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel1_0_n sel1_0_on sel1_0b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse1_0 u1_0 sel1_0_on c1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu1_1 u1_1 VSS cap_cmim w=5.72u l=5.72u
 xsa1_1_n u1_1 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_1_p u1_1 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel1_1 sel1_1b sel1_1 VDD VSS sg13g2_inv_1
-xdrv_sel1_1_p sel1_1_on sel1_1b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel1_1_p sel1_1_on sel1_1b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel1_1_n sel1_1_on sel1_1b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse1_1 u1_1 sel1_1_on c1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu1_2 u1_2 VSS cap_cmim w=5.72u l=5.72u
 xsa1_2_n u1_2 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_2_p u1_2 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel1_2 sel1_2b sel1_2 VDD VSS sg13g2_inv_1
-xdrv_sel1_2_p sel1_2_on sel1_2b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel1_2_p sel1_2_on sel1_2b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel1_2_n sel1_2_on sel1_2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse1_2 u1_2 sel1_2_on c1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu1_3 u1_3 VSS cap_cmim w=5.72u l=5.72u
 xsa1_3_n u1_3 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_3_p u1_3 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel1_3 sel1_3b sel1_3 VDD VSS sg13g2_inv_1
-xdrv_sel1_3_p sel1_3_on sel1_3b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel1_3_p sel1_3_on sel1_3b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel1_3_n sel1_3_on sel1_3b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse1_3 u1_3 sel1_3_on c1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu1_4 u1_4 VSS cap_cmim w=5.72u l=5.72u
 xsa1_4_n u1_4 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_4_p u1_4 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel1_4 sel1_4b sel1_4 VDD VSS sg13g2_inv_1
-xdrv_sel1_4_p sel1_4_on sel1_4b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel1_4_p sel1_4_on sel1_4b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel1_4_n sel1_4_on sel1_4b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse1_4 u1_4 sel1_4_on c1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu1_5 u1_5 VSS cap_cmim w=5.72u l=5.72u
 xsa1_5_n u1_5 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_5_p u1_5 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel1_5 sel1_5b sel1_5 VDD VSS sg13g2_inv_1
-xdrv_sel1_5_p sel1_5_on sel1_5b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel1_5_p sel1_5_on sel1_5b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel1_5_n sel1_5_on sel1_5b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse1_5 u1_5 sel1_5_on c1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu1_6 u1_6 VSS cap_cmim w=5.72u l=5.72u
 xsa1_6_n u1_6 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_6_p u1_6 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel1_6 sel1_6b sel1_6 VDD VSS sg13g2_inv_1
-xdrv_sel1_6_p sel1_6_on sel1_6b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel1_6_p sel1_6_on sel1_6b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel1_6_n sel1_6_on sel1_6b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse1_6 u1_6 sel1_6_on c1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu1_7 u1_7 VSS cap_cmim w=5.72u l=5.72u
 xsa1_7_n u1_7 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_7_p u1_7 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel1_7 sel1_7b sel1_7 VDD VSS sg13g2_inv_1
-xdrv_sel1_7_p sel1_7_on sel1_7b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel1_7_p sel1_7_on sel1_7b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel1_7_n sel1_7_on sel1_7b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse1_7 u1_7 sel1_7_on c1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu1_8 u1_8 VSS cap_cmim w=5.72u l=5.72u
 xsa1_8_n u1_8 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_8_p u1_8 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel1_8 sel1_8b sel1_8 VDD VSS sg13g2_inv_1
-xdrv_sel1_8_p sel1_8_on sel1_8b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel1_8_p sel1_8_on sel1_8b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel1_8_n sel1_8_on sel1_8b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse1_8 u1_8 sel1_8_on c1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu1_9 u1_9 VSS cap_cmim w=5.72u l=5.72u
 xsa1_9_n u1_9 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa1_9_p u1_9 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel1_9 sel1_9b sel1_9 VDD VSS sg13g2_inv_1
-xdrv_sel1_9_p sel1_9_on sel1_9b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel1_9_p sel1_9_on sel1_9b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel1_9_n sel1_9_on sel1_9b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse1_9 u1_9 sel1_9_on c1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xinv_hold1 hold1b hold1 VDD VSS sg13g2_inv_1
@@ -230,70 +231,70 @@ xcu2_0 u2_0 VSS cap_cmim w=5.72u l=5.72u
 xsa2_0_n u2_0 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa2_0_p u2_0 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel2_0 sel2_0b sel2_0 VDD VSS sg13g2_inv_1
-xdrv_sel2_0_p sel2_0_on sel2_0b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel2_0_p sel2_0_on sel2_0b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel2_0_n sel2_0_on sel2_0b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse2_0 u2_0 sel2_0_on c2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu2_1 u2_1 VSS cap_cmim w=5.72u l=5.72u
 xsa2_1_n u2_1 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa2_1_p u2_1 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel2_1 sel2_1b sel2_1 VDD VSS sg13g2_inv_1
-xdrv_sel2_1_p sel2_1_on sel2_1b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel2_1_p sel2_1_on sel2_1b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel2_1_n sel2_1_on sel2_1b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse2_1 u2_1 sel2_1_on c2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu2_2 u2_2 VSS cap_cmim w=5.72u l=5.72u
 xsa2_2_n u2_2 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa2_2_p u2_2 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel2_2 sel2_2b sel2_2 VDD VSS sg13g2_inv_1
-xdrv_sel2_2_p sel2_2_on sel2_2b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel2_2_p sel2_2_on sel2_2b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel2_2_n sel2_2_on sel2_2b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse2_2 u2_2 sel2_2_on c2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu2_3 u2_3 VSS cap_cmim w=5.72u l=5.72u
 xsa2_3_n u2_3 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa2_3_p u2_3 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel2_3 sel2_3b sel2_3 VDD VSS sg13g2_inv_1
-xdrv_sel2_3_p sel2_3_on sel2_3b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel2_3_p sel2_3_on sel2_3b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel2_3_n sel2_3_on sel2_3b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse2_3 u2_3 sel2_3_on c2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu2_4 u2_4 VSS cap_cmim w=5.72u l=5.72u
 xsa2_4_n u2_4 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa2_4_p u2_4 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel2_4 sel2_4b sel2_4 VDD VSS sg13g2_inv_1
-xdrv_sel2_4_p sel2_4_on sel2_4b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel2_4_p sel2_4_on sel2_4b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel2_4_n sel2_4_on sel2_4b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse2_4 u2_4 sel2_4_on c2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu2_5 u2_5 VSS cap_cmim w=5.72u l=5.72u
 xsa2_5_n u2_5 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa2_5_p u2_5 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel2_5 sel2_5b sel2_5 VDD VSS sg13g2_inv_1
-xdrv_sel2_5_p sel2_5_on sel2_5b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel2_5_p sel2_5_on sel2_5b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel2_5_n sel2_5_on sel2_5b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse2_5 u2_5 sel2_5_on c2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu2_6 u2_6 VSS cap_cmim w=5.72u l=5.72u
 xsa2_6_n u2_6 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa2_6_p u2_6 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel2_6 sel2_6b sel2_6 VDD VSS sg13g2_inv_1
-xdrv_sel2_6_p sel2_6_on sel2_6b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel2_6_p sel2_6_on sel2_6b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel2_6_n sel2_6_on sel2_6b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse2_6 u2_6 sel2_6_on c2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu2_7 u2_7 VSS cap_cmim w=5.72u l=5.72u
 xsa2_7_n u2_7 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa2_7_p u2_7 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel2_7 sel2_7b sel2_7 VDD VSS sg13g2_inv_1
-xdrv_sel2_7_p sel2_7_on sel2_7b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel2_7_p sel2_7_on sel2_7b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel2_7_n sel2_7_on sel2_7b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse2_7 u2_7 sel2_7_on c2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu2_8 u2_8 VSS cap_cmim w=5.72u l=5.72u
 xsa2_8_n u2_8 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa2_8_p u2_8 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel2_8 sel2_8b sel2_8 VDD VSS sg13g2_inv_1
-xdrv_sel2_8_p sel2_8_on sel2_8b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel2_8_p sel2_8_on sel2_8b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel2_8_n sel2_8_on sel2_8b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse2_8 u2_8 sel2_8_on c2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xcu2_9 u2_9 VSS cap_cmim w=5.72u l=5.72u
 xsa2_9_n u2_9 samp_on e VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsa2_9_p u2_9 sampoff e e sg13_lv_pmos w=0.15u l=0.13u ng=1
 xinv_sel2_9 sel2_9b sel2_9 VDD VSS sg13g2_inv_1
-xdrv_sel2_9_p sel2_9_on sel2_9b nlon nlon sg13_lv_pmos w=0.15u l=0.13u ng=1
+xdrv_sel2_9_p sel2_9_on sel2_9b ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sel2_9_n sel2_9_on sel2_9b VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xse2_9 u2_9 sel2_9_on c2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xinv_hold2 hold2b hold2 VDD VSS sg13g2_inv_1
