@@ -14,15 +14,20 @@ C_r1 leaked the same way.
 |---|---|---|
 | 1 | One minimum NMOS from NL to a bus held at nlh, branches from the bus to both arrays and the INIT path; every held node switched by NMOS with their gates at 0 V when off, or PMOS with their gates at ehi; share gates at two \|Vgs\| above NL | NL leakage at fast_hot falls from about 1.5 pA to the buffer's input gate (+0.11 pA at 0.22 V, -0.13 pA at 0.7 V; +50 fA at typical); silence at typical +105 uV at code 0.995 and +293 uV at 0.95 |
 | 2 | Share and hold gates at one \|Vgs\| above NL, so the select switches draw little channel charge | +92 uV and +173 uV at typical |
-| 3 | Buffer mirror 0.5/16 um (for the floor, see core-latch-floor-regime.md) | +96 uV and +176 uV at typical |
+| 3 | Buffer mirror 0.5/16 um (for the floor, see core-latch-floor-regime.md) | +96 uV and +176 uV at typical; +42 / +106 uV at slow_cold, +211 / +399 uV at fast_hot |
+
+The select switches then went back to ehi, because at nlon ten units at 0.8 V
+did not reach NL within the share at slow_cold (beta_095 10.6 %), and a
+second NMOS from NL closes the INIT path at ehi. The final core reads +106 uV
+and +293 uV at typical.
 
 At code 0.995 about 75 uV of the typical figure is the buffer's input device:
 its gate sits on NL with the channel 0.3 V above it, and this kit's gate
 current is close to linear in voltage at these levels (about 1 pA/um2 per
 0.3 V at fast_hot), so no bias point of a PMOS input pair removes it. The rest,
-about 20 uV for the share path and 9 uV for each selected unit, is charge that
-the NMOS switches draw from the share network when they close and that C_NL
-keeps. The positive sign keeps NL above E in silence (19 mV at code 0.995 at
+about 20 uV for the share path and 20 uV for each selected unit, is charge
+that the NMOS switches draw from the share network when they close and that
+C_NL keeps. The positive sign keeps NL above E in silence (21 mV at code 0.995 at
 typical), where compare 2 cannot flag, so false_flags is 0.
 
 What remains open is an input stage whose gate current cancels over level

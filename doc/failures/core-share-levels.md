@@ -20,4 +20,6 @@ nlon had two stages as well at first. Each select switch then drew about
 0.2 fC of channel charge from the share network when it closed, which stayed
 on C_NL, so the silence bench at typical read +105 uV a frame at code 0.995 and
 +293 uV at 0.95 (ten units). With one stage the channel is barely inverted and
-the figures are +92 and +173 uV.
+the figures are +92 and +173 uV. The select switches had to go back to ehi,
+since at nlon ten units at 0.8 V fell 10 % short of NL within the share at
+slow_cold; the link, branches and holds stay at nlon.
