@@ -5,17 +5,20 @@ about 20 mV above vref, where the first cut gave +47 % at typical and -75 % at
 slow_cold at code 0.995. The bench now runs both levels in one run, four
 frames each, and each row reads the worst of both levels and both arrays.
 
-At NL 20 mV above vref (E about 300 mV above NL in every frame) the new core
-reads, at code 0.995, 8.3 % at typical, 4.6 % at slow_cold and 18 % at
-fast_hot. At 300 mV the fast_hot figure is 26 %: NL loses 0.12 mV over the
-hold (about -80 fA from the buffer input and the NL-side switch at 0.5 V), and
-the share of a single unit 300 mV below NL leaves another 0.25 mV, which the
-ten-unit share of frame 4 does not show. Its cause is not isolated.
+At NL 20 mV above vref (E about 300 mV above NL in every frame) the final core
+reads, at code 0.995, 9.5 % at typical, 5.1 % at slow_cold and 18.7 % at
+fast_hot. At 300 mV the fast_hot figure is 33.7 %: NL loses 0.25 mV over the
+hold (about -0.15 pA at 0.5 V from the buffer input and the two NL-side NMOS,
+the INIT one adding -60 fA), and the share of a single unit 300 mV below NL
+leaves another 0.25 mV, which the ten-unit share of frame 4 does not show.
+Its cause is not isolated. Before the INIT NMOS was added the figure was 26 %.
 
-At slow_cold the 300 mV level has the least margin at code 0.95 (8.7 %). With
-its gates one |Vgs| above NL, the NMOS share path is just below threshold at
-0.5 V and 1.08 V, so the INIT frame leaves NL 6.5 mV short of E and ten units
-at 0.8 V do not quite reach NL within the 250 us share.
+At slow_cold the 300 mV level had the least margin at code 0.95. With their
+gates one |Vgs| above NL, the NMOS share path and the INIT path were just below
+threshold at 0.5 V and 1.08 V: the INIT frame left NL 6.5 mV short of E and ten
+units at 0.8 V fell short of NL within the 250 us share (8.7 %, then 10.6 %
+once INIT was fixed). With the INIT path and the selects at ehi it reads
+6.4 %.
 
 The slow_cold step seen in the first cut's frames (about 1 mV lost in every
 normal frame) is not in the new core: at slow_cold the frames at 20 mV above
