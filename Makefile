@@ -11,7 +11,7 @@ FAR := $(if $(filter near,$(RANGE)),0,1)
 JOBS ?= $(shell nproc)
 SAMPLES ?= 20
 
-.PHONY: all netlist rtl stimuli typ corners range-corners mc seq seq-bench seq-reset unit test core model datasheet clean energy-mc
+.PHONY: all netlist rtl stimuli typ corners range-corners mc seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
 
 all: netlist rtl
 
@@ -52,6 +52,16 @@ mc: all
 # energy path over mismatch at typical, both ranges
 energy-mc: all
 	signoff sim $(CONFIG) energy_steps --corner typ --at far=0,1 --samples $(SAMPLES) -j $(JOBS) | tee build/energy_mc.log
+
+# silence over 40 mismatch samples at both extremes, results in doc/silence.md
+silence: all
+	signoff sim $(CONFIG) silence --corner slow_cold,fast_hot --samples 40 -j $(JOBS) --out build/signoff/silence | tee build/silence.log
+
+# the decision core's own benches at the three corners
+core-corners: all
+	for bench in beta floor silence nlbuf_ac threshold_full; do \
+	    signoff sim $(CONFIG) $$bench --corner typ,slow_cold,fast_hot -j $(JOBS) --out build/signoff/core-$$bench; \
+	done | tee build/core-corners.log
 
 # sequencer benches in Icarus
 seq: seq-bench seq-reset
