@@ -11,7 +11,7 @@ FAR := $(if $(filter near,$(RANGE)),0,1)
 JOBS ?= $(shell nproc)
 SAMPLES ?= 20
 
-.PHONY: all netlist rtl stimuli typ corners range-corners mc seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
+.PHONY: all netlist rtl stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
 
 all: netlist rtl
 
@@ -62,6 +62,14 @@ core-corners: all
 	for bench in beta floor silence nlbuf_ac threshold_full; do \
 	    signoff sim $(CONFIG) $$bench --corner typ,slow_cold,fast_hot -j $(JOBS) --out build/signoff/core-$$bench; \
 	done | tee build/core-corners.log
+
+# each block's shortest bench at the crossings of the ranges, results in doc/crossings.md
+CROSSINGS := slow_cold_high,slow_hot,fast_hot_low,fast_cold,slow_bcs,fast_wcs
+
+crossings: all
+	( status=0; for bench in pga_ac int_ac energy_steps nlbuf_ac beta startup; do \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings-$$bench || status=1; \
+	done; exit $$status ) | tee build/crossings.log
 
 # sequencer benches in Icarus
 seq: seq-bench seq-reset

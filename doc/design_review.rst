@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before any circuit existed, by reading only. The
 first round (R1 to R10) corrected the architecture before the blocks were
 built. The second round (S1 to S5) was taken up with the first transistor-level
-cut. Each row names the test or run that covers it. Status gives what the
+cut, and the review of that cut as built (V1 to V11) with the second. Each row names the test or run that covers it. Status gives what the
 ``signoff run signoff/rolvad.toml`` of this revision shows, on the schematic
 netlists; a row still open is on ``signoff/pending`` with its best figure.
 
@@ -27,7 +27,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        1.6/0.4 nA by FAR so both ranges share one E scale; summing-node
        leakage at most 0.2 pA.
      - ``energy_steps`` row ``e_zero`` (both ranges, every corner)
-     - met at typ (+0.49 mV far, -0.63 mV near); open at slow_cold and fast_hot
+     - met at typ and slow_cold in both ranges and at fast_hot far-field; near-field fast_hot open (-4.97 mV); over mismatch few samples meet it (doc/energy_mismatch.md)
    * - R2
      - Zero input, typical: replica gates at VCM and pair gates at the PGA
        output common mode, and drains at different voltages, give hundreds of
@@ -37,7 +37,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        and mirror cascoded with drains at VREF; SWAP exchanges pair and
        replica.
      - ``energy_steps`` row ``e_zero``
-     - met at typ; open at the corners with R1
+     - met on the nominal netlist with R1; under mismatch the vcm replica against the pair scales E (doc/energy_mismatch.md)
    * - R3
      - Beta bench at fast_hot, code 0.995: common-node parasitics, ten unit
        switches and droop add up to about 23 % against 20 %.
@@ -45,20 +45,20 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - Each unit samples E through its own switch; the common node is held at
        NL by the NL buffer until the share.
      - ``beta`` rows ``beta_095``, ``beta_0995`` (``droop_uv`` printed)
-     - met at typ and slow_cold; open at fast_hot (NL gate leakage about 1 pA)
+     - met at typ and slow_cold at both NL levels; code 0.995 at fast_hot open (33.7 %)
    * - R4
      - PGA low-pass edge placed at beta x GBW lands at 9.2 to 11 kHz, above
        8.84 kHz.
      - major
      - beta x GBW about 5.1 kHz, input gate capacitance counted in beta.
      - ``pga_ac`` row ``pga_flp``
-     - met at every corner (4965 to 7970 Hz)
+     - met at every corner (6199 to 8065 Hz)
    * - R5
      - Pseudo-resistors of 1 GOhm on 0.64 pF give 18.4 uV rms of input noise.
      - minor
      - C_f = 2.5 pF, C_in = 10 pF a side, R_pr about 250 MOhm.
      - ``pga_noise`` stretch row (``vn_pr_uv`` printed)
-     - 16.0 uV, 9.0 uV of it from the pseudo-resistors; stretch row missed
+     - 16.1 uV, 9.0 uV of it from the pseudo-resistors; stretch row missed
    * - R6
      - Threshold bench at slow_cold: the flip lies at 0.70 to 0.95 V, above
        the planned 0.8 V input range, so good samples void the row.
@@ -66,7 +66,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - Core range 0.2 to 1.0 V at 1.08 V with transmission gates; bisection
        bracketed at VREF + 0.45 to 0.80 V, failing when not bracketed.
      - ``threshold`` row ``threshold_mc``
-     - met: 40 of 40 samples in band at slow_cold, r_eff 0.484 to 0.537
+     - 39 of 40 samples in band at slow_cold (r_eff 0.479 to 0.525); sample 1 stops with 'timestep too small' on node e at the share, so the row is open
    * - R7
      - Power-up leaves C_NL below VREF, so FLAG stays high for up to 19 s of
        silence.
@@ -82,7 +82,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - Latch offset sigma at most 3 mV; compare 2 carries a designed floor
        V_fl = 10 mV towards FLAG = 0, in the reference equations too.
      - ``silence`` bench (core, 40 samples, slow_cold and fast_hot)
-     - not built
+     - built: false_flags 0 at typ and slow_cold and in 2 mismatch samples at slow_cold and fast_hot; the fast_hot nominal run stops in ngspice; the 40-sample run (make silence) not done
    * - R9
      - FAR 0 to 1 with the input DC above 0.6 V lifts the summing nodes above
        the input pair's range for 16 to 60 ms.
@@ -90,7 +90,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - 0 dB uses 5 half units on their own input and 3 on the opposite one;
        a range change pulses the PGA reset in cycle 0 and blanks the frame.
      - ``range_change`` bench; ``seq_bench`` (blank frame)
-     - bench not built
+     - met at typ with the inputs at 0 V and at the supply (0 flag errors, recover_frames 0); slow_cold and fast_hot recorded in doc/range_change.md on the first-cut core only
    * - R10
      - Frames bench with B1 = 0.95: frame 3 sits 1.8x from its threshold.
      - minor
@@ -106,8 +106,8 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        15 uV or less for code 0.995; start ``silence`` at the equilibrium
        NL computed from the measured error.
      - ``beta`` (``droop_uv``), ``silence`` at fast_hot
-     - open: ``beta`` shows 162 uV of NL droop over the hold at typ; the
-       silence bench is not built
+     - open: the silence bench reads +196 to above +300 uV a frame (see V1);
+       false_flags 0 because NL sits above E
    * - S2
      - C_r2 floats behind an open switch for 14.75 ms; 4 pA of leakage at
        fast_hot moves V_F by 74 mV and flips a frame.
@@ -116,7 +116,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        the share.
      - ``seq_bench`` (cr2rst window); ``threshold`` at fast_hot over a full
        frame
-     - fixed in the sequencer; the fast_hot threshold run is not built
+     - fixed: ``threshold_full`` at fast_hot over a full frame reads r_eff 0.479 (row ``threshold_hot``)
    * - S3
      - The start-up row passes with the PGA latched at VDD, since it compares
        with the end-of-reset values.
@@ -132,7 +132,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - SWAP toggles once a frame, at the falling edge of cycle 14 (mid
        integration), and back at the falling edge of cycle 31.
      - ``seq_bench`` (swap window); ``energy_steps`` with mismatch samples
-     - fixed in the sequencer; mismatch samples of ``energy_steps`` not run
+     - fixed in the sequencer; ``make energy-mc`` over 20 samples a range shows the energy rows met in 5 of 20 near-field and 1 of 20 far-field samples, from replica-to-pair mismatch that SWAP does not reach (doc/energy_mismatch.md)
    * - S5
      - After a range change NL keeps the old range's scale, 16 times off, so
        plain noise flags for about 1.3 s.
@@ -140,4 +140,102 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - The frame after the blanked one is an INIT frame, so NL restarts from
        the new range's E.
      - ``seq_bench`` (blank then INIT); ``range_change`` bench
-     - fixed in the sequencer; ``range_change`` not built
+     - fixed: ``range_change`` at typ recovers in 0 frames with 0 flag errors
+   * - V1
+     - Fast_hot frames: NL rises 4.2 mV in a frame with E below it (about
+       2.7 pA on C_NL); typical frames end 0.5 to 0.6 mV above the reference
+       chain. Units and common nodes leak as well.
+     - major
+     - One minimum NMOS links NL to a bus held at the NL buffer output; every
+       held node is switched by NMOS whose gates rest at 0 V, or PMOS whose
+       gates rest two gate-source drops above E with their wells on E; share
+       and hold gates close one gate-source drop above NL.
+     - ``silence`` row ``nl_error`` (every corner); ``frames`` rows
+       ``nl_track_far``, ``nl_track_near``
+     - open: silence nl_error +196 to above +300 uV against +-15 uV (buffer input gate current and switch channel charge); NL leakage at fast_hot down from about 1.5 pA to about 0.1 pA
+   * - V2
+     - ``frames`` judges the flags but never the NL chain.
+     - major
+     - ``frames_post`` prints ``nl_err_mv``, the largest distance of NL from
+       the reference chain started at the measured NL0 and fed the measured E.
+     - ``frames`` rows ``nl_track_far`` (every corner), ``nl_track_near``
+       (typ), at most 0.5 mV
+     - built; open: 4.0 to 4.1 mV at every corner, traced to ngspice gmin on NL in the whole-circuit deck (doc/failures/frames-nl-tracking.md)
+   * - V3
+     - C_r1 rises 50 mV/ms at fast_hot, about 60 mV by compare 2, which flags
+       noise frame 1 at fast_hot.
+     - major
+     - Every device on C_r1 has E on both sides until the share (C_r2 share
+       and INIT branches are T-switches whose middle waits at E); the latch
+       tail parks at VREF behind switched cascodes.
+     - ``floor`` row ``cr1_hold`` (+-2 mV, every corner)
+     - fixed: within 0.9 mV at every corner (-0.87 mV at fast_hot)
+   * - V4
+     - Fast_hot: the near-field squarer leaks more than I0 and about 10 pA
+       reach the integrator summing node.
+     - major
+     - Square-law devices as stacks of short devices, low-voltage cascode
+       mirror; integrator input wells on the tail, reset with only NMOS on
+       the summing node.
+     - ``energy_steps`` rows ``e_zero``, ``e_step_min``, ``e_step_max``
+     - far-field met at fast_hot (e_zero +0.80 mV); near-field fast_hot open (e_zero -4.97 mV, about 3.5 pA into the summing node)
+   * - V5
+     - Slow_cold: the replica cascode leaves saturation, and the PGA output
+       common mode ends 10.6 mV from VCM after 6 ms of reset.
+     - major
+     - Low-voltage cascode mirror in the squarer; the PGA common-mode
+       feedback steers twice the current.
+     - ``energy_steps``; ``startup``, ``startup_high``
+     - fixed: every slow_cold energy row met; startup 0.40 ms and startup_high 0.37 ms at slow_cold
+   * - V6
+     - The latch compares C_r1 with the NL buffer output, whose offset moves
+       with level, so the compare-2 floor reads 9 to 20 mV against 10 mV.
+     - major
+     - Buffer mirror lengthened so its offset moves less with NL; floor device
+       resized.
+     - ``floor`` row ``floor`` (5 to 15 mV, NL 20 mV and 300 mV above VREF)
+     - open at fast_hot: 15.35 mV at NL 20 mV above VREF; 6.6 to 10.5 mV at typ and slow_cold
+   * - V7
+     - ``nlbuf_ac`` reached its operating point only through the transient
+       fallback; ``pga_ac`` has a second DC solution.
+     - minor
+     - ``pga_ac``, ``pga_noise`` and ``nlbuf_ac`` start from a power-up
+       transient and refuse the AC run if the operating point strays from it.
+     - ``pga_ac``, ``pga_noise``, ``nlbuf_ac``, ``int_ac``
+     - fixed for pga_ac, pga_noise and nlbuf_ac; int_ac keeps its 1 GOhm bench resistor (integration always starts from the reset state it stands for) and converges without the transient fallback
+   * - V8
+     - E at full scale spans 0.23 to 0.56 V over the corners, so the fixed
+       10 mV floor stands for input levels 3.8 dB apart.
+     - minor
+     - ``energy_steps`` prints ``e_fs_mv``; the spread is explained in
+       ``doc/energy_scale.md`` and narrowed by the new squarer.
+     - ``energy_steps`` (``e_fs_mv``)
+     - printed: 285 to 525 mV at full scale over the corners (363 mV at typ), spread explained in doc/energy_scale.md; the PTAT-squared I0 that would cancel the U_T term is not built
+   * - V9
+     - After a reset in far-field the range switches move as the PGA reset
+       opens; with the inputs 50 mV apart NL0 starts tens of mV high.
+     - major
+     - The INIT frame resets the PGA in cycle 0 while far_q loads.
+     - ``seq_bench`` (far_q never moves with the PGA reset open); ``frames``
+       with the inputs 50 mV apart; planted fault
+       ``init_without_pga_reset``
+     - fixed: seq_bench passes and the planted fault is caught; frames with the inputs 50 mV apart give NL0 within 0.1 mV of E0
+   * - V10
+     - ``beta`` runs only at NL 300 mV above VREF, while the frames run NL
+       about 20 mV above it, where 1 - beta at 0.995 is +47 % (typ) and
+       -75 % (slow_cold).
+     - major
+     - ``beta`` runs both levels in one run; each row reads the worst of both
+       levels and both arrays.
+     - ``beta`` rows ``beta_095``, ``beta_0995``
+     - met at typ and slow_cold at both levels; code 0.995 at fast_hot open (33.7 %); the slow_cold step of the first cut is not seen in the reworked core, its cause in the first cut was not isolated
+   * - V11
+     - One hold signal for both arrays, closed again on the edge that starts
+       compare 2, so the charge of the floating common nodes lands on the
+       buffer output during the decision.
+     - major
+     - hold1 and hold2, one per array; the unselected array stays held; the
+       selected hold closes at the rise of cycle 31 and compare 2 moves to
+       the low half of cycle 31.
+     - ``seq_bench``; ``floor`` at fast_hot
+     - fixed in the sequencer (seq_bench) and the core; floor at fast_hot 15.35 and 14.45 mV, monotonic in level

@@ -21,40 +21,64 @@ near-field (PGA 0 dB, C_int 10 pF) and far-field (+12 dB, 40 pF).
 
 ## Results
 
-First transistor-level cut, simulated from the schematic netlists (the core is
-not drawn yet, so it carries the wire-load estimate). Every figure is at the
-typical corner (tt, 1.2 V, 27 C) and comes from the `signoff run
-signoff/rolvad.toml` of this revision that `make test` runs; its table is
-written to `build/signoff/rolvad/spec/table.md`. No figure comes from the
-model, which is not built.
+Second transistor-level cut, simulated from the schematic netlists (the core
+is not drawn yet, so it carries the wire-load estimate). Every figure comes
+from the `signoff run signoff/rolvad.toml` of this revision that `make test`
+runs (its table is written to `build/signoff/rolvad/spec/table.md`) and is
+given at the worst of the corners that the row is judged at: typ (tt, 1.2 V,
+27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). No figure
+comes from the model, which is not built.
 
-| Row | Limit | Far-field (+12 dB) | Near-field (0 dB) | Bench |
-|---|---|---|---|---|
-| Flags against the reference, four frames | 0 frames | 0 | 0 | frames |
-| Flags against the meant pattern 0, 1, 1, 0 | 0 frames | 0 | 0 | frames |
-| Supply power over a frame, IBIAS and VREF included | at most 1.7 uW | 0.85 uW | 0.83 uW | frames |
-| E of frames 1 to 4 (noise, burst, burst, noise) | | 14.5, 223.0, 224.0, 16.0 mV | 12.1, 209.0, 210.4, 13.2 mV | frames |
-| Smallest and largest E ratio of a 6 dB step, FS to -18 dBFS | 3 to 5 | 3.78 to 4.04 | 4.16 to 4.41 | energy_steps |
-| Zero-input E | -1.0 to +2.0 mV | +0.49 mV | -0.63 mV | energy_steps |
-| PGA differential phase margin, squarer load | at least 55 deg | 96.5 deg | 96.3 deg | pga_ac |
-| PGA common-mode loop phase margin | at least 45 deg | 90.3 deg | 89.6 deg | pga_ac |
-| PGA high-pass edge | 100 to 600 Hz | 178 Hz | 180 Hz | pga_ac |
-| PGA low-pass edge | 4760 to 8840 Hz | 6647 Hz | 6661 Hz | pga_ac |
-| PGA input noise, 300 Hz to 6.8 kHz (stretch) | at most 15 uV | 16.0 uV (pseudo-resistors 9.0) | | pga_noise |
-| Integrator phase margin, worst of three loads | at least 45 deg | 88.1 deg | 91.4 deg | int_ac |
-| NL buffer phase margin | at least 45 deg | 88.6 deg | | nlbuf_ac |
-| Start-up, inputs at 0 V / at the supply | at most 5 ms | 0.55 / 0.54 ms | | startup, startup_high |
-| Realized 1 - beta at code 0.95 / 0.995 | 10 % / 20 % | 3.8 % / 12.8 % (NL droop 162 uV) | | beta |
-| Threshold ratio at TH = 8, 40 mismatch samples at slow_cold (1.08 V, 0 C) | 0.4 to 0.6 in 38 samples | 40 in band, r_eff 0.484 to 0.537 | | threshold |
-| Sequencer bench, reset test | 0 failures, 0 unknown | 0, 0 | | seq_bench, seq_reset |
+| Row | Limit | Worst figure (corner, range) | Bench |
+|---|---|---|---|
+| Flags against the reference, four frames | 0 frames | 0 at every corner far-field, 0 at typ near-field | frames |
+| Flags against the meant pattern 0, 1, 1, 0 | 0 frames | 0, as above | frames |
+| Supply power over a frame, IBIAS and VREF included | at most 1.7 uW at typ | 0.85 uW (typ, far) | frames |
+| NL against the reference chain over four frames | at most 0.5 mV | 4.08 mV (fast_hot); missed at every corner | frames |
+| Smallest E ratio of a 6 dB step, FS to -18 dBFS | at least 3 | 3.54 (fast_hot, far); near-field fast_hot missed (-71.8) | energy_steps |
+| Largest E ratio of a 6 dB step | at most 5 | 4.36 (slow_cold, near); near-field fast_hot missed (5.13) | energy_steps |
+| Zero-input E | -1.0 to +2.0 mV | +0.80 mV (fast_hot, far); near-field fast_hot missed (-4.97 mV) | energy_steps |
+| E at full scale (printed) | | 285 mV (fast_hot, far) to 525 mV (slow_cold, near); 363 mV at typ | energy_steps |
+| PGA differential phase margin, squarer load | at least 55 deg | 82.9 deg (fast_hot, near) | pga_ac |
+| PGA common-mode loop phase margin | at least 45 deg | 79.1 deg (fast_hot, near) | pga_ac |
+| PGA high-pass edge | 100 to 600 Hz | 144 to 274 Hz | pga_ac |
+| PGA low-pass edge | 4760 to 8840 Hz | 6199 to 8065 Hz | pga_ac |
+| PGA input noise, 300 Hz to 6.8 kHz (stretch, typ, far) | at most 15 uV | 16.1 uV (pseudo-resistors 9.0) | pga_noise |
+| Integrator phase margin, worst of three loads | at least 45 deg | 87.7 deg (fast_hot, far) | int_ac |
+| NL buffer phase margin | at least 45 deg | 83.4 deg (fast_hot) | nlbuf_ac |
+| Start-up, inputs at 0 V / at the supply | at most 5 ms | 0.40 / 0.37 ms (slow_cold) | startup, startup_high |
+| Realized 1 - beta at code 0.95, NL 20 and 300 mV above VREF | within 10 % | 6.4 % (slow_cold) | beta |
+| Realized 1 - beta at code 0.995 | within 20 % | 9.5 % (typ); fast_hot missed (33.7 %) | beta |
+| Compare-2 floor, latch and buffer | 5 to 15 mV | 6.6 mV (slow_cold) to 15.35 mV (fast_hot, missed) | floor |
+| C_r1 at compare 2 against the sampled E | within 2 mV | -0.87 mV (fast_hot) | floor |
+| NL error of one frame in silence, E = NL | within 15 uV | +196 uV (slow_cold) to +524 uV (fast_hot mismatch sample); missed at every corner | silence |
+| Frames that flag in silence (nominal, and 2 mismatch samples at slow_cold and fast_hot) | 0 | 0; the fast_hot nominal run stops in ngspice, so that row is open | silence |
+| Threshold ratio at TH = 8, full frame at fast_hot | 0.4 to 0.6 | r_eff 0.479 | threshold_full |
+| Threshold ratio at TH = 8, 40 mismatch samples at slow_cold | 0.4 to 0.6 in 38 samples | 39 of 40 in band (r_eff 0.479 to 0.525); sample 1 gives no value, so the row is open | threshold |
+| Range change, recovery and flags (typ, inputs at 0 V and at the supply) | at most 1 frame, 0 errors | 0 frames, 0 errors (typ, both input levels) | range_change |
+| Sequencer bench, reset test | 0 failures, 0 unknown | 0, 0 | seq_bench, seq_reset |
 
-The corners are not closed yet. At slow_cold (1.08 V, 0 C) the frames still
-give the right flags, but the energy steps, the zero-input E and the PGA's
-common mode after start-up miss their rows. At fast_hot (1.32 V, 70 C) the
-squarer's devices leak more than I0 and NL leaks about 1 pA, so the energy
-rows, beta and one frame fail. The open rows, with their best figures, are in
-`signoff/pending`; the review table is `doc/design_review.rst`, and the design
-failures met so far are in `doc/failures/`.
+The whole detector now decides right at every corner, but the NL chain is
+not held to its budget. In the whole circuit NL falls about 1 mV a frame at
+every corner; a cut of the frames deck traces this to ngspice's gmin
+conductance on NL (with gmin = 1e-15 NL rises 4 uV/ms, as in the core's own
+benches), and the decks are not changed yet. The silence bench, free of that
+artifact, puts the error of a frame at 0.2 to 0.5 mV against a 15 uV budget.
+In steady noise at code 0.995 such an error is multiplied by 200, so long runs
+in noise are not covered by these four frames. The near-field energy path
+fails at fast_hot (zero-input E of -5 mV from summing-node leakage), beta at
+0.995 fails at fast_hot, and the energy rows hold only on the nominal netlist:
+over 20 mismatch samples few parts meet them (doc/energy_mismatch.md). Every
+open row, with its best figure, is in `signoff/pending`; the review table is
+`doc/design_review.rst`, the design failures met so far are in
+`doc/failures/`, and the runs at the crossings of the ranges are in
+`doc/crossings.md`.
+
+The E scale follows U_T squared and the slope factor of the square-law
+devices, so E at full scale moves by a factor of about 1.8 over the corners
+(3.2 dB of input level for the fixed compare-2 floor); `doc/energy_scale.md`
+gives the reasons. The VREF pin sinks about 20 nA, the bias of the
+integrator's cascode.
 
 ## Use
 
@@ -72,10 +96,30 @@ builds everything from source, runs the measurement-script tests, runs
 `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. `.ci/run` installs what CI needs and calls `make test`.
 
-Other targets: `make corners RANGE=far` (frames at the three corners),
-`make mc VDD=1.08` (threshold over 40 mismatch samples at slow_cold),
-`make seq` (sequencer benches in Icarus). `make core`, `make model` and
-`make datasheet` are not built yet and fail with a pointer to the pending list.
+Other targets, each a longer sweep whose results are recorded in `doc/`:
+
+| Target | Runs |
+|---|---|
+| `make corners RANGE=far` | frames at the three corners |
+| `make mc VDD=1.08` | threshold over 40 mismatch samples at slow_cold |
+| `make range-corners` | range_change at slow_cold and fast_hot (doc/range_change.md) |
+| `make energy-mc SAMPLES=20` | energy_steps over mismatch at typ, both ranges (doc/energy_mismatch.md) |
+| `make silence` | silence over 40 mismatch samples at slow_cold and fast_hot (not run yet) |
+| `make core-corners` | the core's benches at the three corners |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
+| `make seq` | sequencer benches in Icarus |
+
+The frame timing (2 kHz clock, 32 cycles a frame) is integration from cycle 1
+to the falling edge of cycle 28, compare 1 in the high half of cycle 29, the
+share in the high half of cycle 30 and compare 2 in the low half of cycle 31.
+FLAG is taken at the rising edge that starts the next frame. Only the selected
+array's common node leaves the NL buffer, from the falling edge of cycle 29 to
+the rising edge of cycle 31. The INIT frame after a reset also resets the PGA
+in its cycle 0, so the range switches never move with the PGA's summing nodes
+released.
+
+`make core`, `make model` and `make datasheet` are not built yet and fail
+with a pointer to the pending list.
 
 ## Tools
 
@@ -91,12 +135,12 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: pga_ota, pseudo_res, squarer, int_ota, tswitch, nl_buf, strongarm, bias |
+| `xschem/` | leaf cells: pga_ota, pseudo_res, squarer, int_ota, int_reset, tswitch, nl_buf, level, strongarm, bias |
 | `spice/` | blocks above the leaves: pga, integrator, core, and the top `rolvad` |
 | `rtl/` | frame sequencer (`seq.sv`) and its d_cosim wrapper |
 | `tb/` | sequencer benches: self-checking bench with a core model, reset test |
 | `model/` | reference equations (`vad_ref.tcl`) |
-| `benches/` | ngspice decks and their measurement scripts |
-| `tests/` | tests of the measurement scripts and reference equations; `cases/` holds generated stimuli with their generator |
+| `benches/` | ngspice decks, their measurement scripts, and the crossings configuration |
+| `tests/` | tests of the measurement scripts and reference equations; `cases/` holds generated stimuli with their generators, `faults/` the planted faults |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design review table, failure notes |
+| `doc/` | design review table, failure notes, records of the longer sweeps |
