@@ -55,7 +55,10 @@ taken).
 ## Results
 
 Runs of `signoff sim signoff/rolvad.toml range_change`, on the schematic
-netlists with the core's hold split per array (hold1, hold2). E and NL are in
+netlists of the first-cut core and squarer with the core's hold split per
+array (hold1, hold2). The reworked core and squarer have been run at typ only,
+by the `signoff run` of `make test`: FLAG 1 to 8 read 0000 0010 at both input
+levels, flag_errors 0 and recover_frames 0. The table below is not rerun. E and NL are in
 mV above VREF; NL is read after the share of its frame.
 
 | Corner | incm | E0 | E2 = NL2 | E3 | E4 | NL4 | E6 | E7 | NL7 | E8 | FLAG 1 to 8 | flag_errors | recover_frames |
