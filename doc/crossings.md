@@ -56,6 +56,26 @@ inside the core's input range.
 
 ## Decision core and start-up
 
-`nlbuf_ac`, `beta` and `startup` at the six crossings were started after
-the runs above and are recorded here once they have finished; until then
-the decision core and the start-up have no crossing record.
+`nlbuf_ac` and `beta` at the six crossings.
+
+| Corner | nlbuf pm (deg) | 1 - beta error at 0.95 (%) | at 0.995 (%) | NL droop over a hold (uV) |
+|---|---|---|---|---|
+| slow_cold_high | 84.9 | 3.7 | 5.7 | +29 |
+| slow_hot | 85.2 | 1.9 | 5.0 | +25 |
+| fast_hot_low | 83.6 | 2.2 | **34.8** | -266 |
+| fast_cold | 83.4 | 3.1 | 17.9 | +182 |
+| slow_bcs | 84.1 | 3.1 | 6.7 | +33 |
+| fast_wcs | 84.5 | 3.6 | **27.2** | -206 |
+
+Code 0.995 fails at both fast and hot crossings as it does at fast_hot, and
+fast_cold comes within 2 % of its limit: with fast devices NL leaks a few
+hundred microvolts over the hold (its sign follows temperature), against a
+step of about 1.5 mV. This is the open row beta_0995 of `signoff/pending`.
+
+`startup` (power-up from 0 V with RSTN low, inputs at 0 V) settles in 0.26 to
+0.40 ms at every crossing (slowest 0.40 ms at slow_cold_high, the PGA common
+mode), well within the 5 ms row.
+
+All six benches were run once, on the revision that the README's figures come
+from; `startup_high`, `floor`, `silence` and the whole-circuit benches were
+not run at the crossings.
