@@ -79,35 +79,7 @@ check "missing NL fails" [catch {parse_trial [string map {"trial_nl = 0.501647\n
 check "garbled NL fails" [catch {parse_trial [string map {"trial_nl = 0.501647" "trial_nl = 0.50x"} $good]}]
 
 # whole script with a stand-in ngspice: a comparator with its flip at 0.62 V, then one that prints nothing
-proc fake_ngspice {folder body} {
-    set path [file join $folder ngspice]
-    set stream [open $path w]
-    puts $stream "#!/usr/bin/env tclsh"
-    puts $stream $body
-    close $stream
-    file attributes $path -permissions 0755
-}
-proc run_script {folder} {
-    global script env
-    set names {PATH SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT}
-    foreach name $names {
-        set saved($name) [expr {[info exists env($name)] ? $env($name) : ""}]
-    }
-    set env(PATH) "$folder:$env(PATH)"
-    set env(SIGNOFF_DIR) $folder
-    set env(SIGNOFF_HEADER) [file join $folder header.spice]
-    set env(SIGNOFF_NETLIST) [file join $folder cells.spice]
-    set env(PDK_ROOT) $folder
-    set status [catch {exec tclsh $script 2>@1} output]
-    foreach name $names {
-        if {$saved($name) eq ""} {
-            unset -nocomplain env($name)
-        } else {
-            set env($name) $saved($name)
-        }
-    }
-    list $status $output
-}
+source [file join $root tests command_script.tcl]
 
 set folder [file join $work good]
 file mkdir $folder
