@@ -135,7 +135,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: pga_ota, pseudo_res, squarer, int_ota, int_reset, tswitch, nl_buf, level, strongarm, bias |
+| `xschem/` | leaf cells: pga_ota, pseudo_res, squarer, int_ota, int_reset, nl_buf, level, strongarm, bias |
 | `spice/` | blocks above the leaves: pga, integrator, core, and the top `rolvad` |
 | `rtl/` | frame sequencer (`seq.sv`) and its d_cosim wrapper |
 | `tb/` | sequencer benches: self-checking bench with a core model, reset test |
