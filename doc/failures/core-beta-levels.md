@@ -11,7 +11,23 @@ fast_hot. At 300 mV the fast_hot figure is 33.7 %: NL loses 0.25 mV over the
 hold (about -0.15 pA at 0.5 V from the buffer input and the two NL-side NMOS,
 the INIT one adding -60 fA), and the share of a single unit 300 mV below NL
 leaves another 0.25 mV, which the ten-unit share of frame 4 does not show.
-Its cause is not isolated. Before the INIT NMOS was added the figure was 26 %.
+Its cause is not isolated.
+
+## Code 0.995 at fast_hot (open)
+
+Three attempts are recorded, each read by the beta bench at fast_hot on the
+schematic, worst of both arrays:
+
+| Attempt | Change | 1 - beta error at code 0.995 |
+|---|---|---|
+| 1 | first cut: T-switches with PMOS halves whose gates sit at VDD, one hold for both arrays | 129 % (NL 300 mV above vref) |
+| 2 | NMOS share path and selects driven one \|Vgs\| above NL, each array held on its own, C_r1 on T-switches | 26 % (300 mV) |
+| 3 | INIT path through its own NMOS with the selects at ehi, so the slow_cold INIT frame settles | 33.7 % (300 mV), 18.7 % (20 mV) |
+
+Attempt 3 was kept because it closes beta at code 0.95 at slow_cold (6.4 %
+against 10.6 %) and the NL error of the INIT frame. What is left at fast_hot
+is the hold droop of NL (about -0.15 pA) and the residue of the one-unit share
+300 mV below NL, whose source has not been found.
 
 At slow_cold the 300 mV level had the least margin at code 0.95. With their
 gates one |Vgs| above NL, the NMOS share path and the INIT path were just below
