@@ -21,7 +21,7 @@ schematic, worst of both arrays:
 | Attempt | Change | 1 - beta error at code 0.995 |
 |---|---|---|
 | 1 | first cut: T-switches with PMOS halves whose gates sit at VDD, one hold for both arrays | 129 % (NL 300 mV above vref) |
-| 2 | NMOS share path and selects driven one \|Vgs\| above NL, each array held on its own, C_r1 on T-switches | 26 % (300 mV) |
+| 2 | NL joined to the share bus by one NMOS driven one \|Vgs\| above NL, each array held on its own | 26 % (300 mV) |
 | 3 | INIT path through its own NMOS with the selects at ehi, so the slow_cold INIT frame settles | 33.7 % (300 mV), 18.7 % (20 mV) |
 
 Attempt 3 was kept because it closes beta at code 0.95 at slow_cold (6.4 %
