@@ -11,6 +11,7 @@ set px 12.0
 set py 9.6
 set ncols 72
 set track 0.5
+set shield_pitch 1.0
 
 # drawing primitives
 proc rect {layer x1 y1 x2 y2} {
@@ -152,17 +153,33 @@ foreach array $pattern {
     pass xse${array}_$k $u sel${array}_${k}_on c$array
 }
 
-# select drivers and hold switches
-section logic
+# select drivers, array 1 left of the field and array 2 right of it
 foreach array {1 2} {
+    section [expr {$array == 1 ? "left" : "right"}]
     for {set k 0} {$k < 10} {incr k} {
         inv xinv_sel${array}_$k sel${array}_$k sel${array}_${k}b
         driver xdrv_sel${array}_$k sel${array}_${k}_on sel${array}_${k}b ehi
     }
-    inv xinv_hold$array hold$array hold${array}b
-    driver xdrv_hold$array hold${array}_on hold${array}b nlon
-    pass xhold$array c$array hold${array}_on nlh
 }
+
+# row A from the left: levels and buffer, sampling, share path, C_r2 groups, latch
+section bottom
+
+# gate levels
+foreach {name level_in level_out} {xlevel_e1 e emid xlevel_e2 emid ehi xlevel_nl nlh nlon} {
+    pmos ${name}_m1 $level_out ib VDD VDD 0.3 4
+    pmos ${name}_m2 VSS $level_in $level_out VDD 0.15 4
+}
+
+# nl buffer
+set b xbuf
+pmos ${b}_m1 ib ib VDD VDD 1 4
+pmos ${b}_m2 ${b}_tail ib VDD VDD 1 4
+pmos ${b}_m3 ${b}_tail ib VDD VDD 1 4
+pmos ${b}_m4 ${b}_mirror nl ${b}_tail ${b}_tail 0.3 1
+pmos ${b}_m5 nlh nlh ${b}_tail ${b}_tail 0.3 1
+nmos ${b}_m6 ${b}_mirror ${b}_mirror VSS 0.5 16
+nmos ${b}_m7 nlh ${b}_mirror VSS 0.5 16
 
 # sampling drivers and S
 inv xinv_samp samp sampb
@@ -171,17 +188,12 @@ driver xdrv_sampon samp_on sampb ehi
 pass xs_n e samp_on sbus
 pmos xs_p e sampoff sbus e 0.15 0.13
 
-# C_r2 groups
-for {set group 0} {$group < 5} {incr group} {
-    inv xinv_r2sh$group r2sh$group r2sh${group}b
-    driver xdrv_r2sh$group r2sh${group}_on r2sh${group}b ehi
-    pass xr2rst$group r2_$group cr2rst vref
-    pass xr2sh${group}_a r2_$group r2sh${group}_on r2mid$group
-    pass xr2sh${group}_b r2mid$group r2sh${group}_on sbus
-    pass xr2mid$group r2mid$group r2sh${group}b e
+# hold switches and share path
+foreach array {1 2} {
+    inv xinv_hold$array hold$array hold${array}b
+    driver xdrv_hold$array hold${array}_on hold${array}b nlon
+    pass xhold$array c$array hold${array}_on nlh
 }
-
-# share path
 nor3 xnor_link sh1 sh2 nlinit linkb
 driver xdrv_link link_on linkb nlon
 pass xlink nl link_on nlbus
@@ -201,21 +213,15 @@ pass xbranch_init imid nlinit_on nlbus
 pass xbranch_init_b sbus nlinit_on imid
 pass xinit_mid imid nlinitb e
 
-# gate levels
-foreach {name level_in level_out} {xlevel_e1 e emid xlevel_e2 emid ehi xlevel_nl nlh nlon} {
-    pmos ${name}_m1 $level_out ib VDD VDD 0.3 4
-    pmos ${name}_m2 VSS $level_in $level_out VDD 0.15 4
+# C_r2 groups
+for {set group 0} {$group < 5} {incr group} {
+    inv xinv_r2sh$group r2sh$group r2sh${group}b
+    driver xdrv_r2sh$group r2sh${group}_on r2sh${group}b ehi
+    pass xr2rst$group r2_$group cr2rst vref
+    pass xr2sh${group}_a r2_$group r2sh${group}_on r2mid$group
+    pass xr2sh${group}_b r2mid$group r2sh${group}_on sbus
+    pass xr2mid$group r2mid$group r2sh${group}b e
 }
-
-# nl buffer
-set b xbuf
-pmos ${b}_m1 ib ib VDD VDD 1 4
-pmos ${b}_m2 ${b}_tail ib VDD VDD 1 4
-pmos ${b}_m3 ${b}_tail ib VDD VDD 1 4
-pmos ${b}_m4 ${b}_mirror nl ${b}_tail ${b}_tail 0.3 1
-pmos ${b}_m5 nlh nlh ${b}_tail ${b}_tail 0.3 1
-nmos ${b}_m6 ${b}_mirror ${b}_mirror VSS 0.5 16
-nmos ${b}_m7 nlh ${b}_mirror VSS 0.5 16
 
 # latch
 set x xlatch
@@ -360,23 +366,22 @@ proc unit_net {j i} {
 }
 # each row of a column drops to the channel on its own metal4 line
 set drop_offset {0 -1.5 -0.5 0.5 1.5 0}
-set nl_drops {13 58}
+set nl_drops {25 46}
 
 # placement along the rows
-set fielddev {}
-set logicdev {}
+foreach part {field left right bottom} { set parts($part) {} }
 set part ""
 foreach device $devices {
     if {[lindex $device 0] eq "section"} {
         set part [lindex $device 1]
         continue
     }
-    lappend ${part}dev $device
+    lappend parts($part) $device
 }
 
 set placed {}
 set c 0
-foreach {d0 d1 d2} $fielddev {
+foreach {d0 d1 d2} $parts(field) {
     set xcol [column_x [expr {$middle + $c}]]
     lappend placed [list $d0 B [expr {$xcol - 4.5}]] [list $d1 B [expr {$xcol - 1.5}]] [list $d2 B [expr {$xcol + 3.5}]]
     incr c
@@ -387,33 +392,33 @@ set caps_right [expr {$field_right + 2.0}]
 foreach cap $extra_caps {
     set caps_right [expr {$caps_right + [lindex $cap 2] + 1.2 + 2.0}]
 }
-set regions [list [list A 1.5 $caps_right] [list B 1.0 [expr {[column_x $middle] - 6.0}]] \
-    [list B [expr {[column_x [expr {$middle + 19}]] + 6.0}] $caps_right]]
-set region 0
-lassign [lindex $regions 0] row cursor limit
-foreach device $logicdev {
-    lassign $device type name d g s b w l
-    while 1 {
+set regions(bottom) [list A 1.5 $caps_right]
+set regions(left) [list B 1.0 [expr {[column_x $middle] - 6.0}]]
+set regions(right) [list B [expr {[column_x [expr {$middle + 19}]] + 6.0}] $caps_right]
+foreach part {left right bottom} {
+    lassign $regions($part) row cursor limit
+    foreach device $parts($part) {
+        lassign $device type name d g s b w l
         lassign [slot $type $w $l $row] cell info reach left right
         set x [expr {$cursor - $left}]
-        if {$x + $right <= $limit} break
-        incr region
-        if {$region >= [llength $regions]} { error "rows are full at $name" }
-        lassign [lindex $regions $region] row cursor limit
+        if {$x + $right > $limit} { error "row $part is full at $name" }
+        lappend placed [list $device $row $x]
+        set cursor [expr {$x + $right}]
     }
-    lappend placed [list $device $row $x]
-    set cursor [expr {$x + $right}]
+    puts "row $part ends at $cursor of $limit"
 }
 
 # channel tracks: every net runs on one metal3 track between its outermost pins
+# Nets of row B and the field take the tracks next to row B and nets of row A those next to
+# row A, which keeps the stubs of the unit nodes a few microns long.
 set xpins {}
 foreach item $placed {
     lassign $item device row x
     lassign $device type name d g s b w l
     lassign [slot $type $w $l $row] cell info reach
-    lappend xpins [list $d [expr {$x - $reach}]] [list $s [expr {$x + $reach}]] \
-        [list $g [expr {$x + [lindex [dict get $info pin_G] 0]}]]
-    if {$type eq "p"} { lappend xpins [list $b [expr {$x + $reach + 1}]] }
+    lappend xpins [list $d [expr {$x - $reach}] $row] [list $s [expr {$x + $reach}] $row] \
+        [list $g [expr {$x + [lindex [dict get $info pin_G] 0]}] $row]
+    if {$type eq "p"} { lappend xpins [list $b [expr {$x + $reach + 1}] $row] }
 }
 set drops {}
 for {set j 0} {$j < $ncols} {incr j} {
@@ -432,34 +437,72 @@ foreach cap $extra_caps {
     lappend capdrops [list $net $xc $size $name] [list VSS [expr {$xc - $half + 0.3}] $size $name]
     set capx [expr {$capx + 2 * $half + 2.0}]
 }
-set ties [list [list VSS 1.0 A] [list VSS 0.5 B] [list VSS [expr {[column_x 0] - 2.5}] F]]
-foreach item [concat $drops $capdrops $ties] { lappend xpins [lrange $item 0 1] }
+set ties [list [list VSS 1.0 A] [list VSS 0.5 B] [list VSS [expr {[column_x 0] - 2.96}] B]]
+foreach item [concat $drops $capdrops] {
+    if {[regexp {^u[12]_} [lindex $item 0]]} continue
+    lappend xpins [list {*}[lrange $item 0 1] B]
+}
+lappend xpins {*}$ties
 
 foreach item $xpins {
-    lassign $item net x
+    lassign $item net x row
+    if {[regexp {^u[12]_} $net]} continue
     if {![info exists span($net)]} {
         set span($net) [list $x $x]
+        set side($net) $row
     } else {
         lassign $span($net) a z
         set span($net) [list [expr {min($a, $x)}] [expr {max($z, $x)}]]
+        if {$side($net) ne $row} { set side($net) M }
     }
 }
-set ends {}
-foreach net [lsort -command {apply {{a b} {
-    expr {[lindex $::span($a) 0] < [lindex $::span($b) 0] ? -1 : 1}}}} [array names span]] {
-    lassign $span($net) a z
-    set t 0
-    while {$t < [llength $ends] && [lindex $ends $t] > $a - 1.0} { incr t }
-    if {$t == [llength $ends]} { lappend ends $z } else { lset ends $t $z }
-    set tracknum($net) $t
+# Held and shared nodes run in a block of their own next to row B, each track between two
+# metal3 shields on VSS: unshielded, sbus and samp_on coupled by some 50 fF over the channel.
+set held {sbus nl c1 c2 nlbus imid}
+foreach net [array names span] {
+    if {$net in $held || [regexp {^(r2_|r2mid)} $net]} { set side($net) S }
 }
-set ntracks [llength $ends]
+set order [lsort -command {apply {{a b} {
+    expr {[lindex $::span($a) 0] < [lindex $::span($b) 0] ? -1 : 1}}}} [array names span]]
+foreach class {A M B S} {
+    set ends {}
+    foreach net $order {
+        if {$side($net) ne $class} continue
+        lassign $span($net) a z
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] > $a - 1.0} { incr t }
+        if {$t == [llength $ends]} { lappend ends $z } else { lset ends $t $z }
+        set tracknum($net) $t
+    }
+    set count($class) [llength $ends]
+}
+set shield_base [expr {$count(A) + $count(M) + $count(B)}]
+foreach net [array names span] {
+    switch $side($net) {
+        M { incr tracknum($net) $count(A) }
+        B { incr tracknum($net) [expr {$count(A) + $count(M)}] }
+        S { set tracknum($net) [expr {$shield_base + 2 * $tracknum($net) + 1}] }
+    }
+}
+set ntracks [expr {$shield_base + 2 * $count(S) + 1}]
+set shield_span {}
+foreach net [array names span] {
+    if {$side($net) ne "S"} continue
+    lassign $span($net) a z
+    if {$shield_span eq ""} { set shield_span [list $a $z] }
+    set shield_span [list [expr {min($a, [lindex $shield_span 0])}] [expr {max($z, [lindex $shield_span 1])}]]
+}
 puts "[llength $placed] devices, [array size span] nets, $ntracks tracks"
 
 # rows and channel
 set channel 1.0
-proc track_y {net} { return [expr {$::channel + 0.3 + $::tracknum($net) * $::track}] }
-set rowb [expr {$channel + 0.6 + $ntracks * $track + 0.6}]
+proc level_y {t} {
+    set base $::shield_base
+    if {$t <= $base} { return [expr {$::channel + 0.3 + $t * $::track}] }
+    return [expr {$::channel + 0.3 + $base * $::track + ($t - $base) * $::shield_pitch}]
+}
+proc track_y {net} { return [level_y $::tracknum($net)] }
+set rowb [expr {[level_y [expr {$ntracks - 1}]] + 0.9}]
 set top_b $rowb
 foreach item $placed {
     lassign $item device row x
@@ -574,9 +617,16 @@ foreach item $capdrops {
     }
 }
 lappend vertical [list VSS $field_vss_x $field_vss_y]
+# A unit node never enters the channel: its three switch pins and its drop meet on a metal3
+# strap just over row B.
+set strap_y [expr {$top_b - 0.3}]
 foreach item $vertical {
     lassign $item net x y
-    set ty [track_y $net]
+    if {[regexp {^u[12]_} $net]} {
+        set ty $strap_y
+    } else {
+        set ty [track_y $net]
+    }
     rect m4 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] $y
     via3 $x $ty
 }
@@ -584,9 +634,22 @@ foreach item $vertical {
 # metal2 stubs from the rows and the metal3 tracks
 foreach item $pins {
     lassign $item net x y
-    set ty [track_y $net]
+    if {[regexp {^u[12]_} $net]} {
+        lappend strap($net) $x
+        set ty $strap_y
+    } else {
+        set ty [track_y $net]
+    }
     rect m2 [expr {$x - 0.1}] [expr {min($y, $ty)}] [expr {$x + 0.1}] [expr {max($y, $ty)}]
     via2 $x $ty
+}
+foreach item $drops {
+    lassign $item net x
+    if {![regexp {^u[12]_} $net]} continue
+    set xs [concat $strap($net) $x]
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$strap_y - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$strap_y + 0.1}]
+    box values ${x}um ${strap_y}um ${x}um ${strap_y}um
+    label $net c m3
 }
 set ports {e vref ib samp nlinit cr2rst r2sh0 r2sh1 r2sh2 r2sh3 r2sh4
     sel1_0 sel1_1 sel1_2 sel1_3 sel1_4 sel1_5 sel1_6 sel1_7 sel1_8 sel1_9
@@ -605,6 +668,27 @@ foreach net [array names span] {
     }
 }
 
+# shields, tied at both ends by metal4 to the VSS track
+lassign $shield_span a z
+set a [expr {$a - 1.5}]
+set z [expr {$z + 1.5}]
+set used [lmap item $vertical {lindex $item 1}]
+for {set k 0} {$k <= $count(S)} {incr k} {
+    set ty [level_y [expr {$shield_base + 2 * $k}]]
+    rect m3 [expr {$a - 0.6}] [expr {$ty - 0.1}] [expr {$z + 0.6}] [expr {$ty + 0.1}]
+}
+foreach x [list $a $z] {
+    while {[llength [lsearch -all -inline -real -regexp $used .]] > 0 && [lsort -real [lmap u $used {expr {abs($u - $x)}}]] ne "" && [lindex [lsort -real [lmap u $used {expr {abs($u - $x)}}]] 0] < 0.6} {
+        set x [expr {$x + 0.5}]
+    }
+    set top [level_y [expr {$shield_base + 2 * $count(S)}]]
+    rect m4 [expr {$x - 0.1}] [track_y VSS] [expr {$x + 0.1}] $top
+    via3 $x [track_y VSS]
+    for {set k 0} {$k <= $count(S)} {incr k} {
+        via3 $x [level_y [expr {$shield_base + 2 * $k}]]
+    }
+}
+
 # outputs
 select top cell
 puts "core bbox [box values]"
@@ -616,13 +700,13 @@ cd $here
 drc on
 drc check
 drc catchup
-set count [drc list count total]
+set errors [drc list count total]
 set fd [open $out/drc.txt w]
-puts $fd "magic drc errors: $count"
+puts $fd "magic drc errors: $errors"
 foreach {why boxes} [drc listall why] {
     puts $fd "$why: [llength $boxes]"
     foreach b [lrange $boxes 0 4] { puts $fd "    $b" }
 }
 close $fd
-puts "magic drc errors: $count"
+puts "magic drc errors: $errors"
 quit -noprompt
