@@ -11,9 +11,9 @@ FAR := $(if $(filter near,$(RANGE)),0,1)
 JOBS ?= $(shell nproc)
 SAMPLES ?= 20
 
-.PHONY: all netlist rtl stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
+.PHONY: all netlist rtl layout stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -97,7 +97,24 @@ test: all unit
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-core model datasheet:
+# decision core: drawn in Magic, then DRC, LVS, extraction and its own row in signoff/core.toml,
+# then the core's benches at typ on the extracted netlist
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^magic drc errors: 0$$' build/layout/drc.txt || { cat build/layout/drc.txt; exit 1; }
+
+core: all
+	signoff run signoff/core.toml -j $(JOBS) | tee build/core.log
+	for bench in beta floor threshold_full; do \
+	    signoff sim $(CONFIG) $$bench --corner typ -j $(JOBS) --out build/signoff/core-typ-$$bench; \
+	done | tee build/core-typ.log
+
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"
 	@exit 1
 

@@ -223,7 +223,8 @@ for {set group 0} {$group < 5} {incr group} {
     pass xr2mid$group r2mid$group r2sh${group}b e
 }
 
-# latch
+# latch, its two halves mirrored about the tail source m1
+section latch
 set x xlatch
 inv ${x}_x2 flen ${x}_flenb
 pmos ${x}_m1 ${x}_source ib VDD VDD 10 4
@@ -369,7 +370,7 @@ set drop_offset {0 -1.5 -0.5 0.5 1.5 0}
 set nl_drops {25 46}
 
 # placement along the rows
-foreach part {field left right bottom} { set parts($part) {} }
+foreach part {field left right bottom latch} { set parts($part) {} }
 set part ""
 foreach device $devices {
     if {[lindex $device 0] eq "section"} {
@@ -407,6 +408,38 @@ foreach part {left right bottom} {
     }
     puts "row $part ends at $cursor of $limit"
 }
+
+# The latch sits where row B is empty, so no stub of row B runs half a micron from its nodes.
+set cursor [expr {max($cursor, ceil([lindex $regions(right) 1] + 161.0) + 0.5)}]
+set sides {}
+set mirrored {{m12 m14} {m13 m15} {m8 m9} {m10 m11} {m6 m7} {m4 m5} {m27 m28} {m2 m3}}
+foreach device $parts(latch) { set latch([lindex [split [lindex $device 1] _] 1]) $device }
+foreach pair $mirrored {
+    lassign [set latch([lindex $pair 0])] type name d g s b w l
+    lassign [slot $type $w $l A] cell info reach left right
+    set half [expr {max(-$left, $right)}]
+    set x [expr {$cursor + $half}]
+    lappend placed [list $latch([lindex $pair 0]) A $x]
+    lappend sides $x
+    set cursor [expr {$x + $half}]
+}
+set axis [expr {$cursor + 5.5}]
+lappend placed [list $latch(m1) A $axis]
+foreach pair $mirrored x $sides {
+    lassign $latch([lindex $pair 1]) type name d g s b w l
+    lappend placed [list [list $type $name $s $g $d $b $w $l] A [expr {2 * $axis - $x}]]
+}
+set cursor [expr {2 * $axis - [lindex $sides 0] + 5.5}]
+foreach device $parts(latch) {
+    set key [lindex [split [lindex $device 1] _] 1]
+    if {$key eq "m1" || $key in [concat {*}$mirrored]} continue
+    lassign $device type name d g s b w l
+    lassign [slot $type $w $l A] cell info reach left right
+    set x [expr {$cursor - $left}]
+    lappend placed [list $device A $x]
+    set cursor [expr {$x + $right}]
+}
+puts "latch ends at $cursor"
 
 # channel tracks: every net runs on one metal3 track between its outermost pins
 # Nets of row B and the field take the tracks next to row B and nets of row A those next to
@@ -458,9 +491,9 @@ foreach item $xpins {
 }
 # Held and shared nodes run in a block of their own next to row B, each track between two
 # metal3 shields on VSS: unshielded, sbus and samp_on coupled by some 50 fF over the channel.
-set held {sbus nl c1 c2 nlbus imid}
+set held {sbus nl nlh c1 c2 nlbus imid}
 foreach net [array names span] {
-    if {$net in $held || [regexp {^(r2_|r2mid)} $net]} { set side($net) S }
+    if {$net in $held || [regexp {^(r2_|r2mid|xlatch_(p|q|pa|qa|outp|outm|tail|floor|dummy|source)$)} $net]} { set side($net) S }
 }
 set order [lsort -command {apply {{a b} {
     expr {[lindex $::span($a) 0] < [lindex $::span($b) 0] ? -1 : 1}}}} [array names span]]
