@@ -366,7 +366,7 @@ proc unit_net {j i} {
     }
 }
 # each row of a column drops to the channel on its own metal4 line
-set drop_offset {0 -1.5 -0.5 0.5 1.5 0}
+set drop_offset {0 -1.0 1.5 -2.5 1.5 0}
 set nl_drops {25 46}
 
 # placement along the rows
@@ -412,8 +412,9 @@ foreach part {left right bottom} {
 # The latch sits where row B is empty, so no stub of row B runs half a micron from its nodes.
 set cursor [expr {max($cursor, ceil([lindex $regions(right) 1] + 161.0) + 0.5)}]
 set sides {}
-set mirrored {{m12 m14} {m13 m15} {m8 m9} {m10 m11} {m6 m7} {m4 m5} {m27 m28} {m2 m3}}
-foreach device $parts(latch) { set latch([lindex [split [lindex $device 1] _] 1]) $device }
+set mirrored {{x3_p1 x4_p1} {x3_p0 x4_p0} {x3_n1 x4_n1} {x3_n0 x4_n0} {m24 m26} {m23 m25}
+    {m12 m14} {m13 m15} {m8 m9} {m10 m11} {m6 m7} {m4 m5} {m27 m28} {m2 m3}}
+foreach device $parts(latch) { set latch([string range [lindex $device 1] 7 end]) $device }
 foreach pair $mirrored {
     lassign [set latch([lindex $pair 0])] type name d g s b w l
     lassign [slot $type $w $l A] cell info reach left right
@@ -431,7 +432,7 @@ foreach pair $mirrored x $sides {
 }
 set cursor [expr {2 * $axis - [lindex $sides 0] + 5.5}]
 foreach device $parts(latch) {
-    set key [lindex [split [lindex $device 1] _] 1]
+    set key [string range [lindex $device 1] 7 end]
     if {$key eq "m1" || $key in [concat {*}$mirrored]} continue
     lassign $device type name d g s b w l
     lassign [slot $type $w $l A] cell info reach left right
@@ -489,8 +490,9 @@ foreach item $xpins {
         if {$side($net) ne $row} { set side($net) M }
     }
 }
-# Held and shared nodes run in a block of their own next to row B, each track between two
-# metal3 shields on VSS: unshielded, sbus and samp_on coupled by some 50 fF over the channel.
+# Held and shared nodes run in a block of their own next to row A, where most of their pins
+# are, each track between two metal3 shields on VSS: unshielded, sbus and samp_on coupled by
+# some 50 fF over the channel.
 set held {sbus nl nlh c1 c2 nlbus imid}
 foreach net [array names span] {
     if {$net in $held || [regexp {^(r2_|r2mid|xlatch_(p|q|pa|qa|outp|outm|tail|floor|dummy|source)$)} $net]} { set side($net) S }
@@ -509,15 +511,16 @@ foreach class {A M B S} {
     }
     set count($class) [llength $ends]
 }
-set shield_base [expr {$count(A) + $count(M) + $count(B)}]
+set shield_top [expr {2 * $count(S)}]
 foreach net [array names span] {
     switch $side($net) {
-        M { incr tracknum($net) $count(A) }
-        B { incr tracknum($net) [expr {$count(A) + $count(M)}] }
-        S { set tracknum($net) [expr {$shield_base + 2 * $tracknum($net) + 1}] }
+        A { incr tracknum($net) [expr {$shield_top + 1}] }
+        M { incr tracknum($net) [expr {$shield_top + 1 + $count(A)}] }
+        B { incr tracknum($net) [expr {$shield_top + 1 + $count(A) + $count(M)}] }
+        S { set tracknum($net) [expr {2 * $tracknum($net) + 1}] }
     }
 }
-set ntracks [expr {$shield_base + 2 * $count(S) + 1}]
+set ntracks [expr {$shield_top + 1 + $count(A) + $count(M) + $count(B)}]
 set shield_span {}
 foreach net [array names span] {
     if {$side($net) ne "S"} continue
@@ -530,9 +533,9 @@ puts "[llength $placed] devices, [array size span] nets, $ntracks tracks"
 # rows and channel
 set channel 1.0
 proc level_y {t} {
-    set base $::shield_base
-    if {$t <= $base} { return [expr {$::channel + 0.3 + $t * $::track}] }
-    return [expr {$::channel + 0.3 + $base * $::track + ($t - $base) * $::shield_pitch}]
+    set top $::shield_top
+    if {$t <= $top} { return [expr {$::channel + 0.3 + $t * $::shield_pitch}] }
+    return [expr {$::channel + 0.3 + $top * $::shield_pitch + ($t - $top) * $::track}]
 }
 proc track_y {net} { return [level_y $::tracknum($net)] }
 set rowb [expr {[level_y [expr {$ntracks - 1}]] + 0.9}]
@@ -602,11 +605,13 @@ for {set j 0} {$j < $ncols} {incr j} {
             }
             if {!($i == 1 && $j in $nl_drops)} continue
         }
-        rect m6 [expr {$island_x - 0.82}] [expr {$island_y - 0.82}] [expr {$island_x + 0.82}] [expr {$y - 2.0}]
-        via5 $island_x $island_y
+        set tab_x [expr {max($x - 1.84, min($x + 1.84, $island_x))}]
+        rect m6 [expr {$tab_x - 0.82}] [expr {$island_y - 0.82}] [expr {$tab_x + 0.82}] [expr {$y - 2.0}]
+        via5 $tab_x $island_y
         if {$net eq ""} {
-            rect m5 [expr {$island_x - 0.31}] $island_y [expr {$island_x + 0.31}] [expr {$y - 3.0}]
+            rect m5 [expr {$tab_x - 0.31}] $island_y [expr {$tab_x + 0.31}] [expr {$y - 3.0}]
         } else {
+            rect m5 [expr {min($tab_x, $island_x) - 0.31}] [expr {$island_y - 0.31}] [expr {max($tab_x, $island_x) + 0.31}] [expr {$island_y + 0.31}]
             via4 $island_x $island_y
         }
     }
@@ -706,19 +711,21 @@ lassign $shield_span a z
 set a [expr {$a - 1.5}]
 set z [expr {$z + 1.5}]
 set used [lmap item $vertical {lindex $item 1}]
+proc clearance {x used} {
+    set gap 1e9
+    foreach u $used { set gap [expr {min($gap, abs($u - $x))}] }
+    return $gap
+}
 for {set k 0} {$k <= $count(S)} {incr k} {
-    set ty [level_y [expr {$shield_base + 2 * $k}]]
+    set ty [level_y [expr {2 * $k}]]
     rect m3 [expr {$a - 0.6}] [expr {$ty - 0.1}] [expr {$z + 0.6}] [expr {$ty + 0.1}]
 }
 foreach x [list $a $z] {
-    while {[llength [lsearch -all -inline -real -regexp $used .]] > 0 && [lsort -real [lmap u $used {expr {abs($u - $x)}}]] ne "" && [lindex [lsort -real [lmap u $used {expr {abs($u - $x)}}]] 0] < 0.6} {
-        set x [expr {$x + 0.5}]
-    }
-    set top [level_y [expr {$shield_base + 2 * $count(S)}]]
-    rect m4 [expr {$x - 0.1}] [track_y VSS] [expr {$x + 0.1}] $top
+    while {[clearance $x $used] < 0.6} { set x [expr {$x + 1.0}] }
+    rect m4 [expr {$x - 0.1}] [level_y 0] [expr {$x + 0.1}] [track_y VSS]
     via3 $x [track_y VSS]
     for {set k 0} {$k <= $count(S)} {incr k} {
-        via3 $x [level_y [expr {$shield_base + 2 * $k}]]
+        via3 $x [level_y [expr {2 * $k}]]
     }
 }
 
