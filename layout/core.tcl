@@ -162,7 +162,18 @@ foreach array {1 2} {
     }
 }
 
-# row A from the left: levels and buffer, sampling, share path, C_r2 groups, latch
+# share switches in row B beside the arrays, so that c1, c2, nlbus and nl stay off row A
+section left
+pass xhold1 c1 hold1_on nlh
+pass xbranch1 c1 sh1_on nlbus
+pass xlink nl link_on nlbus
+pass xlink_init nl nlinit_on nlbus
+pass xbus_hold nlbus linkb_on nlh
+pass xbranch_init imid nlinit_on nlbus
+pass xbranch2 c2 sh2_on nlbus
+pass xhold2 c2 hold2_on nlh
+
+# row A from the left: levels and buffer, sampling, share drivers, C_r2 groups, latch
 section bottom
 
 # gate levels
@@ -188,28 +199,21 @@ driver xdrv_sampon samp_on sampb ehi
 pass xs_n e samp_on sbus
 pmos xs_p e sampoff sbus e 0.15 0.13
 
-# hold switches and share path
+# share drivers
 foreach array {1 2} {
     inv xinv_hold$array hold$array hold${array}b
     driver xdrv_hold$array hold${array}_on hold${array}b nlon
-    pass xhold$array c$array hold${array}_on nlh
 }
 nor3 xnor_link sh1 sh2 nlinit linkb
 driver xdrv_link link_on linkb nlon
-pass xlink nl link_on nlbus
-pass xlink_init nl nlinit_on nlbus
 inv xinv_link linkb link
 driver xdrv_linkb linkb_on link nlon
-pass xbus_hold nlbus linkb_on nlh
 inv xinv_sh1 sh1 sh1b
 driver xdrv_sh1 sh1_on sh1b nlon
 inv xinv_sh2 sh2 sh2b
 driver xdrv_sh2 sh2_on sh2b nlon
 inv xinv_nlinit nlinit nlinitb
 driver xdrv_nlinit nlinit_on nlinitb ehi
-pass xbranch1 c1 sh1_on nlbus
-pass xbranch2 c2 sh2_on nlbus
-pass xbranch_init imid nlinit_on nlbus
 pass xbranch_init_b sbus nlinit_on imid
 pass xinit_mid imid nlinitb e
 
@@ -493,13 +497,14 @@ foreach item $xpins {
 # Held and shared nodes run in a block of their own next to row A, where most of their pins
 # are, each track between two metal3 shields on VSS: unshielded, sbus and samp_on coupled by
 # some 50 fF over the channel.
-set held {sbus nl nlh c1 c2 nlbus imid}
+set held {sbus nlh imid}
 foreach net [array names span] {
     if {$net in $held || [regexp {^(r2_|r2mid|xlatch_(p|q|pa|qa|outp|outm|tail|floor|dummy|source)$)} $net]} { set side($net) S }
+    if {$net in {nl c1 c2 nlbus}} { set side($net) T }
 }
 set order [lsort -command {apply {{a b} {
     expr {[lindex $::span($a) 0] < [lindex $::span($b) 0] ? -1 : 1}}}} [array names span]]
-foreach class {A M B S} {
+foreach class {A M B S T} {
     set ends {}
     foreach net $order {
         if {$side($net) ne $class} continue
@@ -511,22 +516,28 @@ foreach class {A M B S} {
     }
     set count($class) [llength $ends]
 }
+# a second shielded block for c1, c2, nlbus and nl lies next to row B
 set shield_top [expr {2 * $count(S)}]
+set upper [expr {$shield_top + 1 + $count(A) + $count(M) + $count(B)}]
 foreach net [array names span] {
     switch $side($net) {
         A { incr tracknum($net) [expr {$shield_top + 1}] }
         M { incr tracknum($net) [expr {$shield_top + 1 + $count(A)}] }
         B { incr tracknum($net) [expr {$shield_top + 1 + $count(A) + $count(M)}] }
         S { set tracknum($net) [expr {2 * $tracknum($net) + 1}] }
+        T { set tracknum($net) [expr {$upper + 2 * $tracknum($net) + 1}] }
     }
 }
-set ntracks [expr {$shield_top + 1 + $count(A) + $count(M) + $count(B)}]
-set shield_span {}
-foreach net [array names span] {
-    if {$side($net) ne "S"} continue
-    lassign $span($net) a z
-    if {$shield_span eq ""} { set shield_span [list $a $z] }
-    set shield_span [list [expr {min($a, [lindex $shield_span 0])}] [expr {max($z, [lindex $shield_span 1])}]]
+set ntracks [expr {$upper + 2 * $count(T) + 1}]
+foreach block {S T} {
+    set shield_span($block) {}
+    foreach net [array names span] {
+        if {$side($net) ne $block} continue
+        lassign $span($net) a z
+        if {$shield_span($block) eq ""} { set shield_span($block) [list $a $z] }
+        lassign $shield_span($block) sa sz
+        set shield_span($block) [list [expr {min($a, $sa)}] [expr {max($z, $sz)}]]
+    }
 }
 puts "[llength $placed] devices, [array size span] nets, $ntracks tracks"
 
@@ -534,8 +545,11 @@ puts "[llength $placed] devices, [array size span] nets, $ntracks tracks"
 set channel 1.0
 proc level_y {t} {
     set top $::shield_top
+    set upper $::upper
     if {$t <= $top} { return [expr {$::channel + 0.3 + $t * $::shield_pitch}] }
-    return [expr {$::channel + 0.3 + $top * $::shield_pitch + ($t - $top) * $::track}]
+    set y [expr {$::channel + 0.3 + $top * $::shield_pitch}]
+    if {$t <= $upper} { return [expr {$y + ($t - $top) * $::track}] }
+    return [expr {$y + ($upper - $top) * $::track + ($t - $upper) * $::shield_pitch}]
 }
 proc track_y {net} { return [level_y $::tracknum($net)] }
 set rowb [expr {[level_y [expr {$ntracks - 1}]] + 0.9}]
@@ -707,25 +721,26 @@ foreach net [array names span] {
 }
 
 # shields, tied at both ends by metal4 to the VSS track
-lassign $shield_span a z
-set a [expr {$a - 1.5}]
-set z [expr {$z + 1.5}]
 set used [lmap item $vertical {lindex $item 1}]
 proc clearance {x used} {
     set gap 1e9
     foreach u $used { set gap [expr {min($gap, abs($u - $x))}] }
     return $gap
 }
-for {set k 0} {$k <= $count(S)} {incr k} {
-    set ty [level_y [expr {2 * $k}]]
-    rect m3 [expr {$a - 0.6}] [expr {$ty - 0.1}] [expr {$z + 0.6}] [expr {$ty + 0.1}]
-}
-foreach x [list $a $z] {
-    while {[clearance $x $used] < 0.6} { set x [expr {$x + 1.0}] }
-    rect m4 [expr {$x - 0.1}] [level_y 0] [expr {$x + 0.1}] [track_y VSS]
-    via3 $x [track_y VSS]
-    for {set k 0} {$k <= $count(S)} {incr k} {
-        via3 $x [level_y [expr {2 * $k}]]
+foreach {block base} [list S 0 T $upper] {
+    lassign $shield_span($block) a z
+    set a [expr {$a - 1.5}]
+    set z [expr {$z + 1.5}]
+    set levels {}
+    for {set k 0} {$k <= $count($block)} {incr k} { lappend levels [level_y [expr {$base + 2 * $k}]] }
+    foreach ty $levels {
+        rect m3 [expr {$a - 0.6}] [expr {$ty - 0.1}] [expr {$z + 0.6}] [expr {$ty + 0.1}]
+    }
+    foreach x [list $a $z] {
+        while {[clearance $x $used] < 0.6} { set x [expr {$x + 1.0}] }
+        set ys [concat $levels [track_y VSS]]
+        rect m4 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
+        foreach ty $ys { via3 $x $ty }
     }
 }
 
