@@ -162,7 +162,7 @@ foreach array {1 2} {
     }
 }
 
-# share switches in row B beside the arrays, so that c1, c2, nlbus and nl stay off row A
+# share switches in row B beside the arrays, so that c1, c2 and nlbus stay off row A
 section left
 pass xhold1 c1 hold1_on nlh
 pass xbranch1 c1 sh1_on nlbus
@@ -173,16 +173,7 @@ pass xbranch_init imid nlinit_on nlbus
 pass xbranch2 c2 sh2_on nlbus
 pass xhold2 c2 hold2_on nlh
 
-# row A from the left: levels and buffer, sampling, share drivers, C_r2 groups, latch
-section bottom
-
-# gate levels
-foreach {name level_in level_out} {xlevel_e1 e emid xlevel_e2 emid ehi xlevel_nl nlh nlon} {
-    pmos ${name}_m1 $level_out ib VDD VDD 0.3 4
-    pmos ${name}_m2 VSS $level_in $level_out VDD 0.15 4
-}
-
-# nl buffer
+# nl buffer, next to the share switches so that nl stays a short net
 set b xbuf
 pmos ${b}_m1 ib ib VDD VDD 1 4
 pmos ${b}_m2 ${b}_tail ib VDD VDD 1 4
@@ -191,6 +182,15 @@ pmos ${b}_m4 ${b}_mirror nl ${b}_tail ${b}_tail 0.3 1
 pmos ${b}_m5 nlh nlh ${b}_tail ${b}_tail 0.3 1
 nmos ${b}_m6 ${b}_mirror ${b}_mirror VSS 0.5 16
 nmos ${b}_m7 nlh ${b}_mirror VSS 0.5 16
+
+# row A from the left: levels, sampling, share drivers, C_r2 groups, latch
+section bottom
+
+# gate levels
+foreach {name level_in level_out} {xlevel_e1 e emid xlevel_e2 emid ehi xlevel_nl nlh nlon} {
+    pmos ${name}_m1 $level_out ib VDD VDD 0.3 4
+    pmos ${name}_m2 VSS $level_in $level_out VDD 0.15 4
+}
 
 # sampling drivers and S
 inv xinv_samp samp sampb
@@ -306,7 +306,7 @@ set taps {A {} B {}}
 set edges {A {} B {}}
 
 # one device: instance, jogs from source and drain to their pins, body tie, pins
-proc draw_device {device row x y} {
+proc draw_device {device row x y {side 1}} {
     lassign $device type name d g s b w l
     lassign [slot $type $w $l $row] cell info reach
     set dir [expr {$row eq "A" ? 1 : -1}]
@@ -338,9 +338,9 @@ proc draw_device {device row x y} {
         rect m1 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
         dict lappend ::taps $row [list $x $ty]
     } else {
-        set tx [expr {$x + $reach + 1}]
+        set tx [expr {$x + $side * ($reach + 1)}]
         lassign [dict get $info box_nwell] nx1 ny1 nx2 ny2
-        rect nwell [expr {$x + $nx1}] [expr {min($y + $ny1, $yc - 0.5)}] [expr {$tx + 0.5}] [expr {max($y + $ny2, $yc + 0.5)}]
+        rect nwell [expr {min($x + $nx1, $tx - 0.5)}] [expr {min($y + $ny1, $yc - 0.5)}] [expr {max($x + $nx2, $tx + 0.5)}] [expr {max($y + $ny2, $yc + 0.5)}]
         rect nsd [expr {$tx - 0.25}] [expr {$yc - 0.25}] [expr {$tx + 0.25}] [expr {$yc + 0.25}]
         rect nsc [expr {$tx - 0.08}] [expr {$yc - 0.08}] [expr {$tx + 0.08}] [expr {$yc + 0.08}]
         rect m1 [expr {$tx - 0.2}] [expr {$yc - 0.15}] [expr {$tx + 0.2}] [expr {$yc + 0.15}]
@@ -371,7 +371,7 @@ proc unit_net {j i} {
 }
 # each row of a column drops to the channel on its own metal4 line
 set drop_offset {0 -1.0 1.5 -2.5 1.5 0}
-set nl_drops {25 46}
+set nl_drops {25}
 
 # placement along the rows
 foreach part {field left right bottom latch} { set parts($part) {} }
@@ -432,7 +432,7 @@ set axis [expr {$cursor + 5.5}]
 lappend placed [list $latch(m1) A $axis]
 foreach pair $mirrored x $sides {
     lassign $latch([lindex $pair 1]) type name d g s b w l
-    lappend placed [list [list $type $name $s $g $d $b $w $l] A [expr {2 * $axis - $x}]]
+    lappend placed [list [list $type $name $s $g $d $b $w $l] A [expr {2 * $axis - $x}] -1]
 }
 set cursor [expr {2 * $axis - [lindex $sides 0] + 5.5}]
 foreach device $parts(latch) {
@@ -451,12 +451,13 @@ puts "latch ends at $cursor"
 # row A, which keeps the stubs of the unit nodes a few microns long.
 set xpins {}
 foreach item $placed {
-    lassign $item device row x
+    lassign $item device row x tapside
+    if {$tapside eq ""} { set tapside 1 }
     lassign $device type name d g s b w l
     lassign [slot $type $w $l $row] cell info reach
     lappend xpins [list $d [expr {$x - $reach}] $row] [list $s [expr {$x + $reach}] $row] \
         [list $g [expr {$x + [lindex [dict get $info pin_G] 0]}] $row]
-    if {$type eq "p"} { lappend xpins [list $b [expr {$x + $reach + 1}] $row] }
+    if {$type eq "p"} { lappend xpins [list $b [expr {$x + $tapside * ($reach + 1)}] $row] }
 }
 set drops {}
 for {set j 0} {$j < $ncols} {incr j} {
@@ -497,17 +498,26 @@ foreach item $xpins {
 # Held and shared nodes run in a block of their own next to row A, where most of their pins
 # are, each track between two metal3 shields on VSS: unshielded, sbus and samp_on coupled by
 # some 50 fF over the channel.
-set held {sbus nlh imid}
+set held {sbus imid}
 foreach net [array names span] {
     if {$net in $held || [regexp {^(r2_|r2mid|xlatch_(p|q|pa|qa|outp|outm|tail|floor|dummy|source)$)} $net]} { set side($net) S }
-    if {$net in {nl c1 c2 nlbus}} { set side($net) T }
+    if {$net in {nl nlh c1 c2 nlbus xbuf_tail xbuf_mirror}} { set side($net) T }
 }
 set order [lsort -command {apply {{a b} {
     expr {[lindex $::span($a) 0] < [lindex $::span($b) 0] ? -1 : 1}}}} [array names span]]
+# The two halves of the latch share their lanes, one net each side of the axis, and outp and
+# outm take neighbouring lanes, so that both sides see the same shields and crossings.
+set lanes {{xlatch_outp} {xlatch_outm} {xlatch_p xlatch_q} {xlatch_pa xlatch_qa} {xlatch_floor xlatch_dummy}}
 foreach class {A M B S T} {
     set ends {}
+    if {$class eq "S"} {
+        foreach lane $lanes {
+            foreach net $lane { set tracknum($net) [llength $ends] }
+            lappend ends 1e9
+        }
+    }
     foreach net $order {
-        if {$side($net) ne $class} continue
+        if {$side($net) ne $class || [lsearch [concat {*}$lanes] $net] >= 0} continue
         lassign $span($net) a z
         set t 0
         while {$t < [llength $ends] && [lindex $ends $t] > $a - 1.0} { incr t }
@@ -516,7 +526,7 @@ foreach class {A M B S T} {
     }
     set count($class) [llength $ends]
 }
-# a second shielded block for c1, c2, nlbus and nl lies next to row B
+# a second shielded block, next to row B, holds the nets of the share switches and the buffer
 set shield_top [expr {2 * $count(S)}]
 set upper [expr {$shield_top + 1 + $count(A) + $count(M) + $count(B)}]
 foreach net [array names span] {
@@ -555,12 +565,12 @@ proc track_y {net} { return [level_y $::tracknum($net)] }
 set rowb [expr {[level_y [expr {$ntracks - 1}]] + 0.9}]
 set top_b $rowb
 foreach item $placed {
-    lassign $item device row x
+    lassign $item device row x tapside
     lassign $device type name d g s b w l
     lassign [slot $type $w $l $row] cell info
     lassign [dict get $info box_all] bx1 by1 bx2 by2
     if {$row eq "A"} {
-        draw_device $device A $x [expr {-$by2}]
+        draw_device $device A $x [expr {-$by2}] [expr {$tapside eq "" ? 1 : $tapside}]
     } else {
         set y [expr {$rowb - $by1}]
         draw_device $device B $x $y
@@ -630,6 +640,17 @@ for {set j 0} {$j < $ncols} {incr j} {
         }
     }
 }
+# The right half of C_NL joins the left on TopMetal2 over the dummy row, so nl drops to the
+# channel once, beside the share switches.
+set bridge [list [column_x [expr {$middle - 1}]] [column_x [expr {$middle + 20}]]]
+foreach x $bridge {
+    set y [row_y 4]
+    rect m6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+    rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
+    rect m7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {[row_y 5] + 1.0}]
+}
+rect m7 [expr {[lindex $bridge 0] - 1.0}] [expr {[row_y 5] - 1.0}] [expr {[lindex $bridge 1] + 1.0}] [expr {[row_y 5] + 1.0}]
+
 set field_vss_x [expr {[column_x 0] - 2.96}]
 set field_vss_y [expr {[row_y 1] - 4.06}]
 rect m5 [expr {$field_vss_x - 0.5}] [expr {$field_vss_y - 0.3}] [expr {$field_vss_x + 0.5}] [expr {[row_y 1] - 3.0}]
