@@ -1,0 +1,102 @@
+# Decision core layout
+
+The decision core (subcircuit `core` of `spice/core.spice`) is drawn by
+`layout/core.tcl`, a Magic script that places the kit's device generator
+cells, draws every wire, and writes `build/layout/core.gds`. `make layout`
+runs it and `make core` adds the sign-off and the core's benches on the
+extracted netlist. The kit's standard cells of the schematic (inverters,
+nor2, nor3, nand2) are drawn as their kit transistors at the kit's sizes,
+which LVS matches against the flattened cells.
+
+![Core layout](core_layout.png)
+
+The figure is `build/layout/core.gds` of this revision rendered by KLayout
+(text hidden), 957 um wide.
+
+## Floorplan
+
+From top to bottom the core has four bands across its width of 957 um.
+
+| Band | Height | Contents |
+|---|---|---|
+| Unit field | 46 um | 360 MIM units of 5.72 um in 72 columns and 5 rows, pitch 12 by 9.6 um |
+| Row B | 12 um | unit switches under the arrays, select drivers, share switches and NL buffer |
+| Channel | 43 um | 69 metal3 track levels, two of them shielded blocks |
+| Row A | 12 um | gate levels, sampling drivers and S, share drivers, C_r2 groups, latch |
+
+The buffer, gate-level and latch capacitors (16.3, 8.2 and 5 um MIMs) sit to
+the right of the field. Each device of rows A and B has its pins on a 1 um
+grid, row A on whole microns and row B on half microns, so the metal2 stubs
+of the two rows never overlap. Every pin drops on metal2 to its net's metal3
+track, and every field connection comes down on metal4. The nmos bodies are
+tied to a metal1 substrate rail along each row, and each pmos has its own
+n-well with a tap on its body net.
+
+## Unit field
+
+All capacitors of the share and the ratio are one unit, so the parasitics of
+a unit (about 2.6 fF of extracted wiring on the plate, tab and via stack)
+scale C_NL, the arrays, C_r1 and C_r2 alike and leave the ratios.
+
+| Units | Columns | Rows | Placement |
+|---|---|---|---|
+| C_NL, 200 | 1 to 25 and 46 to 70 | 1 to 4 | two blocks about the centre line |
+| arrays 1 and 2, 10 each | 26 to 45 | 1 | pattern 1 2 2 1, mirrored about the centre line |
+| C_r1 (8) and C_r2 (1, 2, 4, 8, 16) | 26 to 45 | 2 and 3 | in pairs, each unit's partner turned about the centre of the block |
+| dummies, 101 | 0 and 71, row 5, middle of row 4, the partner of r2_0 | | top plate tied to the bottom plate |
+
+C_NL is 200 units in the schematic as well, because one plate of 81.6 um
+exceeds the kit's largest MIM device (MIM.g, 5625 um2). The bottom plates of
+each row form one metal5 strip on VSS, joined at both ends. The top plates
+of C_NL are joined on TopMetal1 within each block, and the two blocks by a
+TopMetal2 strap over the dummy row, so NL leaves the field once, beside the
+share switches. Every other unit reaches a metal5 island in the row gap below
+it through a TopMetal1 tab and drops on metal4. A unit node of an array never
+enters the channel: its three switches sit under its column and meet its drop
+on a short metal3 strap over row B (3.9 fF extracted in all, against a 1 fF
+estimate in the schematic).
+
+## Channel
+
+Nets whose pins are in one row take the tracks next to that row. The held
+and shared nets run in two blocks in which each track lies between metal3
+shields on VSS, tied at both ends to the VSS track:
+
+| Block | Nets |
+|---|---|
+| next to row A | sbus, r2_0 to r2_4, r2mid0 to r2mid4, imid, latch nodes p, q, pa, qa, outp, outm, tail, floor, dummy, source |
+| next to row B | nl, nlh, nlbus, c1, c2, buffer tail and mirror |
+
+Without the shields sbus and samp_on coupled by 55 fF and nl and sampoff by
+58 fF. The latch's two halves are mirrored about its tail source m1, with
+drain and source exchanged and the body tap on the outer side in the right
+half, and each pair of nodes shares a lane of the shielded block, so p and q
+read 7.7 fF each and outp and outm 20.3 and 22.2 fF.
+
+## Checks
+
+`signoff run signoff/core.toml` of this revision (DRC with the kit's KLayout
+deck, LVS with netgen, extraction by Magic with capacitance only, and the
+C_r1 hold row at typ, slow_cold and fast_hot on the extracted netlist):
+
+| Check | Result |
+|---|---|
+| DRC | no errors (density and antenna rules not run) |
+| LVS | match, 287 transistors and 360 MIM units |
+| Area | 112,580 um2 (957 by 118 um) |
+| cr1_hold, floor bench | @CR1@ |
+| planted fault (one ratio pair on group 3) | caught by LVS |
+
+The core's benches in `signoff/rolvad.toml` now run on the extracted netlist.
+At typ (`signoff sim signoff/rolvad.toml BENCH --corner typ`):
+
+| Row | Schematic with wire-load estimate | Extracted |
+|---|---|---|
+@TYP@
+
+On the extracted core NL rises about 0.3 mV over each 16 ms hold of the beta
+bench at typ, against less than 20 uV on the schematic, and that sets the
+beta_0995 figure. The same deck with every extracted coupling capacitor
+removed keeps NL flat, while either half of the couplings alone still gives
+about half the rise, so no single wire causes it. The attempts are in
+`doc/failures/layout-nl-hold-drift.md`.
