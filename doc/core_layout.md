@@ -11,7 +11,8 @@ which LVS matches against the flattened cells.
 ![Core layout](core_layout.png)
 
 The figure is `build/layout/core.gds` of this revision rendered by KLayout
-(text hidden), 957 um wide.
+(text hidden), 957 um wide; `core_layout_middle.png` shows the arrays, the
+ratio units and their switches (x from 290 to 550 um).
 
 ## Floorplan
 
@@ -30,7 +31,9 @@ grid, row A on whole microns and row B on half microns, so the metal2 stubs
 of the two rows never overlap. Every pin drops on metal2 to its net's metal3
 track, and every field connection comes down on metal4. The nmos bodies are
 tied to a metal1 substrate rail along each row, and each pmos has its own
-n-well with a tap on its body net.
+n-well with a tap on its body net. Every port of the subcircuit is labelled
+on its metal3 track in the top cell, and so are the core's inner nets (nl,
+sbus, c1, the unit nodes and the others that the benches probe).
 
 ## Unit field
 
@@ -75,28 +78,43 @@ read 7.7 fF each and outp and outm 20.3 and 22.2 fF.
 
 ## Checks
 
-`signoff run signoff/core.toml` of this revision (DRC with the kit's KLayout
-deck, LVS with netgen, extraction by Magic with capacitance only, and the
-C_r1 hold row at typ, slow_cold and fast_hot on the extracted netlist):
+`signoff run signoff/core.toml` of this revision gives SIGNOFF PASS in 2.4
+CPU-minutes. It runs DRC with the kit's KLayout deck, LVS with netgen,
+extraction by Magic with capacitance only, the planted fault, and the C_r1
+hold row at typ, slow_cold and fast_hot on the extracted netlist. The hold
+bench (`layout/hold.sp`) is the first frame of the floor bench after its
+INIT frame, so it costs a fifteenth of the floor bench.
 
 | Check | Result |
 |---|---|
 | DRC | no errors (density and antenna rules not run) |
-| LVS | match, 287 transistors and 360 MIM units |
+| LVS | match: 287 transistors, 360 MIM units and the five capacitors of the buffer, the gate levels and the latch |
 | Area | 112,580 um2 (957 by 118 um) |
-| cr1_hold, floor bench | @CR1@ |
-| planted fault (one ratio pair on group 3) | caught by LVS |
+| cr1_hold (limit -2 to +2 mV) | -1.05 mV at typ, -0.82 at slow_cold, -1.87 at fast_hot |
+| planted fault (one ratio pair on group 3, `tests/faults/ratio_unit_on_wrong_group.patch`) | caught by LVS |
 
 The core's benches in `signoff/rolvad.toml` now run on the extracted netlist.
 At typ (`signoff sim signoff/rolvad.toml BENCH --corner typ`):
 
 | Row | Schematic with wire-load estimate | Extracted |
 |---|---|---|
-@TYP@
+| beta_095 (at most 10 %) | 3.38 % | 5.48 % |
+| beta_0995 (at most 20 %) | 9.48 % | 32.7 %, missed |
+| floor at NL 20 / 300 mV above vref (5 to 15 mV) | 10.5 / 7.8 mV | 5.26 / 7.56 mV |
+| cr1_hold, floor bench (-2 to +2 mV) | | -1.07 mV (-2.27 mV at NL 300 mV, printed only) |
+| threshold_full r_eff (0.4 to 0.6) | not run at typ (0.479 at fast_hot) | 0.536 |
+
+The threshold ratio moves up by about the extracted load of sbus (150 fF
+beside the 400 fF of C_r1, against 66 fF beside the 400 fF of C_r2 group 3).
+The floor is sensitive to the phase edges: in `signoff/core.toml`, which
+simulates the same extracted core but the extracted layout of the bench's
+kit buffer cells, the same deck reads 7.47 and 3.14 mV at typ, and at fast_hot it finds no flip within
+its thirteen frames at NL 20 mV (V_F reaches 7.3 mV above NL), as the
+schematic's 15.35 mV there already suggests.
 
 On the extracted core NL rises about 0.3 mV over each 16 ms hold of the beta
 bench at typ, against less than 20 uV on the schematic, and that sets the
 beta_0995 figure. The same deck with every extracted coupling capacitor
-removed keeps NL flat, while either half of the couplings alone still gives
-about half the rise, so no single wire causes it. The attempts are in
+removed keeps NL flat, but with either half of them removed NL still rises
+0.17 or 0.28 mV, so no single wire causes it. The attempts are in
 `doc/failures/layout-nl-hold-drift.md`.
