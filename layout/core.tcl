@@ -264,7 +264,7 @@ nmos ${x}_m21 ${x}_reset VDD ${x}_pulldown 0.15 10
 pmos ${x}_m27 ${x}_p ${x}_reset ${x}_pa ${x}_tail 2 0.13
 pmos ${x}_m28 ${x}_q ${x}_reset ${x}_qa ${x}_tail 2 0.13
 
-# capacitors outside the unit field: top plate net, side
+# leaf capacitors beside the field: name, top plate net, size
 set extra_caps [list \
     [list xbuf_c1 nlh 16.3] \
     [list xlevel_e1_c1 emid 8.2] \
@@ -273,8 +273,8 @@ set extra_caps [list \
     [list xlatch_c1 xlatch_pending 5]]
 
 # generator cells and pin offsets of every device
-# Row A lies below the channel with its pins on top, row B above it with its pins below.
-# Row A pins sit on whole microns and row B pins on half microns, so the metal2 stubs of the
+# row A lies below the channel with its pins on top, row B above it with its pins below.
+# row A pins sit on whole microns and row B pins on half microns, so the metal2 stubs of the
 # two rows never meet.
 proc device_cell {type w l row} {
     set device [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
@@ -410,10 +410,9 @@ foreach part {left right bottom} {
         lappend placed [list $device $row $x]
         set cursor [expr {$x + $right}]
     }
-    puts "row $part ends at $cursor of $limit"
 }
 
-# The latch sits where row B is empty, so no stub of row B runs half a micron from its nodes.
+# the latch sits where row B is empty, so no stub of row B runs half a micron from its nodes.
 set cursor [expr {max($cursor, ceil([lindex $regions(right) 1] + 161.0) + 0.5)}]
 set sides {}
 set mirrored {{x3_p1 x4_p1} {x3_p0 x4_p0} {x3_n1 x4_n1} {x3_n0 x4_n0} {m24 m26} {m23 m25}
@@ -444,11 +443,9 @@ foreach device $parts(latch) {
     lappend placed [list $device A $x]
     set cursor [expr {$x + $right}]
 }
-puts "latch ends at $cursor"
 
-# channel tracks: every net runs on one metal3 track between its outermost pins
-# Nets of row B and the field take the tracks next to row B and nets of row A those next to
-# row A, which keeps the stubs of the unit nodes a few microns long.
+# channel tracks: every net runs on one metal3 track between its outermost pins, and a net
+# with pins in one row only takes the tracks next to that row
 set xpins {}
 foreach item $placed {
     lassign $item device row x tapside
@@ -495,7 +492,7 @@ foreach item $xpins {
         if {$side($net) ne $row} { set side($net) M }
     }
 }
-# Held and shared nodes run in a block of their own next to row A, where most of their pins
+# held and shared nodes run in a block of their own next to row A, where most of their pins
 # are, each track between two metal3 shields on VSS: unshielded, sbus and samp_on coupled by
 # some 50 fF over the channel.
 set held {sbus imid}
@@ -505,7 +502,7 @@ foreach net [array names span] {
 }
 set order [lsort -command {apply {{a b} {
     expr {[lindex $::span($a) 0] < [lindex $::span($b) 0] ? -1 : 1}}}} [array names span]]
-# The two halves of the latch share their lanes, one net each side of the axis, and outp and
+# the two halves of the latch share their lanes, one net each side of the axis, and outp and
 # outm take neighbouring lanes, so that both sides see the same shields and crossings.
 set lanes {{xlatch_outp} {xlatch_outm} {xlatch_p xlatch_q} {xlatch_pa xlatch_qa} {xlatch_floor xlatch_dummy}}
 foreach class {A M B S T} {
@@ -640,7 +637,7 @@ for {set j 0} {$j < $ncols} {incr j} {
         }
     }
 }
-# The right half of C_NL joins the left on TopMetal2 over the dummy row, so nl drops to the
+# the right half of C_NL joins the left on TopMetal2 over the dummy row, so nl drops to the
 # channel once, beside the share switches.
 set bridge [list [column_x [expr {$middle - 1}]] [column_x [expr {$middle + 20}]]]
 foreach x $bridge {
@@ -690,7 +687,7 @@ foreach item $capdrops {
     }
 }
 lappend vertical [list VSS $field_vss_x $field_vss_y]
-# A unit node never enters the channel: its three switch pins and its drop meet on a metal3
+# a unit node never enters the channel: its three switch pins and its drop meet on a metal3
 # strap just over row B.
 set strap_y [expr {$top_b - 0.3}]
 foreach item $vertical {
