@@ -102,11 +102,13 @@ At typ (`signoff sim signoff/rolvad.toml BENCH --corner typ`):
 | beta_0995 (at most 20 %) | 9.48 % | 32.7 %, missed |
 | floor at NL 20 / 300 mV above vref (5 to 15 mV) | 10.5 / 7.8 mV | 5.26 / 7.56 mV |
 | cr1_hold, floor bench (-2 to +2 mV) | | -1.07 mV (-2.27 mV at NL 300 mV, printed only) |
-| threshold_full r_eff (0.4 to 0.6) | not run at typ (0.479 at fast_hot) | 0.536 |
+| threshold_full r_eff (0.4 to 0.6) | not run at typ (0.479 at fast_hot) | 0.536 (0.524 at fast_hot) |
 
 The threshold ratio moves up by about the extracted load of sbus (150 fF
 beside the 400 fF of C_r1, against 66 fF beside the 400 fF of C_r2 group 3).
-The floor is sensitive to the phase edges: in `signoff/core.toml`, which
+At slow_cold the floor bench reads 6.53 and 2.11 mV (schematic 8.7 and
+6.6 mV), so the floor at NL 300 mV misses on the extracted core. The floor is
+sensitive to the phase edges: in `signoff/core.toml`, which
 simulates the same extracted core but the extracted layout of the bench's
 kit buffer cells, the same deck reads 7.47 and 3.14 mV at typ, and at fast_hot it finds no flip within
 its thirteen frames at NL 20 mV (V_F reaches 7.3 mV above NL), as the

@@ -21,6 +21,8 @@ to 32.24 ms:
 |---|---|
 | as extracted | +0.34 mV |
 | without coupling capacitors to the buffer's nets (tail, mirror, nlh, ib) | +0.23 mV |
+| without coupling capacitors to the latch's nets (its nodes, cmp, lclk, flen) | +0.36 mV |
+| without coupling capacitors to ib and the gate levels (emid, ehi, nlon) | +0.31 mV |
 | without the first half of the coupling capacitors | +0.17 mV |
 | without the second half | +0.28 mV |
 | reltol 1e-5 in place of 1e-4 | +0.26 mV |
