@@ -503,7 +503,8 @@ foreach net [array names span] {
 set order [lsort -command {apply {{a b} {
     expr {[lindex $::span($a) 0] < [lindex $::span($b) 0] ? -1 : 1}}}} [array names span]]
 # the two halves of the latch share their lanes, one net each side of the axis, and outp and
-# outm take neighbouring lanes, so that both sides see the same shields and crossings.
+# outm take neighbouring lanes, so that both sides see the same shields and crossings; the
+# stubs of outp run on past their track to outm's, as far as those of outm.
 set lanes {{xlatch_outp} {xlatch_outm} {xlatch_p xlatch_q} {xlatch_pa xlatch_qa} {xlatch_floor xlatch_dummy}}
 foreach class {A M B S T} {
     set ends {}
@@ -712,6 +713,9 @@ foreach item $pins {
     }
     rect m2 [expr {$x - 0.1}] [expr {min($y, $ty)}] [expr {$x + 0.1}] [expr {max($y, $ty)}]
     via2 $x $ty
+    if {$net eq "xlatch_outp"} {
+        rect m2 [expr {$x - 0.1}] $ty [expr {$x + 0.1}] [expr {[track_y xlatch_outm] + 0.15}]
+    }
 }
 foreach item $drops {
     lassign $item net x
