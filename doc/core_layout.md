@@ -73,13 +73,15 @@ shields on VSS, tied at both ends to the VSS track:
 Without the shields sbus and samp_on coupled by 55 fF and nl and sampoff by
 58 fF. The latch's two halves are mirrored about its tail source m1, with
 drain and source exchanged and the body tap on the outer side in the right
-half, and each pair of nodes shares a lane of the shielded block, so p and q
-read 7.7 fF each and outp and outm 20.3 and 22.2 fF.
+half, and each pair of nodes shares a lane of the shielded block. outp and
+outm span both halves and take neighbouring lanes, and the stubs of outp run
+on to outm's lane, so p and q read 7.71 fF each and outp and outm 22.50 fF
+each.
 
 ## Checks
 
-`signoff run signoff/core.toml` of this revision gives SIGNOFF PASS in 2.4
-CPU-minutes. It runs DRC with the kit's KLayout deck, LVS with netgen,
+`signoff run signoff/core.toml -j 1` of this revision gives SIGNOFF PASS in
+2.3 minutes. It runs DRC with the kit's KLayout deck, LVS with netgen,
 extraction by Magic with capacitance only, the planted fault, and the C_r1
 hold row at typ, slow_cold and fast_hot on the extracted netlist. The hold
 bench (`layout/hold.sp`) is the first frame of the floor bench after its
@@ -90,7 +92,7 @@ INIT frame, so it costs a fifteenth of the floor bench.
 | DRC | no errors (density and antenna rules not run) |
 | LVS | match: 287 transistors, 360 MIM units and the five capacitors of the buffer, the gate levels and the latch |
 | Area | 112,580 um2 (957 by 118 um) |
-| cr1_hold (limit -2 to +2 mV) | -1.05 mV at typ, -0.82 at slow_cold, -1.87 at fast_hot |
+| cr1_hold (limit -2 to +2 mV) | -1.05 mV at typ, -0.81 at slow_cold, -1.87 at fast_hot |
 | planted fault (one ratio pair on group 3, `tests/faults/ratio_unit_on_wrong_group.patch`) | caught by LVS |
 
 The core's benches in `signoff/rolvad.toml` now run on the extracted netlist.
@@ -98,20 +100,18 @@ At typ (`signoff sim signoff/rolvad.toml BENCH --corner typ`):
 
 | Row | Schematic with wire-load estimate | Extracted |
 |---|---|---|
-| beta_095 (at most 10 %) | 3.38 % | 5.48 % |
-| beta_0995 (at most 20 %) | 9.48 % | 32.7 %, missed |
-| floor at NL 20 / 300 mV above vref (5 to 15 mV) | 10.5 / 7.8 mV | 5.26 / 7.56 mV |
-| cr1_hold, floor bench (-2 to +2 mV) | | -1.07 mV (-2.27 mV at NL 300 mV, printed only) |
+| beta_095 (at most 10 %) | 3.38 % | 5.87 % |
+| beta_0995 (at most 20 %) | 9.48 % | 31.2 %, missed |
+| floor at NL 20 / 300 mV above vref (5 to 15 mV) | 10.5 / 7.8 mV | 9.06 / 5.36 mV |
+| cr1_hold, floor bench (-2 to +2 mV) | | -1.08 mV (-2.27 mV at NL 300 mV, printed only) |
 | threshold_full r_eff (0.4 to 0.6) | not run at typ (0.479 at fast_hot) | 0.536 (0.524 at fast_hot) |
 
 The threshold ratio moves up by about the extracted load of sbus (150 fF
 beside the 400 fF of C_r1, against 66 fF beside the 400 fF of C_r2 group 3).
-At slow_cold the floor bench reads 6.53 and 2.11 mV (schematic 8.7 and
-6.6 mV), so the floor at NL 300 mV misses on the extracted core. The floor is
-sensitive to the phase edges: in `signoff/core.toml`, which
-simulates the same extracted core but the extracted layout of the bench's
-kit buffer cells, the same deck reads 7.47 and 3.14 mV at typ, and at fast_hot it finds no flip within
-its thirteen frames at NL 20 mV (V_F reaches 7.3 mV above NL), as the
+At slow_cold the floor bench reads 6.54 and 3.58 mV (schematic 8.7 and
+6.6 mV), so the floor at NL 300 mV misses on the extracted core, and at
+fast_hot it finds no flip within its thirteen frames at NL 20 mV (V_F
+reaches 7.3 mV above NL in the run before outp was balanced), as the
 schematic's 15.35 mV there already suggests.
 
 On the extracted core NL rises about 0.3 mV over each 16 ms hold of the beta

@@ -12,15 +12,18 @@ The latch now sits where row B is empty, so no stub of row B runs half a
 micron from its nodes. Its two halves are mirrored about m1, with drain and
 source exchanged and the body tap on the outer side in the right half, and
 the SR stage and the agreement devices are mirrored too. Each pair of nodes
-shares one lane of a shielded block, one net on each side of the axis. The
-extracted loads are now 7.67 and 7.71 fF on p and q, 3.82 fF on pa and qa,
-and 20.3 and 22.2 fF on outp and outm. The floor bench at typ reads 5.26 mV
-at NL 20 mV and 7.56 mV at NL 300 mV above vref (10.5 and 7.8 mV on the
-schematic).
+shares one lane of a shielded block, one net on each side of the axis, and
+outp and outm, which span both halves, take neighbouring lanes with the stubs
+of outp run on to outm's lane. The extracted loads are now 7.71 fF on p and
+q, 3.82 fF on pa and qa, and 22.50 fF on outp and outm.
 
-The floor at NL 300 mV above vref is still low on the extracted core: 2.11 mV
-at slow_cold (6.53 mV at NL 20 mV; schematic 8.7 and 6.6 mV), and 3.14 mV at
-typ when the bench's kit buffers are extracted too (`signoff/core.toml`). At
-fast_hot the bench finds no flip within its frames at NL 20 mV, as on the
-schematic (15.35 mV there). outp and outm still differ by 1.9 fF, since outm's
-lane lies above outp's and its stubs cross it.
+| Layout | Floor at NL 20 / 300 mV, typ | slow_cold |
+|---|---|---|
+| schematic with wire-load estimate | 10.5 / 7.8 mV | 8.7 / 6.6 mV |
+| halves mirrored, outm 1.9 fF heavier than outp | 5.26 and 7.56 mV | 6.53 / 2.11 mV |
+| outp's stubs run on to outm's lane | 9.06 / 5.36 mV | 6.54 / 3.58 mV |
+
+The floor at NL 300 mV above vref still misses at slow_cold (limit 5 to
+15 mV), and at fast_hot the floor bench finds no flip within its frames at
+NL 20 mV, as on the schematic (15.35 mV there). The run of the second row at
+typ printed only the range of its two figures.

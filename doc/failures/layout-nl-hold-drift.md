@@ -12,6 +12,7 @@ and beta_0995 fails at typ. The row limit is 20 %.
 | 1 | held nets between VSS shields, unit nodes on straps over their switches, latch mirrored | 8.33 % / 35.8 % |
 | 2 | share switches in row B, c1, c2, nlbus and nl in a shielded block next to row B | 5.08 % / 28.5 % |
 | 3 | both halves of C_NL joined on TopMetal2 so that nl leaves the field once, buffer beside the share switches | 5.48 % / 32.7 % |
+| this revision | attempt 3 with the latch outputs balanced | 5.87 % / 31.2 % |
 
 After attempt 3 no wire couples more than 1.2 fF to nl. The same deck run by
 hand over the first two frames at typ (attempt 3 unless marked) gives these rises of NL from 16.7 ms
