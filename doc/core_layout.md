@@ -104,7 +104,7 @@ At typ (`signoff sim signoff/rolvad.toml BENCH --corner typ`):
 | beta_0995 (at most 20 %) | 9.48 % | 31.2 %, missed |
 | floor at NL 20 / 300 mV above vref (5 to 15 mV) | 10.5 / 7.8 mV | 9.06 / 5.36 mV |
 | cr1_hold, floor bench (-2 to +2 mV) | | -1.08 mV (-2.27 mV at NL 300 mV, printed only) |
-| threshold_full r_eff (0.4 to 0.6) | not run at typ (0.479 at fast_hot) | 0.536 (0.524 at fast_hot) |
+| threshold_full r_eff (0.4 to 0.6) | not run at typ (0.479 at fast_hot) | 0.536 (0.524 at fast_hot), before the latch outputs were balanced |
 
 The threshold ratio moves up by about the extracted load of sbus (150 fF
 beside the 400 fF of C_r1, against 66 fF beside the 400 fF of C_r2 group 3).
