@@ -1,45 +1,102 @@
 set bracket_low 0.45
 set bracket_high 0.80
-set steps 7
+set band {0.4 0.6}
+set steps 3
+set refine_limit 4
+set vr 0.2
+
+# the first bracket sits around the flip of the nominal core at slow_cold (r_eff 0.505, E about
+# 0.60 V above vref) and is about three sigma of the mismatch spread wide on either side
+set start_low 0.56
+set start_high 0.64
 
 proc fail {message} {
     puts stderr "threshold: $message"
     exit 1
 }
 
-# halves the bracket around the flip of a trial that returns {flag nl}; an end
-# of the bracket is simulated only if no trial moved it, to save two runs
-proc bisect {trial low high steps} {
+# halves the bracket around the flip of a trial that returns {flag nl}. An end is simulated only
+# if no trial moved it; a flip beyond an end of the start bracket moves the search to the outer
+# bracket on that side, and one beyond the outer bracket is an error.
+proc bisect {trial low high steps {outer_low ""} {outer_high ""}} {
+    if {$outer_low eq ""} {
+        set outer_low $low
+    }
+    if {$outer_high eq ""} {
+        set outer_high $high
+    }
     set at_low {}
     set at_high {}
-    for {set k 0} {$k < $steps} {incr k} {
-        set middle [expr {($low + $high) / 2.0}]
-        set result [{*}$trial $middle]
-        if {[lindex $result 0]} {
-            set high $middle
-            set at_high $result
-        } else {
-            set low $middle
-            set at_low $result
+    while 1 {
+        for {set k 0} {$k < $steps} {incr k} {
+            set middle [expr {($low + $high) / 2.0}]
+            set result [{*}$trial $middle]
+            if {[lindex $result 0]} {
+                set high $middle
+                set at_high $result
+            } else {
+                set low $middle
+                set at_low $result
+            }
         }
-    }
 
-    if {$at_low eq ""} {
-        set at_low [{*}$trial $low]
-        if {[lindex $at_low 0] != 0} {
-            error "the flag is already set at E = $low V, the bottom of the bracket"
+        if {$at_low eq ""} {
+            set at_low [{*}$trial $low]
+            if {[lindex $at_low 0] != 0} {
+                if {$low <= $outer_low} {
+                    error "the flag is already set at E = $low V, the bottom of the bracket"
+                }
+                set high $low
+                set at_high $at_low
+                set low $outer_low
+                set at_low {}
+                continue
+            }
         }
-    }
-    if {$at_high eq ""} {
-        set at_high [{*}$trial $high]
-        if {[lindex $at_high 0] != 1} {
-            error "the flag is still clear at E = $high V, the top of the bracket"
+        if {$at_high eq ""} {
+            set at_high [{*}$trial $high]
+            if {[lindex $at_high 0] != 1} {
+                if {$high >= $outer_high} {
+                    error "the flag is still clear at E = $high V, the top of the bracket"
+                }
+                set low $high
+                set at_low $at_high
+                set high $outer_high
+                set at_high {}
+                continue
+            }
         }
+        return [list $low $high [lindex $at_low 1] [lindex $at_high 1]]
     }
-    return [list $low $high [lindex $at_low 1] [lindex $at_high 1]]
 }
 
-# flag and NL(i) from what one trial printed; a missing or mid-rail value is an error
+# 1 if every flip in the bracket gives the same in_band, so further steps cannot change it
+proc decided {low high nl_low nl_high} {
+    global band
+    lassign $band least most
+    set nl [expr {($nl_low + $nl_high) / 2.0}]
+    set smallest [expr {$nl / $high}]
+    set largest [expr {$nl / $low}]
+    expr {($smallest >= $least && $largest <= $most) || $largest < $least || $smallest > $most}
+}
+
+# more halvings while the bracket still straddles an edge of the band
+proc refine {trial low high nl_low nl_high limit} {
+    for {set k 0} {$k < $limit && ![decided $low $high $nl_low $nl_high]} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        lassign [{*}$trial $middle] flag nl
+        if {$flag} {
+            set high $middle
+            set nl_high $nl
+        } else {
+            set low $middle
+            set nl_low $nl
+        }
+    }
+    list $low $high $nl_low $nl_high
+}
+
+# flag and NL(i) from what one compare cycle printed; a missing or mid-rail value is an error
 proc parse_trial {text} {
     foreach name {cmp nl vref supply} {
         if {![regexp -line "^trial_$name = (\\S+)\\s*$" $text -> value($name)]
@@ -56,45 +113,133 @@ proc parse_trial {text} {
 
 # the figures from a finished bisection
 proc figures {low high nl_low nl_high} {
+    global band
+    lassign $band least most
     set flip [expr {($low + $high) / 2.0}]
     set nl [expr {($nl_low + $nl_high) / 2.0}]
     if {$flip <= 0} {
         error "flip at a non-positive E"
     }
     set ratio [expr {$nl / $flip}]
-    list $ratio [expr {$ratio >= 0.4 && $ratio <= 0.6 ? 1 : 0}] $flip $nl
+    list $ratio [expr {$ratio >= $least && $ratio <= $most ? 1 : 0}] $flip $nl
 }
 
-# frame timings in us: a compressed frame (INIT in 100 us, integration in 60 us) and a full one
+# frame timings in us: a compressed frame (INIT in 100 us, integration in 60 us) and a full one.
+# Every compare cycle repeats the frame from the INIT ramp at 20 us; cycle k is shifted by k periods.
 set timings(short) {
-    init 100 frame 120 rise 130 top 150 sample 180 cycle29 430 tran 1950
+    init 100 frame 120 rise 130 top 150 sample 180 cycle29 430
 }
 set timings(full) {
-    init 15250 frame 17000 rise 17250 top 30750 sample 31250 cycle29 31500 tran 33050
+    init 15250 frame 17000 rise 17250 top 30750 sample 31250 cycle29 31500
+}
+set cycles 16
+
+# event times of cycle k in us
+proc times {mode k} {
+    global timings
+    set times $timings($mode)
+    set t29 [dict get $times cycle29]
+    set end [expr {$t29 + 1500}]
+    set period [expr {$end + 20}]
+    set shift [expr {$k * $period}]
+    set result [dict create period $period]
+    foreach name {init frame rise top sample} {
+        dict set result $name [expr {[dict get $times $name] + $shift}]
+    }
+    dict set result start [expr {20 + $shift}]
+    dict set result ramp [expr {40 + $shift}]
+    foreach {name offset} {c29 0 f29 250 c30 500 f30 750 c31 1000 f31 1250 end 1500 nl_at 970 cmp_at 1490} {
+        dict set result $name [expr {$t29 + $offset + $shift}]
+    }
+    dict set result pause [expr {[dict get $result end] + 10}]
+    return $result
 }
 
-proc deck {energy step {mode short}} {
-    global env timings
-    set times $timings($mode)
-    set t [dict get $times cycle29]
-    set values [list \
-        @INIT@ [dict get $times init] @RISE@ [dict get $times rise] @TOP@ [dict get $times top] \
-        @SAMPLE@ [dict get $times sample] @FRAME@ [dict get $times frame] \
-        @C29@ $t @F29@ [expr {$t + 250}] @C30@ [expr {$t + 500}] @F30@ [expr {$t + 750}] \
-        @C31@ [expr {$t + 1000}] @F31@ [expr {$t + 1250}] @END@ [expr {$t + 1500}] \
-        @NLAT@ [expr {$t + 970}] @CMPAT@ [expr {$t + 1490}] @TRAN@ [dict get $times tran]]
-    return [string map [list @STEP@ $step @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) @ENERGY@ $energy @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] {*}$values] {threshold trial
+# pwl text of a phase: a list of {time level} in us with levels 0 or 1, 10 ns edges
+proc phase {events} {
+    set supply [list "{0}" "{vdd}"]
+    set level [lindex $events 0 1]
+    set points [list "0 [lindex $supply $level]"]
+    foreach event [lrange $events 1 end] {
+        lassign $event at next
+        if {$next == $level} {
+            continue
+        }
+        lappend points "${at}u [lindex $supply $level]" "[format %.2f [expr {$at + 0.01}]]u [lindex $supply $next]"
+        set level $next
+    }
+    return "pwl([join $points])"
+}
+
+# E of each cycle: INIT at 0.3 V above vref, integration reset, ramp to the candidate; cycles
+# not yet run repeat the newest candidate
+proc energy {mode levels} {
+    global vr cycles
+    set points [list 0 $vr]
+    set previous $vr
+    for {set k 0} {$k < $cycles} {incr k} {
+        set at [times $mode $k]
+        set level [format %.6g [expr {$vr + [lindex $levels [expr {min($k, [llength $levels] - 1)}]]}]]
+        lappend points [dict get $at start]u $previous [dict get $at ramp]u [expr {$vr + 0.3}] \
+            [dict get $at init]u [expr {$vr + 0.3}] [format %.2f [expr {[dict get $at init] + 0.01}]]u $vr \
+            [dict get $at rise]u $vr [dict get $at top]u $level
+        set previous $level
+    }
+    return [join $points]
+}
+
+proc deck {energy {mode short}} {
+    global env timings cycles
+    if {![info exists timings($mode)]} {
+        error "unknown frame mode $mode"
+    }
+    foreach name {samp nlinit cr2rst share r2sh3 hold1 lclk flen} {
+        set events($name) {}
+    }
+    lappend events(samp) {0 1}
+    lappend events(nlinit) {0 1}
+    lappend events(cr2rst) {0 1}
+    lappend events(share) {0 1} {20 0}
+    lappend events(r2sh3) {0 0}
+    lappend events(hold1) {0 0} {30 1}
+    lappend events(lclk) {0 0}
+    lappend events(flen) {0 0}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set at [times $mode $k]
+        if {$k > 0} {
+            lappend events(samp) [list [dict get $at start] 1]
+            lappend events(nlinit) [list [dict get $at start] 1]
+        }
+        lappend events(samp) [list [dict get $at init] 0] [list [dict get $at frame] 1] [list [dict get $at sample] 0]
+        lappend events(nlinit) [list [dict get $at init] 0]
+        lappend events(cr2rst) [list [dict get $at f29] 0] [list [dict get $at end] 1]
+        lappend events(share) [list [dict get $at c30] 1] [list [dict get $at f30] 0]
+        lappend events(r2sh3) [list [dict get $at c30] 1] [list [dict get $at f30] 0]
+        lappend events(hold1) [list [dict get $at f29] 0] [list [dict get $at c31] 1]
+        lappend events(lclk) [list [dict get $at c29] 1] [list [dict get $at f29] 0] \
+            [list [dict get $at f31] 1] [list [dict get $at end] 0]
+        lappend events(flen) [list [dict get $at c31] 1] [list [dict get $at end] 0]
+    }
+    set phases {}
+    foreach name {samp nlinit cr2rst share r2sh3 hold1 lclk flen} {
+        append phases "v$name ${name}_s 0 [phase $events($name)]\n"
+    }
+    return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
+        @ENERGY@ [energy $mode [list $energy]] @PHASES@ $phases \
+        @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]] {threshold trial
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
 .param vr=0.2
-.param ecand=@ENERGY@
 
 vdd VDD 0 {vdd}
 
-* E from a source, through an output resistance like the integrator's
-ve esrc 0 pwl(0 {vr} 20u {vr} 40u {vr+0.3} @INIT@u {vr+0.3} @INIT@.01u {vr} @RISE@u {vr} @TOP@u {vr+ecand})
+* E from a source, through an output resistance like the integrator's, with the integrator
+* output's own capacitance on e. Without it e is a node of device capacitance only, and some
+* samples stop with 'timestep too small' on e where the C_r2 share closes.
+ve esrc 0 pwl(@ENERGY@)
 re esrc e 100k
+ce e 0 1p
 vvref vrefsrc 0 {vr}
 rvref vrefsrc vref 10k
 
@@ -103,29 +248,20 @@ iref VDD ibdiode 10n
 xbias_d ibdiode ibdiode 0 0 sg13_lv_nmos w=1u l=4u ng=1
 xbias_m ib ibdiode 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
-* INIT to NL = 300 mV, integration, then cycles 29 to 31 of the frame at 2 kHz: compare 1,
-* share on array 1 at code 0.995 with C_r2 = 8 units, compare 2 with the floor in the low
-* half of cycle 31
-vsamp samp_s 0 pwl(0 {vdd} @INIT@u {vdd} @INIT@.01u {0} @FRAME@u {0} @FRAME@.01u {vdd} @SAMPLE@u {vdd} @SAMPLE@.01u {0})
-vnlinit nlinit_s 0 pwl(0 {vdd} @INIT@u {vdd} @INIT@.01u {0})
-vcr2rst cr2rst_s 0 pwl(0 {vdd} @F29@u {vdd} @F29@.01u {0})
-vsel1_0 sel1_0_s 0 pwl(0 {vdd} 20u {vdd} 20.01u {0} @C30@u {0} @C30@.01u {vdd} @F30@u {vdd} @F30@.01u {0})
-vsel_off sel_off_s 0 pwl(0 {vdd} 20u {vdd} 20.01u {0})
-vsh1 sh1_s 0 pwl(0 {vdd} 20u {vdd} 20.01u {0} @C30@u {0} @C30@.01u {vdd} @F30@u {vdd} @F30@.01u {0})
-vhold1 hold1_s 0 pwl(0 {0} 30u {0} 30.01u {vdd} @F29@u {vdd} @F29@.01u {0} @C31@u {0} @C31@.01u {vdd})
+* compare cycles, each an INIT to NL = 300 mV, integration, then cycles 29 to 31 of the frame
+* at 2 kHz: compare 1, share on array 1 at code 0.995 with C_r2 = 8 units, compare 2 with the
+* floor in the low half of cycle 31
+@PHASES@vsel_off sel_off_s 0 pwl(0 {vdd} 20u {vdd} 20.01u {0})
 vhold2 hold2_s 0 pwl(0 {0} 30u {0} 30.01u {vdd})
-vlclk lclk_s 0 pwl(0 {0} @C29@u {0} @C29@.01u {vdd} @F29@u {vdd} @F29@.01u {0} @F31@u {0} @F31@.01u {vdd} @END@u {vdd} @END@.01u {0})
-vflen flen_s 0 pwl(0 {0} @C31@u {0} @C31@.01u {vdd} @END@u {vdd} @END@.01u {0})
-vr2sh3 r2sh3_s 0 pwl(0 {0} @C30@u {0} @C30@.01u {vdd} @F30@u {vdd} @F30@.01u {0})
 vlow low_s 0 0
 
 * kit buffers give the phases real edges
 xb_samp samp samp_s VDD 0 sg13g2_buf_1
 xb_nlinit nlinit nlinit_s VDD 0 sg13g2_buf_1
 xb_cr2rst cr2rst cr2rst_s VDD 0 sg13g2_buf_1
-xb_sel1_0 sel1_0 sel1_0_s VDD 0 sg13g2_buf_1
+xb_sel1_0 sel1_0 share_s VDD 0 sg13g2_buf_1
 xb_sel_off sel_off sel_off_s VDD 0 sg13g2_buf_1
-xb_sh1 sh1 sh1_s VDD 0 sg13g2_buf_1
+xb_sh1 sh1 share_s VDD 0 sg13g2_buf_1
 xb_hold1 hold1 hold1_s VDD 0 sg13g2_buf_1
 xb_hold2 hold2 hold2_s VDD 0 sg13g2_buf_1
 xb_lclk lclk lclk_s VDD 0 sg13g2_buf_1
@@ -139,48 +275,130 @@ xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
 + sh1 sel_off hold1 hold2 lclk flen cmp VDD 0 core
 
 .save v(cmp) v(xdut.nl) v(vref) v(VDD)
-
-.control
-set num_threads=1
-tran 0.2u @TRAN@u 0 @STEP@
-meas tran cmp_end find v(cmp) at=@CMPAT@u
-meas tran nl_end find v(xdut.nl) at=@NLAT@u
-meas tran vref_end find v(vref) at=@NLAT@u
-meas tran supply_end find v(VDD) at=@NLAT@u
-echo "trial_cmp = $&cmp_end"
-echo "trial_nl = $&nl_end"
-echo "trial_vref = $&vref_end"
-echo "trial_supply = $&supply_end"
-.endc
 .end
 }]
 }
 
-# one trial: a deck of its own in the run folder, one ngspice run. A run that
-# stops with 'timestep too small' at a latch edge is repeated with a finer step
-# limit, which some slow_cold samples need.
-proc simulate {energy} {
-    global env trial_count retried mode
-    incr trial_count
+# commands that run cycle k to its pause: the first starts the transient, later ones set the
+# candidate of cycle k, delete the pause before it and resume
+proc advance_commands {mode k energies step previous} {
+    set at [times $mode $k]
+    set commands {}
+    if {$k == 0} {
+        lappend commands "stop when time > [dict get $at pause]u"
+        lappend commands "tran 0.2u [dict get [times $mode $::cycles] ramp]u 0 $step"
+    } else {
+        lappend commands "alter @ve\[pwl\] = \[ [energy $mode $energies] \]"
+        lappend commands "delete $previous"
+        lappend commands "stop when time > [dict get $at pause]u"
+        lappend commands "resume"
+    }
+    return $commands
+}
+
+proc measure_commands {mode k} {
+    set at [times $mode $k]
+    list "meas tran cmp$k find v(cmp) at=[dict get $at cmp_at]u" \
+        "meas tran nl$k find v(xdut.nl) at=[dict get $at nl_at]u" \
+        "meas tran vref$k find v(vref) at=[dict get $at nl_at]u" \
+        "meas tran supply$k find v(VDD) at=[dict get $at nl_at]u" \
+        "echo \"trial_cmp = \$&cmp$k\"" \
+        "echo \"trial_nl = \$&nl$k\"" \
+        "echo \"trial_vref = \$&vref$k\"" \
+        "echo \"trial_supply = \$&supply$k\""
+}
+
+# the number of the pause that a transient reached; a stop in the run is an error, and one
+# that says 'timestep too small' is marked stiff
+proc check_advance {text} {
+    if {[string match "*imestep too small*" $text]} {
+        error "stiff: [string trim $text]"
+    }
+    if {![regexp -line {^(\d+) : condition met} $text -> number]} {
+        error "the transient did not reach its pause"
+    }
+    return $number
+}
+
+# an ngspice session in pipe mode, one compare cycle a trial
+proc session_open {name mode step first} {
+    global session env
     cd $env(SIGNOFF_DIR)
-    set name trial$trial_count
-    foreach step {5u 1u 0.5u} {
-        set stream [open $name.sp w]
-        puts $stream [deck $energy $step $mode]
-        close $stream
-        set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
-        set stream [open $name.log]
-        set text [read $stream]
-        close $stream
-        if {!$failed} {
+    set stream [open $name.sp w]
+    puts $stream [deck $first $mode]
+    close $stream
+    set session [dict create mode $mode step $step cycle 0 energies {} pause {} \
+        pipe [open "|ngspice -p $name.sp 2>@1" r+] log [open $name.log w]]
+    fconfigure [dict get $session pipe] -buffering line
+}
+
+proc session_send {commands} {
+    global session
+    set pipe [dict get $session pipe]
+    foreach command $commands {
+        puts $pipe $command
+    }
+    puts $pipe "echo @@end"
+    set text {}
+    while 1 {
+        if {[gets $pipe line] < 0} {
+            puts [dict get $session log] $text
+            error "ngspice ended in a session"
+        }
+        if {$line eq "@@end"} {
             break
         }
-        if {![string match "*Timestep too small*" $text] || $step eq "0.5u"} {
-            error "ngspice failed in trial $trial_count: $message"
+        append text $line\n
+    }
+    puts -nonewline [dict get $session log] $text
+    return $text
+}
+
+proc session_close {} {
+    global session
+    if {![info exists session]} {
+        return
+    }
+    catch {puts [dict get $session pipe] quit}
+    catch {close [dict get $session pipe]}
+    close [dict get $session log]
+    unset session
+}
+
+proc simulate {energy} {
+    global session cycles trial_count
+    incr trial_count
+    set k [dict get $session cycle]
+    if {$k >= $cycles} {
+        error "the search needs more than $cycles compare cycles"
+    }
+    dict lappend session energies $energy
+    set mode [dict get $session mode]
+    set commands [advance_commands $mode $k [dict get $session energies] [dict get $session step] [dict get $session pause]]
+    dict set session pause [check_advance [session_send $commands]]
+    dict set session cycle [expr {$k + 1}]
+    parse_trial [session_send [measure_commands $mode $k]]
+}
+
+# the whole search in one session; one that stops at a latch edge is repeated with a finer step limit
+proc search {mode} {
+    global bracket_low bracket_high start_low start_high steps refine_limit retried
+    set first [expr {($start_low + $start_high) / 2.0}]
+    foreach step {20u 5u 1u} {
+        session_open trial_$step $mode $step $first
+        set failed [catch {
+            set bracket [bisect simulate $start_low $start_high $steps $bracket_low $bracket_high]
+            refine simulate {*}$bracket $refine_limit
+        } result]
+        session_close
+        if {!$failed} {
+            return $result
+        }
+        if {![string match "stiff:*" $result] || $step eq "1u"} {
+            error "ngspice failed in trial_$step: $result"
         }
         incr retried
     }
-    parse_trial $text
 }
 
 if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
@@ -198,7 +416,7 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
     }
     set trial_count 0
     set retried 0
-    if {[catch {bisect simulate $bracket_low $bracket_high $steps} result]} {
+    if {[catch {search $mode} result]} {
         fail $result
     }
     if {[catch {figures {*}$result} values]} {
@@ -209,5 +427,6 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
     puts "nl_mv = [format %.2f [expr {1000 * $nl}]]"
     puts "r_eff = [format %.4f $ratio]"
     puts "in_band = $in_band"
-    puts "retried_trials = $retried"
+    puts "compare_cycles = $trial_count"
+    puts "retried_searches = $retried"
 }

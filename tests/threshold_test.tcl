@@ -1,4 +1,4 @@
-# bisection and parsing of benches/threshold.tcl, against comparators with a known flip
+# bisection, compare cycles and parsing of benches/threshold.tcl, against comparators with a known flip
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root benches threshold.tcl]
@@ -15,50 +15,103 @@ proc comparator {flip energy} {
     incr calls
     list [expr {$energy >= $flip ? 1 : 0}] [expr {0.995 * 0.3 + 0.005 * $energy}]
 }
+proc flat {flip energy} {
+    list [expr {$energy >= $flip ? 1 : 0}] 0.3
+}
 
-# frame timings: compare 2 in the low half of cycle 31, the selected hold closed 250 us before it
+# cycle timings: compare 2 in the low half of cycle 31, the selected hold closed 250 us before it,
+# every later cycle shifted by one period
 set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /
 }
-set text [deck 0.6 5u short]
-check "short frame: compare 2 from 1680 us to 1930 us" [string match "*vlclk lclk_s 0 pwl(0 {0} 430u {0} 430.01u {vdd} 680u {vdd} 680.01u {0} 1680u {0} 1680.01u {vdd} 1930u {vdd} 1930.01u {0})*" $text]
-check "short frame: hold1 open from 680 us to 1430 us" [string match "*vhold1 hold1_s 0 pwl(0 {0} 30u {0} 30.01u {vdd} 680u {vdd} 680.01u {0} 1430u {0} 1430.01u {vdd})*" $text]
-check "short frame: flag read after compare 2" [string match "*meas tran cmp_end find v(cmp) at=1920u*" $text]
-set text [deck 0.6 5u full]
-check "full frame: S opens at the fall of cycle 28, 31.25 ms" [string match "*vsamp samp_s 0 pwl(0 {vdd} 15250u {vdd} 15250.01u {0} 17000u {0} 17000.01u {vdd} 31250u {vdd} 31250.01u {0})*" $text]
-check "full frame: C_r2 held at vref until the fall of cycle 29" [string match "*vcr2rst cr2rst_s 0 pwl(0 {vdd} 31750u {vdd} 31750.01u {0})*" $text]
-check "full frame: compare 2 from 32750 us" [string match "*32750u {0} 32750.01u {vdd} 33000u {vdd}*" $text]
-check "unknown frame mode fails" [catch {deck 0.6 5u long}]
+set text [deck 0.6 short]
+check "short frame: compare 2 from 1680 us to 1930 us" [string match "*vlclk lclk_s 0 pwl(0 {0} 430u {0} 430.01u {vdd} 680u {vdd} 680.01u {0} 1680u {0} 1680.01u {vdd} 1930u {vdd} 1930.01u {0} 2380u {0}*" $text]
+check "short frame: hold1 open from 680 us to 1430 us" [string match "*vhold1 hold1_s 0 pwl(0 {0} 30u {0} 30.01u {vdd} 680u {vdd} 680.01u {0} 1430u {0} 1430.01u {vdd} 2630u {vdd}*" $text]
+check "short frame: C_r2 reset again at the end of the cycle" [string match "*vcr2rst cr2rst_s 0 pwl(0 {vdd} 680u {vdd} 680.01u {0} 1930u {0} 1930.01u {vdd} 2630u*" $text]
+check "short frame: INIT again from the start of cycle 1" [string match "*vnlinit nlinit_s 0 pwl(0 {vdd} 100u {vdd} 100.01u {0} 1970u {0} 1970.01u {vdd} 2050u {vdd}*" $text]
+check "short frame: share and C_r2 share in the high half of cycle 30" [string match "*vshare share_s 0 pwl(0 {vdd} 20u {vdd} 20.01u {0} 930u {0} 930.01u {vdd} 1180u*" $text]
+check "short frame: C_r2 share open at start-up" [string match "*vr2sh3 r2sh3_s 0 pwl(0 {0} 930u {0} 930.01u {vdd} 1180u*" $text]
+check "E: INIT at 0.5 V, then the candidate" [string match "*ve esrc 0 pwl(0 0.2 20u 0.2 40u 0.5 100u 0.5 100.01u 0.2 130u 0.2 150u 0.8 1970u 0.8 1990u 0.5 *" $text]
+check "the integrator output's capacitance on e" [regexp -line {^ce e 0 1p$} $text]
+set at [times short 1]
+check "cycle 1: flag read at 3870 us, NL at 3350 us, pause at 3890 us" [expr {
+    [dict get $at cmp_at] == 3870 && [dict get $at nl_at] == 3350 && [dict get $at pause] == 3890}] $at
+set at [times full 0]
+check "full frame: S opens at the fall of cycle 28, 31.25 ms" [expr {[dict get $at sample] == 31250}] $at
+check "full frame: C_r2 held at vref until the fall of cycle 29" [expr {[dict get $at f29] == 31750}] $at
+check "full frame: compare 2 from 32750 us" [expr {[dict get $at f31] == 32750}] $at
+set text [deck 0.6 full]
+check "full frame: S opens at 31.25 ms in the deck" [string match "*vsamp samp_s 0 pwl(0 {vdd} 15250u {vdd} 15250.01u {0} 17000u {0} 17000.01u {vdd} 31250u {vdd} 31250.01u {0}*" $text]
+check "unknown frame mode fails" [catch {deck 0.6 long}]
 
-# known flip inside the bracket
+# commands of a cycle
+set commands [advance_commands short 0 {0.6} 20u {}]
+check "cycle 0 starts the transient with its step limit" [expr {
+    [lindex $commands 0] eq "stop when time > 1940u" && [string match "tran 0.2u *u 0 20u" [lindex $commands 1]]}] $commands
+set commands [advance_commands short 2 {0.6 0.62 0.61} 20u 7]
+check "cycle 2 sets its candidate, moves the pause and resumes" [expr {
+    [string match "alter @ve\\\[pwl\\\] = \\\[ * 3920u 0.82 3940u 0.5 * 5870u 0.81 5890u 0.5 * \\\]" [lindex $commands 0]]
+    && [lrange $commands 1 end] eq {{delete 7} {stop when time > 5840u} resume}}] $commands
+set commands [measure_commands short 2]
+check "cycle 2 reads the flag at 5820 us under names of its own" [expr {
+    [lindex $commands 0] eq "meas tran cmp2 find v(cmp) at=5820u" && [lindex $commands 4] eq {echo "trial_cmp = $&cmp2"}}] $commands
+check "pause number read" [expr {[check_advance "ngspice 35 -> resume\n6 : condition met: stop  when time > 0.00389\n"] == 6}]
+check "a stop at 'timestep too small' is stiff" [string match "stiff:*" [catch {check_advance "doAnalyses: TRAN:  Timestep too small; time = 0.00093\n"} message; set message]]
+check "a transient without its pause fails" [catch {check_advance "tran simulation(s) aborted\n"}]
+
+# known flip inside the start bracket: three steps, both ends moved
 set calls 0
-lassign [bisect {comparator 0.6137} 0.45 0.80 7] low high nl_low nl_high
-set resolution [expr {0.35 / 128}]
+lassign [bisect {comparator 0.6137} 0.56 0.64 3 0.45 0.80] low high nl_low nl_high
 check "flip lies in the final bracket" [expr {$low < 0.6137 && 0.6137 <= $high}] "$low $high"
-check "final bracket is 0.35 V / 2^7" [expr {abs(($high - $low) - $resolution) < 1e-12}] [expr {$high - $low}]
-check "no end trial when both ends moved" [expr {$calls == 7}] "$calls calls"
+check "final bracket is 80 mV / 2^3" [expr {abs(($high - $low) - 0.01) < 1e-12}] [expr {$high - $low}]
+check "no end trial when both ends moved" [expr {$calls == 3}] "$calls calls"
 lassign [figures $low $high $nl_low $nl_high] ratio in_band flip nl
 set expected [expr {(0.2985 + 0.005 * 0.6137) / 0.6137}]
-check "r_eff of a flip at 0.6137 V" [expr {abs($ratio - $expected) < 0.003}] "$ratio against $expected"
+check "r_eff of a flip at 0.6137 V" [expr {abs($ratio - $expected) < 0.005}] "$ratio against $expected"
 check "in band at 0.49" [expr {$in_band == 1}]
 
-# flip close to each end, so one end is simulated
+# flips beyond the start bracket move to the outer bracket on their side
 set calls 0
-lassign [bisect {comparator 0.4502} 0.45 0.80 7] low high
-check "flip just above the bottom end" [expr {$low <= 0.4502 && 0.4502 <= $high && $calls == 8}] "$low $high $calls"
+lassign [bisect {comparator 0.50} 0.56 0.64 3 0.45 0.80] low high
+check "flip below the start bracket" [expr {$low < 0.50 && 0.50 <= $high && $calls == 7}] "$low $high $calls"
 set calls 0
-lassign [bisect {comparator 0.7999} 0.45 0.80 7] low high
-check "flip just below the top end" [expr {$low < 0.7999 && 0.7999 <= $high && $calls == 8}] "$low $high $calls"
+lassign [bisect {comparator 0.70} 0.56 0.64 3 0.45 0.80] low high
+check "flip above the start bracket" [expr {$low < 0.70 && 0.70 <= $high && $calls == 7}] "$low $high $calls"
+set calls 0
+lassign [bisect {comparator 0.4502} 0.56 0.64 3 0.45 0.80] low high
+check "flip just above the bottom of the outer bracket" [expr {$low <= 0.4502 && 0.4502 <= $high && $calls == 8}] "$low $high $calls"
+set calls 0
+lassign [bisect {comparator 0.7999} 0.56 0.64 3 0.45 0.80] low high
+check "flip just below the top of the outer bracket" [expr {$low < 0.7999 && 0.7999 <= $high && $calls == 8}] "$low $high $calls"
+set calls 0
+lassign [bisect {comparator 0.6137} 0.45 0.80 7] low high
+check "one bracket, seven steps" [expr {$low < 0.6137 && 0.6137 <= $high && abs(($high - $low) - 0.35 / 128) < 1e-12 && $calls == 7}] "$low $high $calls"
 
-# flips outside the bracket and a comparator of the wrong sense must fail
-check "flip below the bracket fails" [catch {bisect {comparator 0.30} 0.45 0.80 7}]
-check "flip above the bracket fails" [catch {bisect {comparator 0.95} 0.45 0.80 7}]
+# flips outside the outer bracket and a comparator of the wrong sense must fail
+check "flip below the bracket fails" [catch {bisect {comparator 0.30} 0.56 0.64 3 0.45 0.80}]
+check "flip above the bracket fails" [catch {bisect {comparator 0.95} 0.56 0.64 3 0.45 0.80}]
 proc inverted {energy} {
     list [expr {$energy < 0.6 ? 1 : 0}] 0.3
 }
-check "inverted flag fails" [catch {bisect inverted 0.45 0.80 7}]
+check "inverted flag fails" [catch {bisect inverted 0.56 0.64 3 0.45 0.80}]
+
+# a bracket across an edge of the band is halved until it lies on one side; NL 0.3 V puts the
+# edge r = 0.4 at E = 0.75 V
+check "bracket 0.74 to 0.76 V straddles r = 0.4" [expr {![decided 0.74 0.76 0.3 0.3]}]
+check "bracket 0.74 to 0.749 V lies in band" [decided 0.74 0.749 0.3 0.3]
+check "bracket 0.755 to 0.76 V lies out of band" [decided 0.755 0.76 0.3 0.3]
+check "bracket 0.49 to 0.51 V straddles r = 0.6" [expr {![decided 0.49 0.51 0.3 0.3]}]
+lassign [refine {flat 0.7490} 0.74 0.76 0.3 0.3 4] low high nl_low nl_high
+check "flip at r = 0.4005 refined into the band" [expr {[lindex [figures $low $high $nl_low $nl_high] 1] == 1 && $low < 0.7490 && 0.7490 <= $high}] "$low $high"
+lassign [refine {flat 0.7510} 0.74 0.76 0.3 0.3 4] low high nl_low nl_high
+check "flip at r = 0.3995 refined out of the band" [expr {[lindex [figures $low $high $nl_low $nl_high] 1] == 0 && $low < 0.7510 && 0.7510 <= $high}] "$low $high"
+lassign [refine {flat 0.4995} 0.49 0.51 0.3 0.3 4] low high nl_low nl_high
+check "flip at r = 0.6006 refined out of the band" [expr {[lindex [figures $low $high $nl_low $nl_high] 1] == 0}] "$low $high"
+set calls 0
+refine {comparator 0.6137} 0.61 0.62 0.3 0.3 4
+check "no refinement inside the band" [expr {$calls == 0}] "$calls calls"
 
 # band edges
 check "ratio 0.4003 is in band" [expr {[lindex [figures 0.7494 0.7496 0.3 0.3] 1] == 1}]
@@ -76,63 +129,121 @@ lassign [parse_trial [string map {"trial_cmp = 1.2" "trial_cmp = 6.4E-08"} $good
 check "parses a clear flag" [expr {$flag == 0}]
 check "mid-rail cmp fails" [catch {parse_trial [string map {"trial_cmp = 1.2" "trial_cmp = 0.6"} $good]}]
 check "missing NL fails" [catch {parse_trial [string map {"trial_nl = 0.501647\n" ""} $good]}]
+check "empty NL of a failed measure fails" [catch {parse_trial [string map {"trial_nl = 0.501647" "trial_nl = "} $good]}]
 check "garbled NL fails" [catch {parse_trial [string map {"trial_nl = 0.501647" "trial_nl = 0.50x"} $good]}]
 
-# whole script with a stand-in ngspice: a comparator with its flip at 0.62 V, then one that prints nothing
+# whole script with a stand-in ngspice in pipe mode: a comparator with its flip at 0.62 V above
+# vref, which reads its candidate from the deck and from each alter
 source [file join $root tests command_script.tcl]
+
+set comparator_062 {
+set deck [open [lindex $argv end]]
+set text [read $deck]
+close $deck
+regexp -line {^ve esrc 0 pwl\((.*)\)$} $text -> values
+set energy [expr {[lindex $values end] - 0.2}]
+set pause 4
+while {[gets stdin line] >= 0} {
+    if {[regexp {^alter @ve\[pwl\] = \[ (.*) \]$} $line -> values]} {
+        set energy [expr {[lindex $values end] - 0.2}]
+    } elseif {[regexp {^tran \S+ \S+ 0 (\S+)$} $line -> step] || $line eq "resume"} {
+        if {$line ne "resume"} {
+            set limit $step
+        }
+        if {$stiff && $limit eq "20u"} {
+            puts "doAnalyses: TRAN:  Timestep too small; time = 0.00093, timestep = 6e-18: trouble with node \"e\""
+            puts "tran simulation(s) aborted"
+        } else {
+            incr pause
+            puts "$pause : condition met: stop  when time > 0.001"
+        }
+    } elseif {[string match {echo "trial_cmp*} $line]} {
+        puts "trial_cmp = [expr {$energy >= 0.62 ? 1.2 : 6e-09}]"
+    } elseif {[string match {echo "trial_nl*} $line]} {
+        puts "trial_nl = [expr {0.2 + 0.995 * 0.3 + 0.005 * $energy}]"
+    } elseif {[string match {echo "trial_vref*} $line]} {
+        puts "trial_vref = 0.2"
+    } elseif {[string match {echo "trial_supply*} $line]} {
+        puts "trial_supply = 1.2"
+    } elseif {$line eq "echo @@end"} {
+        puts "@@end"
+    } elseif {$line eq "quit"} {
+        exit 0
+    }
+    flush stdout
+}
+}
+set expected [expr {(0.2985 + 0.005 * 0.62) / 0.62}]
 
 set folder [file join $work good]
 file mkdir $folder
-# flip at 0.62 V; a stiff run first fails at the 5 us step limit
-set flip_at_062 {
-set deck [open [lindex $argv 1]]
-set text [read $deck]
-close $deck
-regexp -line {^\.param ecand=(\S+)} $text -> energy
-if {$stiff && [regexp -line {^tran \S+ \S+ 0 5u$} $text]} {
-    puts "doAnalyses: TRAN:  Timestep too small; time = 0.00143, timestep = 6e-18: trouble with node \"e\""
-    exit 1
-}
-puts "trial_cmp = [expr {$energy >= 0.62 ? 1.2 : 0.0}]"
-puts "trial_nl = [expr {0.2 + 0.995 * 0.3 + 0.005 * $energy}]"
-puts "trial_vref = 0.2"
-puts "trial_supply = 1.2"
-}
-fake_ngspice $folder "set stiff 0\n$flip_at_062"
+fake_ngspice $folder "set stiff 0\n$comparator_062"
 lassign [run_script $folder] status output
 set reported ""
 regexp -line {^r_eff = (\S+)$} $output -> reported
-set expected [expr {(0.2985 + 0.005 * 0.62) / 0.62}]
-check "script reports r_eff of a flip at 0.62 V" [expr {$status == 0 && $reported ne "" && abs($reported - $expected) < 0.003}] "$status $output"
+check "script reports r_eff of a flip at 0.62 V" [expr {$status == 0 && $reported ne "" && abs($reported - $expected) < 0.005}] "$status $output"
+check "script runs one session" [expr {[glob -nocomplain -tails -directory $folder trial_*.sp] eq "trial_20u.sp"}]
 
 set folder [file join $work silent]
 file mkdir $folder
-fake_ngspice $folder {puts "no figures here"}
+fake_ngspice $folder {
+while {[gets stdin line] >= 0} {
+    if {$line eq "echo @@end"} {
+        puts "@@end"
+    } elseif {[regexp {^tran|^resume} $line]} {
+        puts "5 : condition met: stop  when time > 0.001"
+    }
+    flush stdout
+}
+}
 lassign [run_script $folder] status output
-check "script fails on a trial without figures" [expr {$status != 0 && ![string match "*r_eff =*" $output] && ![string match "*in_band =*" $output]}] $output
+check "script fails on a cycle without figures" [expr {$status != 0 && ![string match "*r_eff =*" $output] && ![string match "*in_band =*" $output]}] $output
 
 set folder [file join $work crash]
 file mkdir $folder
 fake_ngspice $folder {exit 1}
 lassign [run_script $folder] status output
-check "script fails when ngspice fails" [expr {$status != 0 && ![string match "*r_eff =*" $output]}] $output
+check "script fails when ngspice ends" [expr {$status != 0 && ![string match "*r_eff =*" $output]}] $output
 
-# a step that stops at a latch edge is repeated finer; one that always stops fails
+set folder [file join $work aborted]
+file mkdir $folder
+fake_ngspice $folder {
+while {[gets stdin line] >= 0} {
+    if {$line eq "echo @@end"} {
+        puts "@@end"
+    } elseif {[regexp {^tran} $line]} {
+        puts "tran simulation(s) aborted"
+    } elseif {[string match {echo "trial_*} $line]} {
+        puts "[lindex [split [string trim $line {echo "}] " "] 0] = 0.5"
+    }
+    flush stdout
+}
+}
+lassign [run_script $folder] status output
+check "script fails when the transient stops short of its pause" [expr {$status != 0 && ![string match "*r_eff =*" $output]}] $output
+
+# a session that stops at a latch edge is repeated with a finer step; one that always stops fails
 set folder [file join $work stiff]
 file mkdir $folder
-fake_ngspice $folder "set stiff 1\n$flip_at_062"
+fake_ngspice $folder "set stiff 1\n$comparator_062"
 lassign [run_script $folder] status output
 set reported ""
 regexp -line {^r_eff = (\S+)$} $output -> reported
 set retried ""
-regexp -line {^retried_trials = (\S+)$} $output -> retried
-check "stiff trials repeated with a finer step" [expr {$status == 0 && $reported ne "" && abs($reported - $expected) < 0.003 && $retried > 0}] "$status $output"
+regexp -line {^retried_searches = (\S+)$} $output -> retried
+check "stiff session repeated with a finer step" [expr {$status == 0 && $reported ne "" && abs($reported - $expected) < 0.005 && $retried == 1}] "$status $output"
 
 set folder [file join $work always_stiff]
 file mkdir $folder
 fake_ngspice $folder {
-puts "doAnalyses: TRAN:  Timestep too small; time = 0.00143, timestep = 6e-18: trouble with node \"e\""
-exit 1
+while {[gets stdin line] >= 0} {
+    if {$line eq "echo @@end"} {
+        puts "@@end"
+    } elseif {[regexp {^tran|^resume} $line]} {
+        puts "doAnalyses: TRAN:  Timestep too small; time = 0.00093, timestep = 6e-18: trouble with node \"e\""
+    }
+    flush stdout
+}
 }
 lassign [run_script $folder] status output
 check "script fails when every step limit stops" [expr {$status != 0 && ![string match "*r_eff =*" $output]}] $output
