@@ -129,9 +129,12 @@ proc deck {frames levels} {
 
 vdd VDD 0 {vdd}
 
-* E from a source, through an output resistance like the integrator's
+* E from a source, through an output resistance like the integrator's, with the integrator
+* output's own capacitance on e. Without it e is a node of device capacitance only, and the
+* fast_hot run stops with 'timestep too small' on e at compare 1.
 ve esrc 0 @ENERGY@
 re esrc e 100k
+ce e 0 1p
 vvref vrefsrc 0 {vr}
 rvref vrefsrc vref 10k
 
@@ -154,7 +157,8 @@ xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
 
 .control
 set num_threads=1
-tran 2u @STOP@m 0 20u
+* the held nodes move slowly between the phase edges, which set their own steps
+tran 2u @STOP@m 0 250u
 meas tran supply find v(VDD) at=1m
 echo "supply = $&supply"
 @MEASURES@.endc

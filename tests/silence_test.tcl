@@ -26,6 +26,16 @@ check "compare 2 in the low half of cycle 31" [string match "*33.0 0 33.00001 vd
 check "floor on from the rise of cycle 31" [string match "*32.75 0 32.75001 vdd 33.25 vdd*" [points $text flen]] [points $text flen]
 check "INIT frame keeps C_NL on the bus until the fall of cycle 28" [expr {[points $text nlinit] eq "0 vdd 15.5 vdd 15.50001 0"}] [points $text nlinit]
 
+# E through the integrator's output resistance and capacitance, steps set by the edges
+set env(SIGNOFF_HEADER) header.spice
+set env(SIGNOFF_NETLIST) cells.spice
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /
+}
+set text [deck {{init 0 0} {normal 1 1}} {0.01 0.01}]
+check "100 kOhm and 1 pF on e" [expr {[regexp -line {^re esrc e 100k$} $text] && [regexp -line {^ce e 0 1p$} $text]}]
+check "transient to the end of frame 1 with a 250 us step limit" [regexp -line {^tran 2u 33.25m 0 250u$} $text]
+
 # frame errors against the reference
 set frames {{init 0 0} {normal 1 1} {normal 2 10}}
 set rows [list {e 0.21 nl 0.2100} \
@@ -89,6 +99,21 @@ file mkdir $folder
 fake_ngspice $folder {puts "no figures here"}
 lassign [run_script $folder] status output
 check "script fails on a run without figures" [expr {$status != 0 && ![string match "*false_flags =*" $output]}] $output
+
+# a run that stops part way prints empty values for the frames after the stop
+set folder [file join $work stopped]
+file mkdir $folder
+fake_ngspice $folder {
+puts "supply = 1.2"
+puts "frame_0_e = 0.21"
+puts "frame_0_nl = 0.21"
+puts "doAnalyses: TRAN:  Timestep too small; time = 0.0317501, timestep = 2.5e-17: trouble with node \"e\""
+puts "frame_1_e = 0.21"
+puts "frame_1_nl = "
+puts "frame_1_flag = "
+}
+lassign [run_script $folder] status output
+check "script fails when the run stops part way" [expr {$status != 0 && ![string match "*false_flags =*" $output]}] $output
 
 set folder [file join $work crash]
 file mkdir $folder
