@@ -314,7 +314,7 @@ proc check_advance {text} {
     if {[string match "*imestep too small*" $text]} {
         error "stiff: [string trim $text]"
     }
-    if {![regexp -line {^(\d+) : condition met} $text -> number]} {
+    if {![regexp -line {^(\d+)\s*: condition met} $text -> number]} {
         error "the transient did not reach its pause"
     }
     return $number

@@ -58,6 +58,7 @@ set commands [measure_commands short 2]
 check "cycle 2 reads the flag at 5820 us under names of its own" [expr {
     [lindex $commands 0] eq "meas tran cmp2 find v(cmp) at=5820u" && [lindex $commands 4] eq {echo "trial_cmp = $&cmp2"}}] $commands
 check "pause number read" [expr {[check_advance "ngspice 35 -> resume\n6 : condition met: stop  when time > 0.00389\n"] == 6}]
+check "pause number 10 read" [expr {[check_advance "10: condition met: stop  when time > 0.01169\n"] == 10}]
 check "a stop at 'timestep too small' is stiff" [string match "stiff:*" [catch {check_advance "doAnalyses: TRAN:  Timestep too small; time = 0.00093\n"} message; set message]]
 check "a transient without its pause fails" [catch {check_advance "tran simulation(s) aborted\n"}]
 
