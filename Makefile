@@ -10,6 +10,7 @@ VDD ?= 1.08
 FAR := $(if $(filter near,$(RANGE)),0,1)
 JOBS ?= $(shell nproc)
 SAMPLES ?= 20
+SILENCE_SAMPLES ?= 40
 
 .PHONY: all netlist rtl stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
 
@@ -47,15 +48,15 @@ range-corners: all
 	signoff sim $(CONFIG) range_change --corner slow_cold,fast_hot --at incm=0,1 -j $(JOBS) | tee build/range_change.log
 
 mc: all
-	signoff sim $(CONFIG) threshold --corner slow_cold --at vdd=$(VDD) --samples 40 -j $(JOBS) | tee build/mc.log
+	signoff sim $(CONFIG) threshold --corner slow_cold --at vdd=$(VDD) --samples 40 -j $(JOBS) --out build/signoff/mc | tee build/mc.log
 
 # energy path over mismatch at typical, both ranges
 energy-mc: all
 	signoff sim $(CONFIG) energy_steps --corner typ --at far=0,1 --samples $(SAMPLES) -j $(JOBS) | tee build/energy_mc.log
 
-# silence over 40 mismatch samples at both extremes, results in doc/silence.md
+# silence over mismatch samples at both extremes, results in doc/silence.md
 silence: all
-	signoff sim $(CONFIG) silence --corner slow_cold,fast_hot --samples 40 -j $(JOBS) --out build/signoff/silence | tee build/silence.log
+	signoff sim $(CONFIG) silence --corner slow_cold,fast_hot --samples $(SILENCE_SAMPLES) -j $(JOBS) --out build/signoff/silence | tee build/silence.log
 
 # the decision core's own benches at the three corners
 core-corners: all
