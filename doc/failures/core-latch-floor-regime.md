@@ -33,3 +33,19 @@ the two levels. No width ratio fits both ends into 10 mV: fast_hot at 20 mV
 needs a floor 3 % smaller and slow_cold at 300 mV one 3 % larger. What is left
 is a buffer whose offset does not move with NL (a cascoded or Vds-matched
 mirror) and a floor that tracks n UT more closely than the StrongARM does.
+
+## Decisions near the floor at fast_hot
+
+The threshold bench runs several compare cycles in one transient, and at
+fast_hot (short frame, nominal devices, NL 301.5 mV above vref) the same
+candidate E decided both ways. At E = 0.62 V above vref compare 2 gave 0
+after a cycle at 0.60 V and 1 after a cycle at 0.64 V, although every node
+of the core, the latch included, lay within 3 uV of the other run 10 us
+before compare 2. In a longer sequence 0.615 and 0.625 V decided 0 and 0.63 V
+decided 1, and a transient of its own at 0.62 V decided 0. So within about
+2.5 mV of its balance at the latch input (5 mV of E) the latch at fast_hot
+does not decide by its input but by its own regeneration from nearly equal
+states, which the time steps after the clock edge set. The floor bench
+steps E in 2 mV, so its fast_hot figure (15.35 mV against 15) lies inside
+that band. At slow_cold the cycles agree with single transients to within the
+bench's 10 mV bracket of E. Not fixed: the latch is not changed here.
