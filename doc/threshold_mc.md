@@ -1,0 +1,97 @@
+# Threshold over mismatch
+
+The effective threshold is the ratio r_eff = NL(i) / E at which compare 2
+starts to raise FLAG, with TH = 8 (code 0.5) and NL 300 mV above vref. The
+threshold bench (`benches/threshold.tcl`) finds it by bisection on E on the
+core alone, fed from a source behind 100 kOhm with the integrator output's
+1 pF on e. Each trial is one compare cycle of a compressed frame: INIT of NL
+to E = 300 mV above vref, integration reset, a ramp of E to the candidate,
+the sampling edge, compare 1, the share of one unit of array 1 (code 0.995)
+together with the C_r2 share, and compare 2 with the floor. All cycles of one
+sample run in one ngspice session in pipe mode, which pauses after each
+compare 2 and takes the next candidate by `alter`, so only the first cycle
+starts from the operating point.
+
+The search starts in a bracket of 0.56 to 0.64 V above vref, about three
+sigma either side of the nominal flip at slow_cold, and halves it three
+times. A flip beyond an end of that bracket moves the search to the outer
+bracket of 0.45 to 0.80 V on that side, and a flip beyond the outer bracket
+stops the bench with an error. While the final bracket still straddles an
+edge of the band 0.4 to 0.6, it is halved again (at most four times), so
+in_band does not depend on the resolution. r_eff is read at the middle of a
+10 mV bracket of E, about 0.008 in r_eff. A session that stops with
+'timestep too small' is repeated with a step limit of 5 us, then 1 us.
+
+## Run
+
+`make mc JOBS=2` ran `threshold` at slow_cold (ss, 1.08 V, 0 C, wcs
+passives) over 40 mismatch samples (seeds 1 to 40), on the schematic
+netlists with the core's wire-load estimate, with `benches/threshold.tcl` as
+of commit 71e5f90. The row `threshold_mc` is met: all 40 samples lie in band
+(the row needs 38).
+
+| Figure | 40 samples |
+|---|---|
+| r_eff | 0.489 to 0.534, mean 0.506, standard deviation 0.011 |
+| E flip above vref | 565 to 615 mV |
+| NL(i) above vref | 300.9 to 303.3 mV |
+| Samples in band | 40 of 40 |
+| Compare cycles a sample | 3 in 34 samples, 4 in 4, 6 in 2 |
+| Sessions repeated at 5 us | 5 (samples 2, 16, 17, 18 and 22) |
+
+The five repeated sessions stopped on node e within 12 us after the rising
+clock edge of compare 2, at the 20 us step limit, and ran through at 5 us.
+
+## Cost
+
+The run took 46.5 CPU-minutes (user time of `make mc`, 23.7 minutes on two
+jobs, with the machine shared), 70 s a sample on average. A sample alone
+takes about 50 s. The earlier bench ran one transient a trial
+from the operating point, about 20 s each, and seven bisection steps on the
+outer bracket, which cost about 120 CPU-minutes in the last `make test`
+(3 minutes a sample).
+
+## Samples
+
+| Sample | E flip above vref (mV) | NL(i) above vref (mV) | r_eff | In band | Compare cycles |
+|---|---|---|---|---|---|
+| 1 | 605 | 301.59 | 0.4985 | pass | 3 |
+| 2 | 585 | 303.03 | 0.5180 | pass | 6 (repeated at 5 us) |
+| 3 | 585 | 301.09 | 0.5147 | pass | 3 |
+| 4 | 595 | 301.61 | 0.5069 | pass | 3 |
+| 5 | 585 | 300.93 | 0.5144 | pass | 3 |
+| 6 | 605 | 301.51 | 0.4984 | pass | 3 |
+| 7 | 595 | 301.67 | 0.5070 | pass | 3 |
+| 8 | 605 | 301.49 | 0.4983 | pass | 3 |
+| 9 | 585 | 301.77 | 0.5158 | pass | 3 |
+| 10 | 595 | 301.36 | 0.5065 | pass | 3 |
+| 11 | 605 | 301.59 | 0.4985 | pass | 3 |
+| 12 | 595 | 301.62 | 0.5069 | pass | 3 |
+| 13 | 605 | 301.43 | 0.4982 | pass | 3 |
+| 14 | 605 | 301.70 | 0.4987 | pass | 3 |
+| 15 | 605 | 301.44 | 0.4982 | pass | 3 |
+| 16 | 595 | 301.57 | 0.5068 | pass | 4 (repeated at 5 us) |
+| 17 | 565 | 301.69 | 0.5340 | pass | 6 (repeated at 5 us) |
+| 18 | 595 | 301.43 | 0.5066 | pass | 4 (repeated at 5 us) |
+| 19 | 615 | 300.99 | 0.4894 | pass | 3 |
+| 20 | 615 | 301.61 | 0.4904 | pass | 3 |
+| 21 | 615 | 301.12 | 0.4896 | pass | 3 |
+| 22 | 595 | 301.51 | 0.5067 | pass | 4 (repeated at 5 us) |
+| 23 | 595 | 301.39 | 0.5065 | pass | 3 |
+| 24 | 575 | 303.29 | 0.5275 | pass | 3 |
+| 25 | 615 | 301.13 | 0.4896 | pass | 3 |
+| 26 | 585 | 301.37 | 0.5152 | pass | 3 |
+| 27 | 595 | 301.54 | 0.5068 | pass | 3 |
+| 28 | 615 | 301.21 | 0.4898 | pass | 3 |
+| 29 | 595 | 301.58 | 0.5069 | pass | 3 |
+| 30 | 595 | 301.65 | 0.5070 | pass | 3 |
+| 31 | 595 | 301.64 | 0.5070 | pass | 3 |
+| 32 | 595 | 301.67 | 0.5070 | pass | 3 |
+| 33 | 605 | 301.58 | 0.4985 | pass | 3 |
+| 34 | 575 | 301.52 | 0.5244 | pass | 3 |
+| 35 | 595 | 301.48 | 0.5067 | pass | 3 |
+| 36 | 605 | 301.38 | 0.4981 | pass | 3 |
+| 37 | 595 | 301.57 | 0.5068 | pass | 3 |
+| 38 | 565 | 301.20 | 0.5331 | pass | 4 |
+| 39 | 595 | 301.47 | 0.5067 | pass | 3 |
+| 40 | 615 | 302.77 | 0.4923 | pass | 3 |
