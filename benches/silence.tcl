@@ -96,7 +96,7 @@ proc energy {levels start} {
     return "pwl([join $points])"
 }
 
-proc deck {frames levels} {
+proc deck {frames levels {step 250u}} {
     global env
     set start 1.25
     set stop [expr {$start + 16.0 * [llength $frames]}]
@@ -121,7 +121,7 @@ proc deck {frames levels} {
     return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
         @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
         @ENERGY@ [energy $levels $start] @PHASES@ [phases $frames $start] @BUFFERS@ $buffers \
-        @STOP@ $stop @MEASURES@ $measures] {silence trial
+        @STOP@ $stop @STEP@ $step @MEASURES@ $measures] {silence trial
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
@@ -157,8 +157,7 @@ xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
 
 .control
 set num_threads=1
-* the held nodes move slowly between the phase edges, which set their own steps
-tran 2u @STOP@m 0 250u
+tran 2u @STOP@m 0 @STEP@
 meas tran supply find v(VDD) at=1m
 echo "supply = $&supply"
 @MEASURES@.endc
@@ -248,19 +247,29 @@ proc units {code} {
     expr {int(round((1.0 - $code) / 0.005))}
 }
 
-# one run: a deck of its own in the run folder
+# one run: a deck of its own in the run folder. The held nodes move slowly between the phase
+# edges, which set their own steps, so the step limit is long; a run that stops with 'timestep
+# too small' at a latch edge is repeated with a shorter one, which some mismatch samples need.
 proc simulate {name frames levels} {
-    global env
+    global env retried
     cd $env(SIGNOFF_DIR)
-    set stream [open $name.sp w]
-    puts $stream [deck $frames $levels]
-    close $stream
-    if {[catch {exec ngspice -b $name.sp >& $name.log} message]} {
-        error "ngspice failed in $name: $message"
+    foreach step {250u 20u 5u} {
+        set stream [open $name.sp w]
+        puts $stream [deck $frames $levels $step]
+        close $stream
+        set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
+        set stream [open $name.log]
+        set text [read $stream]
+        close $stream
+        if {!$failed} {
+            break
+        }
+        if {![string match "*imestep too small*" $text] || $step eq "5u"} {
+            error "ngspice failed in $name: $message"
+        }
+        file rename -force $name.log $name.$step.log
+        incr retried
     }
-    set stream [open $name.log]
-    set text [read $stream]
-    close $stream
     parse_run $text $frames
 }
 
@@ -271,6 +280,7 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
         }
     }
     lassign $codes b1 b2 b2_alt
+    set retried 0
 
     # the frame error of each code with E = NL, array 1 at b1 and array 2 at b2
     set frames [list {init 0 0} [list normal 1 [units $b1]] [list normal 2 [units $b2]]]
@@ -311,4 +321,5 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
     puts "nl_offset_mv = [format %.3f [expr {1e3 * [worst $offsets]}]]"
     puts "nl_error_eq_uv = [format %.2f [expr {1e6 * [worst $errors_eq]}]]"
     puts "false_flags = [expr {$flags + $flags_eq}]"
+    puts "retried_runs = $retried"
 }

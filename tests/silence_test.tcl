@@ -35,6 +35,7 @@ if {![info exists env(PDK_ROOT)]} {
 set text [deck {{init 0 0} {normal 1 1}} {0.01 0.01}]
 check "100 kOhm and 1 pF on e" [expr {[regexp -line {^re esrc e 100k$} $text] && [regexp -line {^ce e 0 1p$} $text]}]
 check "transient to the end of frame 1 with a 250 us step limit" [regexp -line {^tran 2u 33.25m 0 250u$} $text]
+check "a shorter step limit when asked" [regexp -line {^tran 2u 33.25m 0 20u$} [deck {{init 0 0} {normal 1 1}} {0.01 0.01} 20u]]
 
 # frame errors against the reference
 set frames {{init 0 0} {normal 1 1} {normal 2 10}}
@@ -93,6 +94,43 @@ check "script reports the worst frame error" [expr {$status == 0 && $reported ne
 set offset ""
 regexp -line {^nl_offset_mv = (\S+)$} $output -> offset
 check "script starts above E when NL drifts up" [expr {$offset ne "" && $offset > 0}] $output
+
+# a run that stops at a latch edge with the 250 us step limit is repeated with a shorter one
+set folder [file join $work stiff]
+file mkdir $folder
+fake_ngspice $folder {
+set deck [open [lindex $argv 1]]
+set text [read $deck]
+close $deck
+if {[regexp -line {^tran \S+ \S+ 0 250u$} $text]} {
+    puts "doAnalyses: TRAN:  Timestep too small; time = 0.0317501, timestep = 3.125e-16: trouble with node \"e\""
+    exit 1
+}
+puts "supply = 1.2"
+foreach {- index} [regexp -all -inline -line {^echo "frame_(\d+)_e} $text] {
+    puts "frame_${index}_e = 0.21"
+    puts "frame_${index}_nl = [expr {0.21 + 40e-6}]"
+    if {[string match "*frame_${index}_flag*" $text]} {
+        puts "frame_${index}_flag = 0"
+    }
+}
+}
+lassign [run_script $folder] status output
+set reported ""
+regexp -line {^nl_error_uv = (\S+)$} $output -> reported
+set retried ""
+regexp -line {^retried_runs = (\S+)$} $output -> retried
+check "stiff runs repeated with a shorter step" [expr {$status == 0 && $reported ne "" && abs($reported - 2.0) < 0.05 && $retried == 2}] "$status $output"
+
+set folder [file join $work always_stiff]
+file mkdir $folder
+fake_ngspice $folder {
+puts "supply = 1.2"
+puts "doAnalyses: TRAN:  Timestep too small; time = 0.0317501, timestep = 3.125e-16: trouble with node \"e\""
+exit 1
+}
+lassign [run_script $folder] status output
+check "script fails when every step limit stops" [expr {$status != 0 && ![string match "*false_flags =*" $output]}] $output
 
 set folder [file join $work silent]
 file mkdir $folder
