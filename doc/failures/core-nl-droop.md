@@ -34,3 +34,22 @@ What remains open is an input stage whose gate current cancels over level
 and corner, or one that samples NL only while nothing leaks, and a share path
 whose channel charge returns (complementary or dummy devices sized for a
 signal near vref).
+
+## With the integrator output's capacitance on e
+
+The silence bench now carries 1 pF on e, without which its fast_hot run
+stopped at compare 1, and it runs at every corner. On nominal devices it
+reads +50.9 uV at code 0.995 and +202.8 uV at code 0.95 at slow_cold, and
++196.0 and +526.4 uV at fast_hot (NL settles 39 mV above E there). Against a
+bare e, the load raises the code-0.95 error at fast_hot by about 23 uV and
+the code-0.995 error by 3 uV (same deck, 20 us step limit), so part of the
+earlier figures was e itself moving at the share edges.
+
+Over 20 mismatch samples (doc/silence.md) the code-0.995 error spreads from
++35 to +62 uV at slow_cold and from -393 to +519 uV at fast_hot. In four
+fast_hot samples it is negative, and NL then runs down below vref in silence,
+which core-silence-mismatch.md follows up. The input gate current of the
+buffer alone, about 75 uV of the typical figure, does not give such a spread,
+so the switch charge and the subthreshold current of the devices on NL, which
+mismatch moves most at fast_hot, carry most of it. This is inferred from the
+spread, not traced device by device.
