@@ -48,8 +48,5 @@ earlier figures was e itself moving at the share edges.
 Over 20 mismatch samples (doc/silence.md) the code-0.995 error spreads from
 +35 to +62 uV at slow_cold and from -393 to +519 uV at fast_hot. In four
 fast_hot samples it is negative, and NL then runs down below vref in silence,
-which core-silence-mismatch.md follows up. The input gate current of the
-buffer alone, about 75 uV of the typical figure, does not give such a spread,
-so the switch charge and the subthreshold current of the devices on NL, which
-mismatch moves most at fast_hot, carry most of it. This is inferred from the
-spread, not traced device by device.
+which core-silence-mismatch.md follows up. Which devices carry the spread is
+not traced.
