@@ -39,11 +39,12 @@ signal near vref).
 
 The silence bench now carries 1 pF on e, without which its fast_hot run
 stopped at compare 1, and it runs at every corner. On nominal devices it
-reads +50.9 uV at code 0.995 and +202.8 uV at code 0.95 at slow_cold, and
-+196.0 and +526.4 uV at fast_hot (NL settles 39 mV above E there). Against a
-bare e, the load raises the code-0.95 error at fast_hot by about 23 uV and
-the code-0.995 error by 3 uV (same deck, 20 us step limit), so part of the
-earlier figures was e itself moving at the share edges.
+reads, at codes 0.995 and 0.95, +107.9 and +315.8 uV at typical, +50.9 and
++202.8 uV at slow_cold, and +196.0 and +526.4 uV at fast_hot (NL settles 22,
+10 and 39 mV above E). Against a bare e, the load raises the code-0.95 error
+by about 23 uV at typical and fast_hot and 7 uV at slow_cold, and the
+code-0.995 error by at most 3 uV, so the earlier figures were low by that
+much: e itself moved at the share edges.
 
 Over 20 mismatch samples (doc/silence.md) the code-0.995 error spreads from
 +35 to +62 uV at slow_cold and from -393 to +519 uV at fast_hot. In four
