@@ -43,7 +43,7 @@ reads, at codes 0.995 and 0.95, +107.9 and +315.8 uV at typical, +50.9 and
 +202.8 uV at slow_cold, and +196.0 and +526.4 uV at fast_hot (NL settles 22,
 10 and 39 mV above E). Against a bare e, the load raises the code-0.95 error
 by about 23 uV at typical and fast_hot and 7 uV at slow_cold, and the
-code-0.995 error by at most 3 uV, so the earlier figures were low by that
+code-0.995 error by at most 4 uV, so the earlier figures were low by that
 much: e itself moved at the share edges.
 
 Over 20 mismatch samples (doc/silence.md) the code-0.995 error spreads from
