@@ -155,7 +155,8 @@ proc times {mode k} {
     return $result
 }
 
-# pwl text of a phase: a list of {time level} in us with levels 0 or 1, 10 ns edges
+# pwl text of a phase: a list of {time level} in us with levels 0 or 1, 10 ns edges; an event
+# that keeps the level is a point of its own
 proc phase {events} {
     set supply [list "{0}" "{vdd}"]
     set level [lindex $events 0 1]
@@ -163,6 +164,7 @@ proc phase {events} {
     foreach event [lrange $events 1 end] {
         lassign $event at next
         if {$next == $level} {
+            lappend points "${at}u [lindex $supply $level]"
             continue
         }
         lappend points "${at}u [lindex $supply $level]" "[format %.2f [expr {$at + 0.01}]]u [lindex $supply $next]"
@@ -216,8 +218,14 @@ proc deck {energy {mode short}} {
         lappend events(share) [list [dict get $at c30] 1] [list [dict get $at f30] 0]
         lappend events(r2sh3) [list [dict get $at c30] 1] [list [dict get $at f30] 0]
         lappend events(hold1) [list [dict get $at f29] 0] [list [dict get $at c31] 1]
-        lappend events(lclk) [list [dict get $at c29] 1] [list [dict get $at f29] 0] \
-            [list [dict get $at f31] 1] [list [dict get $at end] 0]
+        lappend events(lclk) [list [dict get $at c29] 1] [list [dict get $at f29] 0] [list [dict get $at f31] 1]
+
+        # points after the clock edge of compare 2 keep the step short while the latch regenerates;
+        # without them some slow_cold samples stop on e there with 'timestep too small'
+        foreach delay {0.25 0.5 1 2 4 8 16 32} {
+            lappend events(lclk) [list [format %.2f [expr {[dict get $at f31] + 0.01 + $delay}]] 1]
+        }
+        lappend events(lclk) [list [dict get $at end] 0]
         lappend events(flen) [list [dict get $at c31] 1] [list [dict get $at end] 0]
     }
     set phases {}

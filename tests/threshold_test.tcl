@@ -27,7 +27,9 @@ if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /
 }
 set text [deck 0.6 short]
-check "short frame: compare 2 from 1680 us to 1930 us" [string match "*vlclk lclk_s 0 pwl(0 {0} 430u {0} 430.01u {vdd} 680u {vdd} 680.01u {0} 1680u {0} 1680.01u {vdd} 1930u {vdd} 1930.01u {0} 2380u {0}*" $text]
+check "short frame: compare 2 from 1680 us to 1930 us" [string match "*vlclk lclk_s 0 pwl(0 {0} 430u {0} 430.01u {vdd} 680u {vdd} 680.01u {0} 1680u {0} 1680.01u {vdd} * 1712.01u {vdd} 1930u {vdd} 1930.01u {0} 2380u {0}*" $text]
+check "short frame: step points 0.25 us to 32 us after the edge of compare 2" [string match "*1680.01u {vdd} 1680.26u {vdd} 1680.51u {vdd} 1681.01u {vdd} 1682.01u {vdd} 1684.01u {vdd} 1688.01u {vdd} 1696.01u {vdd} 1712.01u {vdd} 1930u*" $text]
+check "no step points after compare 1" [string match "*430.01u {vdd} 680u {vdd}*" $text]
 check "short frame: hold1 open from 680 us to 1430 us" [string match "*vhold1 hold1_s 0 pwl(0 {0} 30u {0} 30.01u {vdd} 680u {vdd} 680.01u {0} 1430u {0} 1430.01u {vdd} 2630u {vdd}*" $text]
 check "short frame: C_r2 reset again at the end of the cycle" [string match "*vcr2rst cr2rst_s 0 pwl(0 {vdd} 680u {vdd} 680.01u {0} 1930u {0} 1930.01u {vdd} 2630u*" $text]
 check "short frame: INIT again from the start of cycle 1" [string match "*vnlinit nlinit_s 0 pwl(0 {vdd} 100u {vdd} 100.01u {0} 1970u {0} 1970.01u {vdd} 2050u {vdd}*" $text]
