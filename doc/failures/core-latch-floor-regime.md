@@ -48,4 +48,8 @@ does not decide by its input but by its own regeneration from nearly equal
 states, which the time steps after the clock edge set. The floor bench
 steps E in 2 mV, so its fast_hot figure (15.35 mV against 15) lies inside
 that band. At slow_cold the cycles agree with single transients to within the
-bench's 10 mV bracket of E. Not fixed: the latch is not changed here.
+bench's 10 mV bracket of E, but two 40-sample runs of threshold_mc that
+differ only in extra time points after the clock edge of compare 2 put 14 of
+the 40 flips one bracket apart, in both directions, with the same mean. At
+slow_cold the time steps therefore move the decision by a few millivolts of E
+as well. Not fixed: the latch is not changed here.
