@@ -34,3 +34,20 @@ What remains open is an input stage whose gate current cancels over level
 and corner, or one that samples NL only while nothing leaks, and a share path
 whose channel charge returns (complementary or dummy devices sized for a
 signal near vref).
+
+## With the integrator output's capacitance on e
+
+The silence bench now carries 1 pF on e, without which its fast_hot run
+stopped at compare 1, and it runs at every corner. On nominal devices it
+reads, at codes 0.995 and 0.95, +107.9 and +315.8 uV at typical, +50.9 and
++202.8 uV at slow_cold, and +196.0 and +526.4 uV at fast_hot (NL settles 22,
+10 and 39 mV above E). Against a bare e, the load raises the code-0.95 error
+by about 23 uV at typical and fast_hot and 7 uV at slow_cold, and the
+code-0.995 error by at most 4 uV, so the earlier figures were low by that
+much: e itself moved at the share edges.
+
+Over 20 mismatch samples (doc/silence.md) the code-0.995 error spreads from
++35 to +62 uV at slow_cold and from -393 to +519 uV at fast_hot. In four
+fast_hot samples it is negative, and NL then runs down below vref in silence,
+which core-silence-mismatch.md follows up. Which devices carry the spread is
+not traced.
