@@ -4,16 +4,16 @@ rolvad frames: INIT frame, then four frames of noise, burst, burst, noise
 .include ../tests/cases/frames_input.spice
 
 * supplies and references
-* the supply ramps up with RSTN low, as at power-up, so no operating point of the whole circuit is needed
+* the supply, the reference and every pin ramp up with RSTN low, as at power-up
 vvdd vdd 0 pwl(0 0 100u {vdd})
-vvref vref 0 0.2
+vvref vref 0 pwl(0 0 100u 0.2)
 ibias vdd ibias 10n
 
 * microphone: near-field four times the far-field level, 1 k each side
 * the sides sit 50 mV apart about 0.6 V, the widest the inputs allow, so a range
 * switch that moves after the PGA reset would show in NL0
-vcommon_p common_p 0 0.625
-vcommon_n common_n 0 0.575
+vcommon_p common_p 0 pwl(0 0 100u 0.625)
+vcommon_n common_n 0 pwl(0 0 100u 0.575)
 eplus splus common_p signal 0 {0.5*(4-3*far)}
 eminus sminus common_n signal 0 {-0.5*(4-3*far)}
 rplus splus inp 1k
@@ -24,20 +24,20 @@ vclk clocks 0 pulse(0 {vdd} 0 1u 1u 249u 500u)
 rclk clocks clk 1k
 vrst resets 0 pwl(0 0 3.75m 0 3.751m {vdd})
 rrst resets rstn 1k
-vfar far_pin 0 {far*vdd}
-vb1_3 b1_3 0 {vdd*(floor(b1code/8)-2*floor(b1code/16))}
-vb1_2 b1_2 0 {vdd*(floor(b1code/4)-2*floor(b1code/8))}
-vb1_1 b1_1 0 {vdd*(floor(b1code/2)-2*floor(b1code/4))}
-vb1_0 b1_0 0 {vdd*(b1code-2*floor(b1code/2))}
-vb2_3 b2_3 0 {vdd*(floor(b2code/8)-2*floor(b2code/16))}
-vb2_2 b2_2 0 {vdd*(floor(b2code/4)-2*floor(b2code/8))}
-vb2_1 b2_1 0 {vdd*(floor(b2code/2)-2*floor(b2code/4))}
-vb2_0 b2_0 0 {vdd*(b2code-2*floor(b2code/2))}
-vth_4 th_4 0 {vdd*(floor(thcode/16)-2*floor(thcode/32))}
-vth_3 th_3 0 {vdd*(floor(thcode/8)-2*floor(thcode/16))}
-vth_2 th_2 0 {vdd*(floor(thcode/4)-2*floor(thcode/8))}
-vth_1 th_1 0 {vdd*(floor(thcode/2)-2*floor(thcode/4))}
-vth_0 th_0 0 {vdd*(thcode-2*floor(thcode/2))}
+vfar far_pin 0 pwl(0 0 100u {far*vdd})
+vb1_3 b1_3 0 pwl(0 0 100u {vdd*(floor(b1code/8)-2*floor(b1code/16))})
+vb1_2 b1_2 0 pwl(0 0 100u {vdd*(floor(b1code/4)-2*floor(b1code/8))})
+vb1_1 b1_1 0 pwl(0 0 100u {vdd*(floor(b1code/2)-2*floor(b1code/4))})
+vb1_0 b1_0 0 pwl(0 0 100u {vdd*(b1code-2*floor(b1code/2))})
+vb2_3 b2_3 0 pwl(0 0 100u {vdd*(floor(b2code/8)-2*floor(b2code/16))})
+vb2_2 b2_2 0 pwl(0 0 100u {vdd*(floor(b2code/4)-2*floor(b2code/8))})
+vb2_1 b2_1 0 pwl(0 0 100u {vdd*(floor(b2code/2)-2*floor(b2code/4))})
+vb2_0 b2_0 0 pwl(0 0 100u {vdd*(b2code-2*floor(b2code/2))})
+vth_4 th_4 0 pwl(0 0 100u {vdd*(floor(thcode/16)-2*floor(thcode/32))})
+vth_3 th_3 0 pwl(0 0 100u {vdd*(floor(thcode/8)-2*floor(thcode/16))})
+vth_2 th_2 0 pwl(0 0 100u {vdd*(floor(thcode/4)-2*floor(thcode/8))})
+vth_1 th_1 0 pwl(0 0 100u {vdd*(floor(thcode/2)-2*floor(thcode/4))})
+vth_0 th_0 0 pwl(0 0 100u {vdd*(thcode-2*floor(thcode/2))})
 
 xdut vdd 0 inp inn ibias vref clk rstn far_pin b1_3 b1_2 b1_1 b1_0 b2_3 b2_2 b2_1 b2_0
 + th_4 th_3 th_2 th_1 th_0 flag rolvad
@@ -47,7 +47,13 @@ cflag flag 0 50f
 * integration ends 14.25 ms into a frame, the share ends at 15.25 ms, and FLAG is taken as the next frame begins
 * the default abstol of 1 pA lets slow_cold stop 1 ms after the ramp
 .option abstol=1e-14
-.tran 10u 84.8m
+* ngspice's gmin, 1 pS across each device by default, drains the 10 pF NL node by about 0.2 pA (60 uV/ms)
+.option gmin=1e-15
+* ngspice cuts trtol to 1 for XSPICE devices; the bridges and the sequencer need no tighter truncation control
+.option xtrtol=7
+* every source rises from 0 V with the supply, so the run starts from 0 V (uic) rather than from an operating
+* point that ngspice reaches only through its transient fallback, after about a minute of failed stepping
+.tran 10u 84.8m uic
 .save v(xdut.e) v(xdut.xcore.nl) v(flag) i(vvdd) i(vvref)
 .meas tran e_end0 find v(xdut.e) at=18.74m
 .meas tran nl_end0 find v(xdut.xcore.nl) at=19.9m

@@ -5,7 +5,7 @@ rolvad range_change: FAR toggled both ways in steady noise, input dc at 0 V or a
 
 * supplies and references, ramped with RSTN low as at power-up
 vvdd vdd 0 pwl(0 0 100u {vdd})
-vvref vref 0 0.2
+vvref vref 0 pwl(0 0 100u 0.2)
 ibias vdd ibias 10n
 
 * microphone at a fixed level, so E moves 16 times with the range
@@ -26,19 +26,19 @@ rrst resets rstn 1k
 * near-field INIT frame 0; far-field from frame 1 (blank) to frame 4; near-field again from frame 5 (blank)
 vfar fars 0 pwl(0 0 12m 0 12.001m {vdd} 76m {vdd} 76.001m 0)
 rfar fars far_pin 1k
-vb1_3 b1_3 0 {vdd*(floor(b1code/8)-2*floor(b1code/16))}
-vb1_2 b1_2 0 {vdd*(floor(b1code/4)-2*floor(b1code/8))}
-vb1_1 b1_1 0 {vdd*(floor(b1code/2)-2*floor(b1code/4))}
-vb1_0 b1_0 0 {vdd*(b1code-2*floor(b1code/2))}
-vb2_3 b2_3 0 {vdd*(floor(b2code/8)-2*floor(b2code/16))}
-vb2_2 b2_2 0 {vdd*(floor(b2code/4)-2*floor(b2code/8))}
-vb2_1 b2_1 0 {vdd*(floor(b2code/2)-2*floor(b2code/4))}
-vb2_0 b2_0 0 {vdd*(b2code-2*floor(b2code/2))}
-vth_4 th_4 0 {vdd*(floor(thcode/16)-2*floor(thcode/32))}
-vth_3 th_3 0 {vdd*(floor(thcode/8)-2*floor(thcode/16))}
-vth_2 th_2 0 {vdd*(floor(thcode/4)-2*floor(thcode/8))}
-vth_1 th_1 0 {vdd*(floor(thcode/2)-2*floor(thcode/4))}
-vth_0 th_0 0 {vdd*(thcode-2*floor(thcode/2))}
+vb1_3 b1_3 0 pwl(0 0 100u {vdd*(floor(b1code/8)-2*floor(b1code/16))})
+vb1_2 b1_2 0 pwl(0 0 100u {vdd*(floor(b1code/4)-2*floor(b1code/8))})
+vb1_1 b1_1 0 pwl(0 0 100u {vdd*(floor(b1code/2)-2*floor(b1code/4))})
+vb1_0 b1_0 0 pwl(0 0 100u {vdd*(b1code-2*floor(b1code/2))})
+vb2_3 b2_3 0 pwl(0 0 100u {vdd*(floor(b2code/8)-2*floor(b2code/16))})
+vb2_2 b2_2 0 pwl(0 0 100u {vdd*(floor(b2code/4)-2*floor(b2code/8))})
+vb2_1 b2_1 0 pwl(0 0 100u {vdd*(floor(b2code/2)-2*floor(b2code/4))})
+vb2_0 b2_0 0 pwl(0 0 100u {vdd*(b2code-2*floor(b2code/2))})
+vth_4 th_4 0 pwl(0 0 100u {vdd*(floor(thcode/16)-2*floor(thcode/32))})
+vth_3 th_3 0 pwl(0 0 100u {vdd*(floor(thcode/8)-2*floor(thcode/16))})
+vth_2 th_2 0 pwl(0 0 100u {vdd*(floor(thcode/4)-2*floor(thcode/8))})
+vth_1 th_1 0 pwl(0 0 100u {vdd*(floor(thcode/2)-2*floor(thcode/4))})
+vth_0 th_0 0 pwl(0 0 100u {vdd*(thcode-2*floor(thcode/2))})
 
 xdut vdd 0 inp inn ibias vref clk rstn far_pin b1_3 b1_2 b1_1 b1_0 b2_3 b2_2 b2_1 b2_0
 + th_4 th_3 th_2 th_1 th_0 flag rolvad
@@ -47,7 +47,13 @@ cflag flag 0 50f
 * frame k starts at 4.5 ms + 16 ms k; E is read at the end of integration, NL
 * after the share, and FLAG once the next frame has begun
 .option abstol=1e-14
-.tran 10u 148.8m
+* ngspice's gmin, 1 pS across each device by default, drains the 10 pF NL node by about 0.2 pA (60 uV/ms)
+.option gmin=1e-15
+* ngspice cuts trtol to 1 for XSPICE devices; the bridges and the sequencer need no tighter truncation control
+.option xtrtol=7
+* every source rises from 0 V with the supply, so the run starts from 0 V (uic) rather than from an operating
+* point that ngspice reaches only through its transient fallback, after about a minute of failed stepping
+.tran 10u 148.8m uic
 .save v(xdut.e) v(xdut.xcore.nl) v(flag)
 .meas tran e_end0 find v(xdut.e) at=18.74m
 .meas tran nl_end0 find v(xdut.xcore.nl) at=19.9m
