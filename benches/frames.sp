@@ -49,8 +49,6 @@ cflag flag 0 50f
 .option abstol=1e-14
 * ngspice's gmin, 1 pS across each device by default, drains the 10 pF NL node by about 0.2 pA (60 uV/ms)
 .option gmin=1e-15
-* ngspice cuts trtol to 1 for XSPICE devices; the bridges and the sequencer need no tighter truncation control
-.option xtrtol=7
 * every source rises from 0 V with the supply, so the run starts from 0 V (uic) rather than from an operating
 * point that ngspice reaches only through its transient fallback, after about a minute of failed stepping
 .tran 10u 84.8m uic

@@ -1,40 +1,52 @@
-# NL runs above the reference chain in the frames bench
+# NL runs above the reference chain in the frames bench (open)
 
-frames judged only the flags, so an NL chain that drifts from the reference
-passed as long as no decision flipped. frames_post now prints nl_err_mv, the
-largest distance of NL(1) to NL(4) from the reference chain started at the
-measured NL0 and fed with the measured E, with a row of at most 0.5 mV.
+frames_post prints nl_err_mv, the largest distance of NL(1) to NL(4) from the
+reference chain started at the measured NL0 and fed with the measured E. The
+row allows 0.5 mV at every corner far-field and at typical near-field.
 
-The first run, at typical, far-field, with the hold split per array and the
-inputs 50 mV apart, read 2.14 mV. NL gains about 0.5 mV a frame on the
-reference in every frame, noise and burst alike: NL(1) = 18.05 mV against
-17.42 mV after a noise frame whose E (14.5 mV) lies below NL(0) (17.57 mV).
-At slow_cold, far-field, the same bench read 4.11 mV the other way: NL loses
-about 1 mV a frame on the reference (NL(4) = 20.69 mV against 24.79 mV), while
-the flags stayed right. The cause is on the held NL node of the decision core
-(charge and leakage during the hold and the share), so the rows stay open
-until the core is reworked.
+The first cut read 2.14 mV at typical and 4.11 mV at slow_cold, from leakage
+on the held NL node. With the reworked core every corner read about 4 mV, NL
+falling about 60 uV/ms through every hold while the core's own benches saw it
+rise about 5 uV/ms. Zero-volt probes in a 34 ms cut of the frames deck put
+0.22 pA through the idle INIT link device, ngspice's gmin (1e-12 S) times the
+0.217 V on NL. With gmin = 1e-15 the same cut gave +4.0 uV/ms, the link device
+1.5 fA and the buffer gate 0.04 pA the other way, as in the core benches.
 
-With the reworked core the typical far-field frames read 4.04 mV (3.98 mV
-near-field, about 4 mV at slow_cold and fast_hot too). The share now moves NL
-as the reference does (+0.91 mV in burst frame 2 at code 0.995), but NL falls
-about 60 uV/ms through every hold, noise and burst frames alike and at every
-corner, about 0.4 to 0.6 pA out of C_NL, where the core's own beta and silence
-benches see NL rise about 5 uV/ms at the same level.
+## Fix
 
-Zero-volt probes on NL in a 34 ms cut of the frames bench (typ, far-field,
-averages from 22 to 30 ms) put 0.17 pA into the buffer's input gate and
-0.22 pA through the idle INIT link device, while the link device beside it,
-on the same two nodes with its gate at the same 0 V, passed 1.2 fA. 0.22 pA
-is ngspice's gmin (1e-12 S) times the 0.217 V on NL. With `.option
-gmin=1e-15` added to the same cut, NL rises 4.0 uV/ms, the INIT link device
-passes 1.5 fA and the buffer gate 0.04 pA the other way, as in the core
-benches. The droop is therefore a simulator conductance, not a leak of the
-circuit. An ideal 10 nA bias in place of the bias block's output, a larger
-time step and abstol = 1e-14 in the beta bench changed nothing.
+The frames and range_change decks set gmin = 1e-15. Runs of `signoff sim
+signoff/rolvad.toml frames`, far-field unless marked, on the schematic
+netlists (NL and its error in mV above VREF):
 
-Not fixed in this revision: the frames and range_change decks still run with
-the default gmin, so nl_track_far and nl_track_near stay open with the figures
-above. The next step is gmin = 1e-15 in the whole-circuit decks (and a check
-of every bench that judges a held node), then the rows rerun at the three
-corners.
+| Corner | NL0 | NL1 | NL2 | NL3 | NL4 | NL4 - reference | nl_err_mv |
+|---|---|---|---|---|---|---|---|
+| typ, default gmin (rev 2464012) | | | | | | | 4.04 |
+| typ | 15.88 | 16.03 | 17.09 | 18.15 | 18.26 | +0.78 | 0.783 |
+| slow_cold | 20.49 | 20.51 | 21.89 | 23.28 | 23.26 | +0.53 | 0.532 |
+
+Flags and pattern are right at every corner run (0 errors).
+
+## What remains
+
+The error left is the core's own error of a frame, the figure that the
+silence bench holds to 15 uV. Taking each frame's new error as its distance
+from the reference less beta times the distance it started with:
+
+| Corner | Frame 1 (code 0.95) | Frame 2 (0.995) | Frame 3 (0.995) | Frame 4 (0.95) | silence at 0.95 / 0.995 |
+|---|---|---|---|---|---|
+| typ | +0.284 | +0.120 | +0.123 | +0.286 mV | +0.293 / +0.106 mV |
+| slow_cold | +0.202 | +0.070 | +0.075 | +0.204 mV | +0.196 mV (worst code) |
+
+The frames bench and the silence bench agree to about 10 uV a frame, although
+the burst frames share 190 mV of E into NL where the silence bench shares
+none, so the error does not depend on E - NL. It is the buffer input gate
+current and the channel charge of the ten selected units' switches (about
+20 uV each, see "NL error per frame"). Four frames at these errors add up to
+0.5 to 0.8 mV, so the rows stay open until the core meets its own nl_error row
+(a core at 15 uV a frame would read about 0.05 mV here).
+
+| Attempt | Change | nl_err_mv (typ, far-field) |
+|---|---|---|
+| 1 | gmin = 1e-15 in the deck | 4.04 to 0.784 |
+| 2 | trtol 7 for the XSPICE devices and a start from 0 V instead of the fallback operating point | 0.783; every E and NL within 20 uV of attempt 1 |
+| 3 | The same decks at slow_cold | 0.532; each frame's error again matches the silence bench |
