@@ -54,31 +54,31 @@ taken).
 
 ## Results
 
-Runs of `signoff sim signoff/rolvad.toml range_change`, on the schematic
-netlists of the first-cut core and squarer with the core's hold split per
-array (hold1, hold2). The reworked core and squarer have been run at typ only,
-by the `signoff run` of `make test`: FLAG 1 to 8 read 0000 0010 at both input
-levels, flag_errors 0 and recover_frames 0. The table below is not rerun. E and NL are in
-mV above VREF; NL is read after the share of its frame.
+Runs of `signoff sim signoff/rolvad.toml range_change` on the schematic
+netlists of the reworked core and squarer, with gmin = 1e-15 in the deck.
+slow_cold and fast_hot are the `make range-corners` run of the decks of this
+revision (uic, trtol 1). The typical row comes from the same deck with the
+operating point taken as before, and typical with the inputs at the supply
+was not rerun. E and NL are in mV above VREF, NL read after the share of its
+frame.
 
 | Corner | incm | E0 | E2 = NL2 | E3 | E4 | NL4 | E6 | E7 | NL7 | E8 | FLAG 1 to 8 | flag_errors | recover_frames |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0 | 1.27 | 33.5 | 41.9 | 37.7 | 34.5 | 0.17 | 41.0 | 0.88 | 1.42 | 0000 0010 | 0 | 0 |
-| typ | 1 | 1.27 | 33.5 | 41.9 | 37.7 | 34.5 | 0.17 | 41.0 | 0.88 | 1.42 | 0000 0010 | 0 | 0 |
-| slow_cold | 0 | 1.91 | 42.6 | 51.2 | 46.4 | 40.5 | 0.56 | 51.2 | -0.09 | 2.13 | 0000 0010 | 0 | 0 |
-| slow_cold | 1 | 1.91 | 42.6 | 51.2 | 46.4 | 40.5 | 0.57 | 51.2 | -0.09 | 2.13 | 0000 0010 | 0 | 0 |
-| fast_hot | 1 | -16.4 | 14.9 | 20.5 | 17.9 | 23.5 | -17.3 | -15.4 | -12.7 | -16.6 | 0011 1111 | 5 | 2 |
+| typ | 0 | 2.71 | 32.00 | 39.96 | 35.93 | 32.23 | 1.67 | 43.75 | 1.97 | 2.88 | 0000 0010 | 0 | 0 |
+| slow_cold | 0 | 3.12 | 42.67 | 52.70 | 47.22 | 42.83 | 1.45 | 60.93 | 1.78 | 3.34 | 0000 0010 | 0 | 0 |
+| slow_cold | 1 | 3.12 | 42.67 | 52.70 | 47.22 | 42.83 | 1.44 | 60.93 | 1.78 | 3.34 | 0000 0010 | 0 | 0 |
+| fast_hot | 0 | -2.96 | 27.31 | 34.62 | 31.19 | 27.54 | -3.70 | 34.32 | -3.35 | -2.78 | 0000 0010 | 0 | 0 |
+| fast_hot | 1 | -2.96 | 27.29 | 34.60 | 31.17 | 27.52 | -3.71 | 34.33 | -3.35 | -2.78 | 0000 0010 | 0 | 0 |
 
-The two input levels give the same E to within 1 uV, because no plate steps
-with the range. At every corner E2 is no higher than E3 and E4, so no
-recovery of the PGA adds to the INIT frame's E, and at typical and slow_cold
-every flag is the intended one. At fast_hot the flags fail for causes that are not the
-range change. In far-field NL climbs about 4 mV a frame whatever E does, and
-FLAG is raised in frame 3
-with r E = 10 mV against NL + 10 mV = 29 mV, as in the fast_hot flag error of
-the frames bench, where C_r1 rises by itself before compare 2 (this run did
-not save C_r1). In near-field the zero-input E is -17 mV, and the burst of
-frame 7 adds only 2 mV to it, because the squarer's devices leak more than I0
-there. A run takes about 20 minutes at typical and 28 minutes at slow_cold on
-one core. fast_hot with the inputs at 0 V (incm = 0) was not run on this
-revision.
+The two input levels give the same E to within 4 uV at slow_cold and 21 uV at
+fast_hot, because no plate steps with the range. At every corner run E2 is no higher than E3 and E4, so no
+recovery of the PGA adds to the INIT frame's E, and the burst of frame 7
+stands 38 to 59 mV above the near-field NL. At fast_hot the near-field E sits
+below VREF (-3 to -3.7 mV in noise, the zero-input E of that range and
+corner), but every flag is still the intended one. A run takes 19 to 25
+minutes at typical and fast_hot and 31 minutes at slow_cold, two at a time on
+a shared machine.
+
+The table of the first-cut core, which this one replaces, gave five flag
+errors at fast_hot with the inputs at the supply, from that core's NL climb
+and near-field zero-input E of -17 mV.
