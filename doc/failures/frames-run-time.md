@@ -60,10 +60,12 @@ the decks keep it:
 | frames, fast_hot, far | uic, trtol 1 (the decks now) | 1181 s | ran through |
 | range_change, typ, incm = 0 | operating point, trtol 1 | 1514 s | 0 errors |
 | range_change, typ, incm = 0 | uic, xtrtol 7 | 1180 s | 0 errors, E within 20 uV |
+| range_change, slow_cold, both levels | uic, trtol 1 (make range-corners) | 1862 and 1871 s | 0 errors |
+| range_change, fast_hot, both levels | uic, trtol 1 (make range-corners) | 1418 and 1159 s | 0 errors |
 
 Every run had gmin = 1e-15 unless marked and ran two at a time on a shared
 machine. The budget of 8 minutes a corner is not met: a frames run still
-takes about 16 to 20 minutes and a range_change run about 25. What is left is
+takes about 16 to 20 minutes and a range_change run 19 to 31. What is left is
 device evaluation and the step that the stimulus breakpoints and trtol 1 set.
 The next step is to find what stops the compare edge at trtol 7 (the sampled
 node e at the compare and share edges also stops the threshold bench, see
