@@ -66,7 +66,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - Core range 0.2 to 1.0 V at 1.08 V with transmission gates; bisection
        bracketed at VREF + 0.45 to 0.80 V, failing when not bracketed.
      - ``threshold`` row ``threshold_mc``
-     - 39 of 40 samples in band at slow_cold (r_eff 0.479 to 0.525); sample 1 stops with 'timestep too small' on node e at the share, so the row is open
+     - met: ``make mc`` on the schematic core puts 40 of 40 slow_cold samples in band (r_eff 0.482 to 0.528, doc/threshold_mc.md); the bench now searches in compare cycles of one ngspice session and fails if the flip lies outside 0.45 to 0.80 V
    * - R7
      - Power-up leaves C_NL below VREF, so FLAG stays high for up to 19 s of
        silence.
@@ -82,7 +82,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - Latch offset sigma at most 3 mV; compare 2 carries a designed floor
        V_fl = 10 mV towards FLAG = 0, in the reference equations too.
      - ``silence`` bench (core, 40 samples, slow_cold and fast_hot)
-     - built: false_flags 0 at typ and slow_cold and in 2 mismatch samples at slow_cold and fast_hot; the fast_hot nominal run stops in ngspice; the 40-sample run (make silence) not done
+     - open: false_flags 0 on nominal devices at every corner and in the 2 CI samples at each extreme, but ``make silence`` over 20 samples a corner (schematic core) flags in 1 of 20 at slow_cold and 4 of 20 at fast_hot (doc/silence.md); latch and buffer offset together are about 6 to 7 mV sigma; 40 samples not run
    * - R9
      - FAR 0 to 1 with the input DC above 0.6 V lifts the summing nodes above
        the input pair's range for 16 to 60 ms.
@@ -90,7 +90,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - 0 dB uses 5 half units on their own input and 3 on the opposite one;
        a range change pulses the PGA reset in cycle 0 and blanks the frame.
      - ``range_change`` bench; ``seq_bench`` (blank frame)
-     - met at typ with the inputs at 0 V and at the supply (0 flag errors, recover_frames 0); slow_cold and fast_hot recorded in doc/range_change.md on the first-cut core only
+     - met at typ with the inputs at 0 V and at the supply (0 flag errors, recover_frames 0); ``make range-corners`` on the schematic of the reworked core gives 0 flag errors and 0 recovery frames at slow_cold and fast_hot with the inputs at both rails (doc/range_change.md)
    * - R10
      - Frames bench with B1 = 0.95: frame 3 sits 1.8x from its threshold.
      - minor

@@ -19,35 +19,39 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc centred {layer x y half_width half_height} {
+    rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
+}
+
 proc via1 {x y} {
-    rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    centred m1 $x $y 0.15 0.105
+    centred m2 $x $y 0.1 0.15
+    centred via1 $x $y 0.1 0.1
 }
 
 proc via2 {x y} {
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    centred m2 $x $y 0.1 0.15
+    centred m3 $x $y 0.15 0.1
+    centred via2 $x $y 0.1 0.1
 }
 
 proc via3 {x y} {
-    rect m3 [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
-    rect m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    centred m3 $x $y 0.15 0.1
+    centred m4 $x $y 0.1 0.15
+    centred via3 $x $y 0.1 0.1
 }
 
 proc via4 {x y} {
-    rect m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
-    rect m5 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    centred m4 $x $y 0.1 0.15
+    centred m5 $x $y 0.2 0.2
+    centred via4 $x $y 0.1 0.1
 }
 
 # TopVia1 from a metal5 island up to TopMetal1
 proc via5 {x y} {
-    rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    centred m5 $x $y 0.31 0.31
+    centred m6 $x $y 0.82 0.82
+    centred via5 $x $y 0.31 0.31
 }
 
 # kit generator cells, read back for their terminals

@@ -72,12 +72,13 @@ check "missing supply fails" [catch {parse_run [string map {"supply = 1.2\n" ""}
 # frame error is (1 - beta) 40 uV, 0.2 uV at code 0.995 and 2 uV at 0.95
 source [file join $root tests command_script.tcl]
 
-set folder [file join $work steady]
-file mkdir $folder
-fake_ngspice $folder {
+# a deck reader and a steady silence run for the stand-in ngspice
+set read_deck {
 set deck [open [lindex $argv 1]]
 set text [read $deck]
 close $deck
+}
+set steady_frames {
 puts "supply = 1.2"
 foreach {- index} [regexp -all -inline -line {^echo "frame_(\d+)_e} $text] {
     puts "frame_${index}_e = 0.21"
@@ -87,6 +88,10 @@ foreach {- index} [regexp -all -inline -line {^echo "frame_(\d+)_e} $text] {
     }
 }
 }
+
+set folder [file join $work steady]
+file mkdir $folder
+fake_ngspice $folder [string cat $read_deck $steady_frames]
 lassign [run_script $folder] status output
 set reported ""
 regexp -line {^nl_error_uv = (\S+)$} $output -> reported
@@ -98,23 +103,12 @@ check "script starts above E when NL drifts up" [expr {$offset ne "" && $offset 
 # a run that stops at a latch edge with the 250 us step limit is repeated with a shorter one
 set folder [file join $work stiff]
 file mkdir $folder
-fake_ngspice $folder {
-set deck [open [lindex $argv 1]]
-set text [read $deck]
-close $deck
+fake_ngspice $folder [string cat $read_deck {
 if {[regexp -line {^tran \S+ \S+ 0 250u$} $text]} {
     puts "doAnalyses: TRAN:  Timestep too small; time = 0.0317501, timestep = 3.125e-16: trouble with node \"e\""
     exit 1
 }
-puts "supply = 1.2"
-foreach {- index} [regexp -all -inline -line {^echo "frame_(\d+)_e} $text] {
-    puts "frame_${index}_e = 0.21"
-    puts "frame_${index}_nl = [expr {0.21 + 40e-6}]"
-    if {[string match "*frame_${index}_flag*" $text]} {
-        puts "frame_${index}_flag = 0"
-    }
-}
-}
+} $steady_frames]
 lassign [run_script $folder] status output
 set reported ""
 regexp -line {^nl_error_uv = (\S+)$} $output -> reported

@@ -187,18 +187,23 @@ regexp -line {^r_eff = (\S+)$} $output -> reported
 check "script reports r_eff of a flip at 0.62 V" [expr {$status == 0 && $reported ne "" && abs($reported - $expected) < 0.005}] "$status $output"
 check "script runs one session" [expr {[glob -nocomplain -tails -directory $folder trial_*.sp] eq "trial_20u.sp"}]
 
-set folder [file join $work silent]
-file mkdir $folder
-fake_ngspice $folder {
+# a session stand-in that answers every transient with one line
+proc session_reply {reply} {
+    return [string map [list @reply [list puts $reply]] {
 while {[gets stdin line] >= 0} {
     if {$line eq "echo @@end"} {
         puts "@@end"
     } elseif {[regexp {^tran|^resume} $line]} {
-        puts "5 : condition met: stop  when time > 0.001"
+        @reply
     }
     flush stdout
 }
+}]
 }
+
+set folder [file join $work silent]
+file mkdir $folder
+fake_ngspice $folder [session_reply "5 : condition met: stop  when time > 0.001"]
 lassign [run_script $folder] status output
 check "script fails on a cycle without figures" [expr {$status != 0 && ![string match "*r_eff =*" $output] && ![string match "*in_band =*" $output]}] $output
 
@@ -238,16 +243,7 @@ check "stiff session repeated with a finer step" [expr {$status == 0 && $reporte
 
 set folder [file join $work always_stiff]
 file mkdir $folder
-fake_ngspice $folder {
-while {[gets stdin line] >= 0} {
-    if {$line eq "echo @@end"} {
-        puts "@@end"
-    } elseif {[regexp {^tran|^resume} $line]} {
-        puts "doAnalyses: TRAN:  Timestep too small; time = 0.00093, timestep = 6e-18: trouble with node \"e\""
-    }
-    flush stdout
-}
-}
+fake_ngspice $folder [session_reply {doAnalyses: TRAN:  Timestep too small; time = 0.00093, timestep = 6e-18: trouble with node "e"}]
 lassign [run_script $folder] status output
 check "script fails when every step limit stops" [expr {$status != 0 && ![string match "*r_eff =*" $output]}] $output
 

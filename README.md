@@ -101,10 +101,11 @@ Other targets, each a longer sweep whose results are recorded in `doc/`:
 | Target | Runs |
 |---|---|
 | `make corners RANGE=far` | frames at the three corners |
-| `make mc VDD=1.08` | threshold over 40 mismatch samples at slow_cold |
+| `make mc` | threshold over 40 mismatch samples at slow_cold (doc/threshold_mc.md) |
 | `make range-corners` | range_change at slow_cold and fast_hot (doc/range_change.md) |
 | `make energy-mc SAMPLES=20` | energy_steps over mismatch at typ, both ranges (doc/energy_mismatch.md) |
-| `make silence` | silence over 40 mismatch samples at slow_cold and fast_hot (not run yet) |
+| `make silence SILENCE_SAMPLES=40` | silence over mismatch samples at slow_cold and fast_hot (doc/silence.md, run with 20) |
+| `make core` | the core's own sign-off (signoff/core.toml), then beta, floor and threshold_full at typ on the extracted core |
 | `make core-corners` | the core's benches at the three corners |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
 | `make seq` | sequencer benches in Icarus |
@@ -118,13 +119,13 @@ the rising edge of cycle 31. The INIT frame after a reset also resets the PGA
 in its cycle 0, so the range switches never move with the PGA's summing nodes
 released.
 
-`make core`, `make model` and `make datasheet` are not built yet and fail
-with a pointer to the pending list.
+`make model` and `make datasheet` are not built yet and fail with a pointer
+to the pending list.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Yosys,
-tclsh 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+The project needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Magic,
+Yosys, tclsh 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
 command of this machine. `signoff run` judges every row of
 `signoff/rolvad.limits.toml`, the locked copy of the specification's limits.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -137,6 +138,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 |---|---|
 | `xschem/` | leaf cells: pga_ota, pseudo_res, squarer, int_ota, int_reset, nl_buf, level, strongarm, bias |
 | `spice/` | blocks above the leaves: pga, integrator, core, and the top `rolvad` |
+| `layout/` | the decision core drawn by a Magic script (`core.tcl`) and its hold bench |
 | `rtl/` | frame sequencer (`seq.sv`) and its d_cosim wrapper |
 | `tb/` | sequencer benches: self-checking bench with a core model, reset test |
 | `model/` | reference equations (`vad_ref.tcl`) |
