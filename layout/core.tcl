@@ -23,36 +23,20 @@ proc centred {layer x y half_width half_height} {
     rect $layer [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
 }
 
-proc via1 {x y} {
-    centred m1 $x $y 0.15 0.105
-    centred m2 $x $y 0.1 0.15
-    centred via1 $x $y 0.1 0.1
+# one cut with its landing on the metal below and above
+proc via {cut cut_half lower lower_size upper upper_size x y} {
+    centred $lower $x $y {*}$lower_size
+    centred $upper $x $y {*}$upper_size
+    centred $cut $x $y $cut_half $cut_half
 }
 
-proc via2 {x y} {
-    centred m2 $x $y 0.1 0.15
-    centred m3 $x $y 0.15 0.1
-    centred via2 $x $y 0.1 0.1
-}
-
-proc via3 {x y} {
-    centred m3 $x $y 0.15 0.1
-    centred m4 $x $y 0.1 0.15
-    centred via3 $x $y 0.1 0.1
-}
-
-proc via4 {x y} {
-    centred m4 $x $y 0.1 0.15
-    centred m5 $x $y 0.2 0.2
-    centred via4 $x $y 0.1 0.1
-}
+interp alias {} via1 {} via via1 0.1 m1 {0.15 0.105} m2 {0.1 0.15}
+interp alias {} via2 {} via via2 0.1 m2 {0.1 0.15} m3 {0.15 0.1}
+interp alias {} via3 {} via via3 0.1 m3 {0.15 0.1} m4 {0.1 0.15}
+interp alias {} via4 {} via via4 0.1 m4 {0.1 0.15} m5 {0.2 0.2}
 
 # TopVia1 from a metal5 island up to TopMetal1
-proc via5 {x y} {
-    centred m5 $x $y 0.31 0.31
-    centred m6 $x $y 0.82 0.82
-    centred via5 $x $y 0.31 0.31
-}
+interp alias {} via5 {} via via5 0.31 m5 {0.31 0.31} m6 {0.82 0.82}
 
 # kit generator cells, read back for their terminals
 proc read_cell {name} {
