@@ -33,3 +33,16 @@ to 32.24 ms:
 The rise builds up between the end of the E ramp and compare 1 and is spread
 over many small couplings, so it is not one wire and not the time step. Its
 path into NL is not found yet. The best figure is attempt 2, 28.5 %.
+
+## Over the corners, and against the solver
+
+The `signoff run signoff/rolvad.toml` of the revision that first ran every core
+bench on the extracted core read NL rising about 16 mV over a slow_cold hold in
+beta (1 - beta error 1274 % at code 0.995, 100 % at 0.95), 17 mV of NL tracking
+error over the four frames at every corner and 1 to 8.6 mV of silence error a
+frame, while the flags stayed right. The same beta run at slow_cold with
+abstol = 1e-15 and chgtol = 1e-18 read 11067 %. A physical leak or coupling
+would not move that much with the solver's tolerances, so the extracted-core
+NL figures are taken as unresolved: the schematic figures stand beside them in
+the README, and the cause (solver charge error on the floating NL node with
+the extracted coupling, or a path not yet found) is open.
