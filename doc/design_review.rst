@@ -106,8 +106,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        15 uV or less for code 0.995; start ``silence`` at the equilibrium
        NL computed from the measured error.
      - ``beta`` (``droop_uv``), ``silence`` at fast_hot
-     - open: the silence bench reads +196 to above +300 uV a frame (see V1);
-       false_flags 0 because NL sits above E
+     - open: the silence bench now runs at fast_hot; false_flags 0 at every corner, nl_error missed (see V1); 4 of 20 fast_hot mismatch samples flag (doc/silence.md)
    * - S2
      - C_r2 floats behind an open switch for 14.75 ms; 4 pA of leakage at
        fast_hot moves V_F by 74 mV and flips a frame.
@@ -116,7 +115,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        the share.
      - ``seq_bench`` (cr2rst window); ``threshold`` at fast_hot over a full
        frame
-     - fixed: ``threshold_full`` at fast_hot over a full frame reads r_eff 0.479 (row ``threshold_hot``)
+     - fixed: ``threshold_full`` at fast_hot over a full frame reads r_eff 0.528 (extracted core, CI run of revision 0c7498e), 0.482 on the schematic core
    * - S3
      - The start-up row passes with the PGA latched at VDD, since it compares
        with the end-of-reset values.
@@ -152,7 +151,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        and hold gates close one gate-source drop above NL.
      - ``silence`` row ``nl_error`` (every corner); ``frames`` rows
        ``nl_track_far``, ``nl_track_near``
-     - open: silence nl_error +196 to above +300 uV against +-15 uV (buffer input gate current and switch channel charge); NL leakage at fast_hot down from about 1.5 pA to about 0.1 pA
+     - open: silence nl_error +203 to +526 uV on the schematic core with 1 pF on e (buffer input gate current and switch channel charge), and +1052 to +8582 uV (extracted core, CI run of revision 0c7498e), a figure that moves with the solver's tolerances (doc/failures/layout-nl-hold-drift.md)
    * - V2
      - ``frames`` judges the flags but never the NL chain.
      - major
@@ -160,7 +159,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        the reference chain started at the measured NL0 and fed the measured E.
      - ``frames`` rows ``nl_track_far`` (every corner), ``nl_track_near``
        (typ), at most 0.5 mV
-     - built; open: 4.0 to 4.1 mV at every corner, traced to ngspice gmin on NL in the whole-circuit deck (doc/failures/frames-nl-tracking.md)
+     - built; open: gmin out of the decks (4.04 to 0.78 mV at typ); 0.53 to 1.10 mV on the schematic core, each frame carrying the core's own error of V1; 15.9 to 17.8 mV (extracted core, CI run of revision 0c7498e)
    * - V3
      - C_r1 rises 50 mV/ms at fast_hot, about 60 mV by compare 2, which flags
        noise frame 1 at fast_hot.
@@ -169,7 +168,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        and INIT branches are T-switches whose middle waits at E); the latch
        tail parks at VREF behind switched cascodes.
      - ``floor`` row ``cr1_hold`` (+-2 mV, every corner)
-     - fixed: within 0.9 mV at every corner (-0.87 mV at fast_hot)
+     - fixed on the schematic core (within 0.9 mV); extracted, -1.87 mV at fast_hot in signoff/core.toml, while the floor bench gives no value at fast_hot
    * - V4
      - Fast_hot: the near-field squarer leaks more than I0 and about 10 pA
        reach the integrator summing node.
@@ -194,7 +193,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - Buffer mirror lengthened so its offset moves less with NL; floor device
        resized.
      - ``floor`` row ``floor`` (5 to 15 mV, NL 20 mV and 300 mV above VREF)
-     - open at fast_hot: 15.35 mV at NL 20 mV above VREF; 6.6 to 10.5 mV at typ and slow_cold
+     - open: 6.5 to 9.1 mV at typ and slow_cold (extracted core, CI run of revision 0c7498e); at fast_hot no single flip, so no value (15.35 mV on the schematic core)
    * - V7
      - ``nlbuf_ac`` reached its operating point only through the transient
        fallback; ``pga_ac`` has a second DC solution.
@@ -228,7 +227,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - ``beta`` runs both levels in one run; each row reads the worst of both
        levels and both arrays.
      - ``beta`` rows ``beta_095``, ``beta_0995``
-     - met at typ and slow_cold at both levels; code 0.995 at fast_hot open (33.7 %); the slow_cold step of the first cut is not seen in the reworked core, its cause in the first cut was not isolated
+     - on the schematic core met at typ and slow_cold at both levels, code 0.995 at fast_hot open (33.7 %); on the extracted core open at every corner (up to 1274 % at slow_cold), with NL drifting over the hold (doc/failures/layout-nl-hold-drift.md)
    * - V11
      - One hold signal for both arrays, closed again on the edge that starts
        compare 2, so the charge of the floating common nodes lands on the

@@ -21,58 +21,57 @@ near-field (PGA 0 dB, C_int 10 pF) and far-field (+12 dB, 40 pF).
 
 ## Results
 
-Second transistor-level cut, simulated from the schematic netlists (the core
-is not drawn yet, so it carries the wire-load estimate). Every figure comes
-from the `signoff run signoff/rolvad.toml` of this revision that `make test`
-runs (its table is written to `build/signoff/rolvad/spec/table.md`) and is
-given at the worst of the corners that the row is judged at: typ (tt, 1.2 V,
-27 C), slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). No figure
-comes from the model, which is not built.
+Figures come from the `signoff run signoff/rolvad.toml` that `make test` ran on
+a clean clone of revision 0c7498e, at
+the worst of the corners each row is judged at: typ (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The decision core
+is drawn (`layout/core.tcl`), so every bench that contains it simulates its
+extracted netlist, while the PGA, squarer, integrator and bias are schematic.
+signoff's own table labels these mixed netlists "schematic". Where the
+schematic core reads differently, its figure is given beside, with the run
+recorded in `doc/`. No figure comes from the model, which is not built.
 
-| Row | Limit | Worst figure (corner, range) | Bench |
+| Row | Limit | Worst figure (corner, range), core netlist | Bench |
 |---|---|---|---|
-| Flags against the reference, four frames | 0 frames | 0 at every corner far-field, 0 at typ near-field | frames |
+| Flags against the reference, four frames | 0 frames | 0 at every corner far-field, 0 at typ near-field (extracted) | frames |
 | Flags against the meant pattern 0, 1, 1, 0 | 0 frames | 0, as above | frames |
 | Supply power over a frame, IBIAS and VREF included | at most 1.7 uW at typ | 0.85 uW (typ, far) | frames |
-| NL against the reference chain over four frames | at most 0.5 mV | 4.08 mV (fast_hot); missed at every corner | frames |
-| Smallest E ratio of a 6 dB step, FS to -18 dBFS | at least 3 | 3.54 (fast_hot, far); near-field fast_hot missed (-71.8) | energy_steps |
-| Largest E ratio of a 6 dB step | at most 5 | 4.36 (slow_cold, near); near-field fast_hot missed (5.13) | energy_steps |
-| Zero-input E | -1.0 to +2.0 mV | +0.80 mV (fast_hot, far); near-field fast_hot missed (-4.97 mV) | energy_steps |
-| E at full scale (printed) | | 285 mV (fast_hot, far) to 525 mV (slow_cold, near); 363 mV at typ | energy_steps |
+| NL against the reference chain over four frames | at most 0.5 mV | missed: 17.8 mV (fast_hot, extracted); 1.10 mV on the schematic core | frames |
+| Smallest E ratio of a 6 dB step, FS to -18 dBFS | at least 3 | missed at fast_hot near-field (-71.8); 3.54 or more elsewhere | energy_steps |
+| Largest E ratio of a 6 dB step | at most 5 | missed at fast_hot near-field (5.13) | energy_steps |
+| Zero-input E | -1.0 to +2.0 mV | missed at fast_hot near-field (-4.97 mV); +0.80 mV at worst elsewhere | energy_steps |
 | PGA differential phase margin, squarer load | at least 55 deg | 82.9 deg (fast_hot, near) | pga_ac |
 | PGA common-mode loop phase margin | at least 45 deg | 79.1 deg (fast_hot, near) | pga_ac |
 | PGA high-pass edge | 100 to 600 Hz | 144 to 274 Hz | pga_ac |
 | PGA low-pass edge | 4760 to 8840 Hz | 6199 to 8065 Hz | pga_ac |
-| PGA input noise, 300 Hz to 6.8 kHz (stretch, typ, far) | at most 15 uV | 16.1 uV (pseudo-resistors 9.0) | pga_noise |
+| PGA input noise, 300 Hz to 6.8 kHz (stretch, typ, far) | at most 15 uV | 16.1 uV | pga_noise |
 | Integrator phase margin, worst of three loads | at least 45 deg | 87.7 deg (fast_hot, far) | int_ac |
 | NL buffer phase margin | at least 45 deg | 83.4 deg (fast_hot) | nlbuf_ac |
 | Start-up, inputs at 0 V / at the supply | at most 5 ms | 0.40 / 0.37 ms (slow_cold) | startup, startup_high |
-| Realized 1 - beta at code 0.95, NL 20 and 300 mV above VREF | within 10 % | 6.4 % (slow_cold) | beta |
-| Realized 1 - beta at code 0.995 | within 20 % | 9.5 % (typ); fast_hot missed (33.7 %) | beta |
-| Compare-2 floor, latch and buffer | 5 to 15 mV | 6.6 mV (slow_cold) to 15.35 mV (fast_hot, missed) | floor |
-| C_r1 at compare 2 against the sampled E | within 2 mV | -0.87 mV (fast_hot) | floor |
-| NL error of one frame in silence, E = NL | within 15 uV | +196 uV (slow_cold) to +524 uV (fast_hot mismatch sample); missed at every corner | silence |
-| Frames that flag in silence (nominal, and 2 mismatch samples at slow_cold and fast_hot) | 0 | 0; the fast_hot nominal run stops in ngspice, so that row is open | silence |
-| Threshold ratio at TH = 8, full frame at fast_hot | 0.4 to 0.6 | r_eff 0.479 | threshold_full |
-| Threshold ratio at TH = 8, 40 mismatch samples at slow_cold | 0.4 to 0.6 in 38 samples | 39 of 40 in band (r_eff 0.479 to 0.525); sample 1 gives no value, so the row is open | threshold |
-| Range change, recovery and flags (typ, inputs at 0 V and at the supply) | at most 1 frame, 0 errors | 0 frames, 0 errors (typ, both input levels) | range_change |
+| Realized 1 - beta at code 0.95 | within 10 % | missed: 100 % (slow_cold, extracted); 6.4 % on the schematic core | beta |
+| Realized 1 - beta at code 0.995 | within 20 % | missed: 1274 % (slow_cold, extracted); 33.7 % (fast_hot) on the schematic core | beta |
+| Compare-2 floor, latch and buffer | 5 to 15 mV | 6.5 to 9.1 mV (extracted); no value at fast_hot | floor |
+| C_r1 at compare 2 against the sampled E | within 2 mV | no value at fast_hot in floor; -1.87 mV (fast_hot) in signoff/core.toml | floor, hold |
+| NL error of one frame in silence | within 15 uV | missed: +8582 uV (typ, extracted); +526 uV (fast_hot) on the schematic core | silence |
+| Frames that flag in silence, nominal and 2 mismatch samples at each extreme | 0 | 0 (extracted) | silence |
+| Threshold ratio at TH = 8, full frame at fast_hot | 0.4 to 0.6 | 0.528 (extracted) | threshold_full |
+| Threshold ratio at TH = 8, 40 mismatch samples at slow_cold | 38 of 40 in band | 40 of 40 (extracted) | threshold |
+| Range change, recovery and flags (typ, inputs at 0 V and at the supply) | at most 1 frame, 0 errors | 0 frames, 0 errors | range_change |
 | Sequencer bench, reset test | 0 failures, 0 unknown | 0, 0 | seq_bench, seq_reset |
+| Drawn core: DRC, LVS, extracted C_r1 hold at three corners | 0 errors, match, within 2 mV | SIGNOFF PASS of signoff/core.toml | core.toml |
 
-The whole detector now decides right at every corner, but the NL chain is
-not held to its budget. In the whole circuit NL falls about 1 mV a frame at
-every corner; a cut of the frames deck traces this to ngspice's gmin
-conductance on NL (with gmin = 1e-15 NL rises 4 uV/ms, as in the core's own
-benches), and the decks are not changed yet. The silence bench, free of that
-artifact, puts the error of a frame at 0.2 to 0.5 mV against a 15 uV budget.
-In steady noise at code 0.995 such an error is multiplied by 200, so long runs
-in noise are not covered by these four frames. The near-field energy path
-fails at fast_hot (zero-input E of -5 mV from summing-node leakage), beta at
-0.995 fails at fast_hot, and the energy rows hold only on the nominal netlist:
-over 20 mismatch samples few parts meet them (doc/energy_mismatch.md). Every
-open row, with its best figure, is in `signoff/pending`; the review table is
-`doc/design_review.rst`, the design failures met so far are in
-`doc/failures/`, and the runs at the crossings of the ranges are in
-`doc/crossings.md`.
+The whole detector decides right at every corner, on the drawn core too. On
+the schematic core the NL chain misses its budget by the core's own error of a
+frame, +0.07 to +0.37 mV against 15 uV (buffer input gate current and switch
+channel charge). On the extracted core NL drifts by millivolts over each hold,
+and that figure moved by a factor of nine when the solver's tolerances were
+tightened, so its cause is open (`doc/failures/layout-nl-hold-drift.md`). The
+near-field energy path fails at fast_hot (zero-input E of -5 mV from
+summing-node leakage), and over mismatch few parts meet the energy rows
+(`doc/energy_mismatch.md`) and some parts flag in silence (`doc/silence.md`).
+Every open row, with its best figure, is in `signoff/pending`; the review
+table is `doc/design_review.rst`, the design failures met so far are in
+`doc/failures/`, and the layout is described in `doc/core_layout.md`.
 
 The E scale follows U_T squared and the slope factor of the square-law
 devices, so E at full scale moves by a factor of about 1.8 over the corners
