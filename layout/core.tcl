@@ -337,7 +337,7 @@ proc draw_device {device row x y {side 1}} {
     }
 }
 
-# field: columns 0 and 71 and row 5 are dummies, C_NL fills rows 1 to 4 of columns 1 to 25
+# field: columns 0 and 71 and row 5 are dummies, C_NL takes rows 1 to 4 of columns 1 to 25
 # and 46 to 70, the arrays take row 1 of the middle twenty columns and C_r1 and C_r2 rows 2
 # and 3 in pairs about the centre
 proc column_x {j} { return [expr {$j * $::px + $::px / 2.0}] }
@@ -587,6 +587,13 @@ lappend pins [list VSS 0.5 $rail_y(B) B]
 
 # unit field
 lassign [make_cell cap_cmim w 5.72 l 5.72] unit
+# C_NL: ten plates, each of twenty units' capacitance (25.77 um square: the same area and
+# sidewall sum as twenty 5.72 um units at the kit's CJ and CJSW), five in each half, each
+# over rows 1 to 3 of five columns. Two hundred units in parallel, each with the kit's
+# 55 mOhm plate resistor, lose charge to ngspice's round-off at about 1 mV/ms on the held
+# NL; ten plates hold it to a few uV per frame (doc/failures/layout-nl-hold-drift.md).
+set plate 25.77
+lassign [make_cell cap_cmim w $plate l $plate] plate_cell
 set row1 [expr {$top_b + 6.0}]
 proc row_y {i} { return [expr {$::row1 + ($i - 1) * $::py}] }
 for {set i 1} {$i <= 5} {incr i} {
@@ -602,19 +609,21 @@ for {set j 0} {$j < $ncols} {incr j} {
     set x [column_x $j]
     for {set i 1} {$i <= 5} {incr i} {
         set y [row_y $i]
-        place $unit $x $y
         set net [unit_net $j $i]
         set island_x [expr {$x + [lindex $drop_offset $i]}]
         set island_y [expr {$y - 4.37}]
         if {$net eq "nl"} {
-            if {[unit_net [expr {$j + 1}] $i] eq "nl"} {
-                rect m6 [expr {$x + 2.0}] [expr {$y - 0.82}] [expr {$x + $px - 2.0}] [expr {$y + 0.82}]
-            }
-            if {$i < 4} {
-                rect m6 [expr {$x - 0.82}] [expr {$y + 2.0}] [expr {$x + 0.82}] [expr {$y + $py - 2.0}]
-            }
+            # C_NL is drawn as plates below; its drop joins the nearest plate over row 1
             if {!($i == 1 && $j in $nl_drops)} continue
+            set plate_edge [expr {[column_x [expr {$j - 2}]] + $plate / 2.0 - 1.0}]
+            rect m6 $plate_edge [expr {$y - 0.82}] [expr {$island_x + 0.82}] [expr {$y + 0.82}]
+            rect m6 [expr {$island_x - 0.82}] [expr {$island_y - 0.82}] [expr {$island_x + 0.82}] [expr {$y + 0.82}]
+            via5 $island_x $island_y
+            rect m5 [expr {$island_x - 0.31}] [expr {$island_y - 0.31}] [expr {$island_x + 0.31}] [expr {$island_y + 0.31}]
+            via4 $island_x $island_y
+            continue
         }
+        place $unit $x $y
         set tab_x [expr {max($x - 1.84, min($x + 1.84, $island_x))}]
         rect m6 [expr {$tab_x - 0.82}] [expr {$island_y - 0.82}] [expr {$tab_x + 0.82}] [expr {$y - 2.0}]
         via5 $tab_x $island_y
@@ -626,11 +635,21 @@ for {set j 0} {$j < $ncols} {incr j} {
         }
     }
 }
+set plate_y [expr {[row_y 1] - 2.86 + $plate / 2.0}]
+set plate_first {1 6 11 16 21 46 51 56 61 66}
+foreach first $plate_first {
+    set x [column_x [expr {$first + 2}]]
+    place $plate_cell $x $plate_y
+    if {$first != 21 && $first != 66} {
+        rect m6 [expr {$x + $plate / 2.0 - 1.0}] [expr {$plate_y - 0.82}] [expr {[column_x [expr {$first + 7}]] - $plate / 2.0 + 1.0}] [expr {$plate_y + 0.82}]
+    }
+}
 # the right half of C_NL joins the left on TopMetal2 over the dummy row, so nl drops to the
 # channel once, beside the share switches.
-set bridge [list [column_x [expr {$middle - 1}]] [column_x [expr {$middle + 20}]]]
+set bridge [list [column_x [expr {$middle - 3}]] [column_x [expr {$middle + 22}]]]
 foreach x $bridge {
     set y [row_y 4]
+    rect m6 [expr {$x - 0.82}] $plate_y [expr {$x + 0.82}] $y
     rect m6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
     rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
     rect m7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {[row_y 5] + 1.0}]

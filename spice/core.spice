@@ -16,208 +16,21 @@
 * reach an NL of 0.5 V within the share at slow_cold. Driver nmos are short, since the leakage of
 * a long one at fast_hot (nanoamperes) would pull the followers that make these levels down.
 
-* noise-level capacitor, 10 pF as 200 units of the array field; one plate of 81.6 um would
-* exceed the kit's largest MIM device (MIM.g, 5625 um2), and the units share the arrays' centroid
-xcnl_0 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_1 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_2 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_3 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_4 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_5 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_6 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_7 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_8 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_9 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_10 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_11 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_12 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_13 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_14 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_15 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_16 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_17 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_18 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_19 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_20 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_21 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_22 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_23 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_24 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_25 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_26 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_27 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_28 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_29 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_30 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_31 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_32 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_33 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_34 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_35 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_36 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_37 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_38 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_39 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_40 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_41 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_42 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_43 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_44 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_45 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_46 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_47 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_48 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_49 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_50 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_51 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_52 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_53 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_54 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_55 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_56 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_57 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_58 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_59 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_60 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_61 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_62 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_63 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_64 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_65 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_66 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_67 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_68 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_69 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_70 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_71 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_72 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_73 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_74 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_75 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_76 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_77 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_78 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_79 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_80 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_81 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_82 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_83 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_84 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_85 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_86 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_87 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_88 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_89 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_90 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_91 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_92 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_93 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_94 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_95 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_96 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_97 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_98 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_99 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_100 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_101 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_102 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_103 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_104 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_105 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_106 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_107 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_108 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_109 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_110 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_111 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_112 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_113 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_114 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_115 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_116 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_117 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_118 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_119 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_120 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_121 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_122 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_123 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_124 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_125 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_126 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_127 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_128 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_129 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_130 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_131 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_132 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_133 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_134 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_135 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_136 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_137 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_138 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_139 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_140 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_141 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_142 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_143 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_144 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_145 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_146 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_147 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_148 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_149 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_150 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_151 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_152 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_153 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_154 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_155 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_156 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_157 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_158 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_159 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_160 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_161 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_162 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_163 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_164 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_165 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_166 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_167 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_168 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_169 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_170 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_171 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_172 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_173 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_174 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_175 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_176 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_177 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_178 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_179 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_180 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_181 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_182 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_183 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_184 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_185 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_186 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_187 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_188 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_189 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_190 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_191 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_192 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_193 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_194 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_195 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_196 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_197 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_198 nl VSS cap_cmim w=5.72u l=5.72u
-xcnl_199 nl VSS cap_cmim w=5.72u l=5.72u
+* noise-level capacitor, 10 pF as ten plates of twenty units' area and sidewall each (25.77 um:
+* one plate of 81.6 um would exceed the kit's largest MIM device, MIM.g, 5625 um2). The plate
+* perimeter moves the unit ratio by under 0.2 % over the corners, against 10 % on 1 - beta.
+* Two hundred units in parallel, each with the kit's 55 mOhm series resistor, drift about
+* 1 mV/ms in ngspice from round-off alone (doc/failures/layout-nl-hold-drift.md).
+xcnl_0 nl VSS cap_cmim w=25.77u l=25.77u
+xcnl_1 nl VSS cap_cmim w=25.77u l=25.77u
+xcnl_2 nl VSS cap_cmim w=25.77u l=25.77u
+xcnl_3 nl VSS cap_cmim w=25.77u l=25.77u
+xcnl_4 nl VSS cap_cmim w=25.77u l=25.77u
+xcnl_5 nl VSS cap_cmim w=25.77u l=25.77u
+xcnl_6 nl VSS cap_cmim w=25.77u l=25.77u
+xcnl_7 nl VSS cap_cmim w=25.77u l=25.77u
+xcnl_8 nl VSS cap_cmim w=25.77u l=25.77u
+xcnl_9 nl VSS cap_cmim w=25.77u l=25.77u
 
 * buffered copy of nl for the held nodes and the latch
 xbuf nl nlh nlh ib VDD VSS nl_buf
