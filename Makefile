@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 SAMPLES ?= 20
 SILENCE_SAMPLES ?= 40
 
-.PHONY: all netlist rtl layout stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
+.PHONY: all netlist rtl layout layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
 
 all: netlist rtl layout
 
@@ -108,6 +108,10 @@ build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -q '^magic drc errors: 0$$' build/layout/drc.txt || { cat build/layout/drc.txt; exit 1; }
+
+# the layout figures of doc/core_layout.md, from the GDS of this revision
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
 
 core: all
 	signoff run signoff/core.toml -j $(JOBS) | tee build/core.log

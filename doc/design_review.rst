@@ -151,7 +151,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        and hold gates close one gate-source drop above NL.
      - ``silence`` row ``nl_error`` (every corner); ``frames`` rows
        ``nl_track_far``, ``nl_track_near``
-     - open: silence nl_error +203 to +526 uV on the schematic core with 1 pF on e (buffer input gate current and switch channel charge), and +1052 to +8582 uV (extracted core, CI run of revision 0c7498e), a figure that moves with the solver's tolerances (doc/failures/layout-nl-hold-drift.md)
+     - open: silence nl_error +203 to +526 uV on the schematic core with 1 pF on e (buffer input gate current and switch channel charge), and +296 to +398 uV on the extracted core with C_NL as ten plates (signoff sim of silence at three corners, revision 03d1c04); the +1052 to +8582 uV of the CI run of revision 0c7498e was ngspice round-off on 200 parallel C_NL units (doc/failures/layout-nl-hold-drift.md)
    * - V2
      - ``frames`` judges the flags but never the NL chain.
      - major
@@ -159,7 +159,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        the reference chain started at the measured NL0 and fed the measured E.
      - ``frames`` rows ``nl_track_far`` (every corner), ``nl_track_near``
        (typ), at most 0.5 mV
-     - built; open: gmin out of the decks (4.04 to 0.78 mV at typ); 0.53 to 1.10 mV on the schematic core, each frame carrying the core's own error of V1; 15.9 to 17.8 mV (extracted core, CI run of revision 0c7498e)
+     - built; open: gmin out of the decks (4.04 to 0.78 mV at typ); 0.53 to 1.10 mV on the schematic core, each frame carrying the core's own error of V1; 0.20 (fast_hot) to 0.67 mV (typ) far-field and 0.75 mV near-field on the extracted core with C_NL as ten plates (signoff sim of frames, revision 03d1c04); the 15.9 to 17.8 mV of the CI run of revision 0c7498e was the round-off drift of V1
    * - V3
      - C_r1 rises 50 mV/ms at fast_hot, about 60 mV by compare 2, which flags
        noise frame 1 at fast_hot.
@@ -227,7 +227,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
      - ``beta`` runs both levels in one run; each row reads the worst of both
        levels and both arrays.
      - ``beta`` rows ``beta_095``, ``beta_0995``
-     - on the schematic core met at typ and slow_cold at both levels, code 0.995 at fast_hot open (33.7 %); on the extracted core open at every corner (up to 1274 % at slow_cold), with NL drifting over the hold (doc/failures/layout-nl-hold-drift.md)
+     - on the schematic core met at typ and slow_cold at both levels, code 0.995 at fast_hot open (33.7 %); on the extracted core with C_NL as ten plates 3.4 / 9.8 % at typ, 12.2 / 9.9 % at slow_cold and 6.3 / 38.0 % at fast_hot for codes 0.95 / 0.995 (signoff sim of beta, revision 03d1c04); the 1274 % before was ngspice round-off on 200 parallel C_NL units (doc/failures/layout-nl-hold-drift.md)
    * - V11
      - One hold signal for both arrays, closed again on the edge that starts
        compare 2, so the charge of the floating common nodes lands on the

@@ -10,7 +10,7 @@ which LVS matches against the flattened cells.
 
 ![Core layout](core_layout.png)
 
-The figure is `build/layout/core.gds` of this revision rendered by KLayout
+The figure is `build/layout/core.gds` of this revision rendered by KLayout (`make layout-png`, layout/render.py)
 (text hidden), 957 um wide; `core_layout_middle.png` shows the arrays, the
 ratio units and their switches (x from 290 to 550 um).
 
@@ -20,7 +20,7 @@ From top to bottom the core has four bands across its width of 957 um.
 
 | Band | Height | Contents |
 |---|---|---|
-| Unit field | 46 um | 360 MIM units of 5.72 um in 72 columns and 5 rows, pitch 12 by 9.6 um |
+| Unit field | 46 um | 160 MIM units of 5.72 um and ten C_NL plates of 25.77 um in 72 columns and 5 rows, pitch 12 by 9.6 um |
 | Row B | 12 um | unit switches under the arrays, select drivers, share switches and NL buffer |
 | Channel | 43 um | 69 metal3 track levels, two of them shielded blocks |
 | Row A | 12 um | gate levels, sampling drivers and S, share drivers, C_r2 groups, latch |
@@ -37,23 +37,29 @@ sbus, c1, the unit nodes and the others that the benches probe).
 
 ## Unit field
 
-All capacitors of the share and the ratio are one unit, so the parasitics of
-a unit (about 2.6 fF of extracted wiring on the plate, tab and via stack)
-scale C_NL, the arrays, C_r1 and C_r2 alike and leave the ratios.
+The arrays, C_r1 and C_r2 are one unit, so the parasitics of a unit (about
+2.6 fF of extracted wiring on the plate, tab and via stack) scale them alike
+and leave the ratio r. C_NL is ten plates of 25.77 um, each with the area and
+sidewall of twenty units; the plates carry less of that wiring than 200 units
+would, so C_NL is a few per cent smaller against a unit and 1 - beta a few
+per cent larger, inside the 10 % and 20 % of the beta rows.
 
 | Units | Columns | Rows | Placement |
 |---|---|---|---|
-| C_NL, 200 | 1 to 25 and 46 to 70 | 1 to 4 | two blocks about the centre line |
+| C_NL, ten plates | 1 to 25 and 46 to 70 | 1 to 3 | five plates in each of two blocks about the centre line, one on every five columns |
 | arrays 1 and 2, 10 each | 26 to 45 | 1 | pattern 1 2 2 1, mirrored about the centre line |
 | C_r1 (8) and C_r2 (1, 2, 4, 8, 16) | 26 to 45 | 2 and 3 | in pairs, each unit's partner turned about the centre of the block |
 | dummies, 101 | 0 and 71, row 5, middle of row 4, the partner of r2_0 | | top plate tied to the bottom plate |
 
-C_NL is 200 units in the schematic as well, because one plate of 81.6 um
-exceeds the kit's largest MIM device (MIM.g, 5625 um2). The bottom plates of
-each row form one metal5 strip on VSS, joined at both ends. The top plates
-of C_NL are joined on TopMetal1 within each block, and the two blocks by a
-TopMetal2 strap over the dummy row, so NL leaves the field once, beside the
-share switches. Every other unit reaches a metal5 island in the row gap below
+C_NL is the same ten plates in the schematic. One plate of 81.6 um would
+exceed the kit's largest MIM device (MIM.g, 5625 um2), and 200 units in
+parallel lose charge on NL to ngspice's round-off through the kit's 55 mOhm
+plate resistor, about 1 mV/ms (doc/failures/layout-nl-hold-drift.md). A
+25.77 um plate stays under the 30 um at which the kit asks for metal slits.
+The bottom plates of each row form one metal5 strip on VSS, joined at both
+ends. The plates of C_NL are joined on TopMetal1 within each block, and the
+two blocks by a TopMetal2 strap over the dummy row, so NL leaves the field
+once, beside the share switches. Every other unit reaches a metal5 island in the row gap below
 it through a TopMetal1 tab and drops on metal4. A unit node of an array never
 enters the channel: its three switches sit under its column and meet its drop
 on a short metal3 strap over row B (3.9 fF extracted in all, against a 1 fF
