@@ -22,7 +22,7 @@ near-field (PGA 0 dB, C_int 10 pF) and far-field (+12 dB, 40 pF).
 ## Results
 
 Figures come from the `signoff run signoff/rolvad.toml` that `make test` ran on
-a clean clone of revision 0c7498e, at
+a clean clone of revision 03d1c04 (SIGNOFF OPEN, exit 0; 66 minutes, 353 CPU-minutes), at
 the worst of the corners each row is judged at: typ (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The decision core
 is drawn (`layout/core.tcl`), so every bench that contains it simulates its
@@ -36,7 +36,7 @@ recorded in `doc/`. No figure comes from the model, which is not built.
 | Flags against the reference, four frames | 0 frames | 0 at every corner far-field, 0 at typ near-field (extracted) | frames |
 | Flags against the meant pattern 0, 1, 1, 0 | 0 frames | 0, as above | frames |
 | Supply power over a frame, IBIAS and VREF included | at most 1.7 uW at typ | 0.85 uW (typ, far) | frames |
-| NL against the reference chain over four frames | at most 0.5 mV | missed: 17.8 mV (fast_hot, extracted); 1.10 mV on the schematic core | frames |
+| NL against the reference chain over four frames | at most 0.5 mV | missed: 0.67 mV (typ, far), 0.75 mV (typ, near); 0.20 mV at fast_hot (extracted) | frames |
 | Smallest E ratio of a 6 dB step, FS to -18 dBFS | at least 3 | missed at fast_hot near-field (-71.8); 3.54 or more elsewhere | energy_steps |
 | Largest E ratio of a 6 dB step | at most 5 | missed at fast_hot near-field (5.13) | energy_steps |
 | Zero-input E | -1.0 to +2.0 mV | missed at fast_hot near-field (-4.97 mV); +0.80 mV at worst elsewhere | energy_steps |
@@ -48,12 +48,12 @@ recorded in `doc/`. No figure comes from the model, which is not built.
 | Integrator phase margin, worst of three loads | at least 45 deg | 87.7 deg (fast_hot, far) | int_ac |
 | NL buffer phase margin | at least 45 deg | 83.4 deg (fast_hot) | nlbuf_ac |
 | Start-up, inputs at 0 V / at the supply | at most 5 ms | 0.40 / 0.37 ms (slow_cold) | startup, startup_high |
-| Realized 1 - beta at code 0.95 | within 10 % | missed: 100 % (slow_cold, extracted); 6.4 % on the schematic core | beta |
-| Realized 1 - beta at code 0.995 | within 20 % | missed: 1274 % (slow_cold, extracted); 33.7 % (fast_hot) on the schematic core | beta |
-| Compare-2 floor, latch and buffer | 5 to 15 mV | 6.5 to 9.1 mV (extracted); no value at fast_hot | floor |
-| C_r1 at compare 2 against the sampled E | within 2 mV | no value at fast_hot in floor; -1.87 mV (fast_hot) in signoff/core.toml | floor, hold |
-| NL error of one frame in silence | within 15 uV | missed: +8582 uV (typ, extracted); +526 uV (fast_hot) on the schematic core | silence |
-| Frames that flag in silence, nominal and 2 mismatch samples at each extreme | 0 | 0 (extracted) | silence |
+| Realized 1 - beta at code 0.95 | within 10 % | missed: 12.2 % (slow_cold); 3.4 % at typ (extracted) | beta |
+| Realized 1 - beta at code 0.995 | within 20 % | missed: 38.0 % (fast_hot); 9.8 % at typ (extracted) | beta |
+| Compare-2 floor, latch and buffer | 5 to 15 mV | missed: 4.27 mV (slow_cold); up to 14.0 mV at fast_hot (extracted) | floor |
+| C_r1 at compare 2 against the sampled E | within 2 mV | missed: -2.51 mV (fast_hot) in floor; met at every corner in signoff/core.toml | floor, hold |
+| NL error of one frame in silence | within 15 uV | missed: +398 uV (fast_hot, extracted) | silence |
+| Frames that flag in silence, nominal and 2 mismatch samples at each extreme | 0 | missed: fast_hot sample 1 flags 2 frames (extracted) | silence |
 | Threshold ratio at TH = 8, full frame at fast_hot | 0.4 to 0.6 | 0.528 (extracted) | threshold_full |
 | Threshold ratio at TH = 8, 40 mismatch samples at slow_cold | 38 of 40 in band | 40 of 40 (extracted) | threshold |
 | Range change, recovery and flags (typ, inputs at 0 V and at the supply) | at most 1 frame, 0 errors | 0 frames, 0 errors | range_change |
@@ -63,9 +63,9 @@ recorded in `doc/`. No figure comes from the model, which is not built.
 The whole detector decides right at every corner, on the drawn core too. On
 the schematic core the NL chain misses its budget by the core's own error of a
 frame, +0.07 to +0.37 mV against 15 uV (buffer input gate current and switch
-channel charge). On the extracted core NL drifts by millivolts over each hold,
-and that figure moved by a factor of nine when the solver's tolerances were
-tightened, so its cause is open (`doc/failures/layout-nl-hold-drift.md`). The
+channel charge). C_NL is ten plates of 25.77 um: as 200 units in parallel, each with the
+kit's 55 mOhm plate resistor, NL drifted by millivolts a hold from ngspice's
+round-off alone (`doc/failures/layout-nl-hold-drift.md`). The
 near-field energy path fails at fast_hot (zero-input E of -5 mV from
 summing-node leakage), and over mismatch few parts meet the energy rows
 (`doc/energy_mismatch.md`) and some parts flag in silence (`doc/silence.md`).
