@@ -613,17 +613,14 @@ for {set j 0} {$j < $ncols} {incr j} {
         set island_x [expr {$x + [lindex $drop_offset $i]}]
         set island_y [expr {$y - 4.37}]
         if {$net eq "nl"} {
-            # C_NL is drawn as plates below; its drop joins the nearest plate over row 1
+            # C_NL is drawn as plates below; its drop reaches the nearest plate over row 1
             if {!($i == 1 && $j in $nl_drops)} continue
             set plate_edge [expr {[column_x [expr {$j - 2}]] + $plate / 2.0 - 1.0}]
             rect m6 $plate_edge [expr {$y - 0.82}] [expr {$island_x + 0.82}] [expr {$y + 0.82}]
-            rect m6 [expr {$island_x - 0.82}] [expr {$island_y - 0.82}] [expr {$island_x + 0.82}] [expr {$y + 0.82}]
-            via5 $island_x $island_y
-            rect m5 [expr {$island_x - 0.31}] [expr {$island_y - 0.31}] [expr {$island_x + 0.31}] [expr {$island_y + 0.31}]
-            via4 $island_x $island_y
-            continue
+            rect m6 [expr {$island_x - 0.82}] [expr {$y - 2.0}] [expr {$island_x + 0.82}] [expr {$y + 0.82}]
+        } else {
+            place $unit $x $y
         }
-        place $unit $x $y
         set tab_x [expr {max($x - 1.84, min($x + 1.84, $island_x))}]
         rect m6 [expr {$tab_x - 0.82}] [expr {$island_y - 0.82}] [expr {$tab_x + 0.82}] [expr {$y - 2.0}]
         via5 $tab_x $island_y
@@ -640,7 +637,7 @@ set plate_first {1 6 11 16 21 46 51 56 61 66}
 foreach first $plate_first {
     set x [column_x [expr {$first + 2}]]
     place $plate_cell $x $plate_y
-    if {$first != 21 && $first != 66} {
+    if {$first + 5 in $plate_first} {
         rect m6 [expr {$x + $plate / 2.0 - 1.0}] [expr {$plate_y - 0.82}] [expr {[column_x [expr {$first + 7}]] - $plate / 2.0 + 1.0}] [expr {$plate_y + 0.82}]
     }
 }
