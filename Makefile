@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 SAMPLES ?= 20
 SILENCE_SAMPLES ?= 40
 
-.PHONY: all netlist rtl layout layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
+.PHONY: all netlist rtl layout layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners flow
 
 all: netlist rtl layout
 
@@ -84,6 +84,10 @@ seq-reset:
 	@mkdir -p build/rtl
 	@iverilog -g2012 -o build/rtl/seq_reset.vvp rtl/seq.sv tb/seq_reset_tb.sv
 	@vvp -n build/rtl/seq_reset.vvp | tee build/rtl/seq_reset.log
+
+# sequencer through the stock OpenROAD flow, slack at slow and fast, power at typical
+flow:
+	tclsh flow/seq_flow.tcl
 
 # measurement scripts and reference equations
 unit:

@@ -108,6 +108,7 @@ Other targets, each a longer sweep whose results are recorded in `doc/`:
 | `make core-corners` | the core's benches at the three corners |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
 | `make seq` | sequencer benches in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, as the seq_flow bench runs it (doc/seq_flow.md) |
 
 The frame timing (2 kHz clock, 32 cycles a frame) is integration from cycle 1
 to the falling edge of cycle 28, compare 1 in the high half of cycle 29, the
@@ -124,7 +125,8 @@ to the pending list.
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Magic,
-Yosys, tclsh 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+Yosys, tclsh 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD with OpenSTA
+(`sta`) and the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off
 command of this machine. `signoff run` judges every row of
 `signoff/rolvad.limits.toml`, the locked copy of the specification's limits.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -139,7 +141,8 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `spice/` | blocks above the leaves: pga, integrator, core, and the top `rolvad` |
 | `layout/` | the decision core drawn by a Magic script (`core.tcl`) and its hold bench |
 | `rtl/` | frame sequencer (`seq.sv`) and its d_cosim wrapper |
-| `tb/` | sequencer benches: self-checking bench with a core model, reset test |
+| `flow/` | the sequencer's OpenROAD flow: script, design settings, constraints, OpenSTA corner script |
+| `tb/` | sequencer benches: self-checking bench with a core model, reset test, one recorded frame for the power report |
 | `model/` | reference equations (`vad_ref.tcl`) |
 | `benches/` | ngspice decks, their measurement scripts, and the crossings configuration |
 | `tests/` | tests of the measurement scripts and reference equations; `cases/` holds generated stimuli with their generators, `faults/` the planted faults |
