@@ -4,73 +4,93 @@ K {}
 V {}
 S {}
 E {}
-T {stacked-diode cascode mirror from the 10 nA IBIAS pin, one unit per output} -400 -300 0 0 0.3 0.3 {}
-T {every unit is its own instance so that each output draws its own mismatch} -400 -270 0 0 0.3 0.3 {}
-T {the stack holds every unit drain at the Vds of the reference diode, so ib_pga and ib_nl sink 10 nA} -400 -240 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -160 0 1 {name=p1 lab=ibias}
-C {iopin.sym} -400 -130 0 1 {name=p2 lab=ib_pga}
-C {iopin.sym} -400 -100 0 1 {name=p3 lab=ib_int}
-C {iopin.sym} -400 -70 0 1 {name=p4 lab=ib_sq}
-C {iopin.sym} -400 -40 0 1 {name=p5 lab=ib_nl}
-C {iopin.sym} -400 -10 0 1 {name=p6 lab=VDD}
-C {iopin.sym} -400 20 0 1 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MC0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=nr}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {cascode diode, 10 nA} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M0 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=nr}
-C {lab_pin.sym} 400 0 0 0 {name=l6 lab=nr}
-C {lab_pin.sym} 440 30 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 440 0 0 1 {name=l8 lab=VSS}
-T {reference diode, long for matching} 480 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=n1}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=nr}
-C {lab_pin.sym} 860 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VSS}
-T {PGA unit, 10 nA} 900 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MC1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=ib_pga}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=ibias}
-C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=n1}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VSS}
-T {PGA cascode} 1320 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=M2 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=n2}
-C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=nr}
-C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=VSS}
-T {NL buffer unit, 10 nA} 1740 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MC2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=ib_nl}
-C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=ibias}
-C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=n2}
-C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=VSS}
-T {NL buffer cascode} 2160 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 0 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 -30 0 1 {name=l25 lab=n3}
-C {lab_pin.sym} 2500 0 0 0 {name=l26 lab=nr}
-C {lab_pin.sym} 2540 30 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 2540 0 0 1 {name=l28 lab=VSS}
-T {integrator unit, 10 nA} 2580 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 0 0 0 {name=MC3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2960 -30 0 1 {name=l29 lab=ib_int}
-C {lab_pin.sym} 2920 0 0 0 {name=l30 lab=ibias}
-C {lab_pin.sym} 2960 30 0 1 {name=l31 lab=n3}
-C {lab_pin.sym} 2960 0 0 1 {name=l32 lab=VSS}
-T {integrator cascode} 3000 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=M4 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l33 lab=n4}
-C {lab_pin.sym} -20 220 0 0 {name=l34 lab=nr}
-C {lab_pin.sym} 20 250 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 220 0 1 {name=l36 lab=VSS}
-T {squarer unit, 10 nA} 60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=MC4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 190 0 1 {name=l37 lab=ib_sq}
-C {lab_pin.sym} 400 220 0 0 {name=l38 lab=ibias}
-C {lab_pin.sym} 440 250 0 1 {name=l39 lab=n4}
-C {lab_pin.sym} 440 220 0 1 {name=l40 lab=VSS}
-T {squarer cascode} 480 260 0 0 0.2 0.2 {}
+T {stacked-diode cascode mirror from the 10 nA IBIAS pin, one unit per output} -160 -340 0 0 0.3 0.3 {}
+T {every unit is its own instance so that each output draws its own mismatch} -160 -310 0 0 0.3 0.3 {}
+T {the stack holds every unit drain at the Vds of the reference diode, so ib_pga and ib_nl sink 10 nA} -160 -280 0 0 0.3 0.3 {}
+N -160 -120 -20 -120 {}
+N -20 -120 20 -120 {}
+N 20 -120 20 -90 {}
+N -20 -120 -20 -60 {}
+N 20 -30 20 0 {}
+N 20 0 20 30 {}
+N -20 0 20 0 {}
+N -20 0 -20 60 {}
+N 20 90 20 140 {}
+N 20 -60 60 -60 {}
+N 60 -60 60 60 {}
+N 20 60 60 60 {}
+N 60 60 60 140 {}
+N 440 -160 440 -90 {}
+N 440 -30 440 30 {}
+N 440 90 440 140 {}
+N 440 -60 480 -60 {}
+N 480 -60 480 60 {}
+N 440 60 480 60 {}
+N 480 60 480 140 {}
+N 860 -160 860 -90 {}
+N 860 -30 860 30 {}
+N 860 90 860 140 {}
+N 860 -60 900 -60 {}
+N 900 -60 900 60 {}
+N 860 60 900 60 {}
+N 900 60 900 140 {}
+N 1280 -160 1280 -90 {}
+N 1280 -30 1280 30 {}
+N 1280 90 1280 140 {}
+N 1280 -60 1320 -60 {}
+N 1320 -60 1320 60 {}
+N 1280 60 1320 60 {}
+N 1320 60 1320 140 {}
+N 1700 -160 1700 -90 {}
+N 1700 -30 1700 30 {}
+N 1700 90 1700 140 {}
+N 1700 -60 1740 -60 {}
+N 1740 -60 1740 60 {}
+N 1700 60 1740 60 {}
+N 1740 60 1740 140 {}
+N -160 140 20 140 {}
+N 20 140 60 140 {}
+N 60 140 440 140 {}
+N 440 140 480 140 {}
+N 480 140 860 140 {}
+N 860 140 900 140 {}
+N 900 140 1280 140 {}
+N 1280 140 1320 140 {}
+N 1320 140 1700 140 {}
+N 1700 140 1740 140 {}
+C {iopin.sym} -160 -120 0 1 {name=p1 lab=ibias}
+C {iopin.sym} 440 -160 3 0 {name=p2 lab=ib_pga}
+C {iopin.sym} 1280 -160 3 0 {name=p3 lab=ib_int}
+C {iopin.sym} 1700 -160 3 0 {name=p4 lab=ib_sq}
+C {iopin.sym} 860 -160 3 0 {name=p5 lab=ib_nl}
+C {iopin.sym} -160 -200 0 1 {name=p6 lab=VDD}
+C {iopin.sym} -160 140 0 1 {name=p7 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -60 0 0 {name=MC0 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode diode, 10 nA} 80 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M0 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=nr}
+T {reference diode, long for matching} 80 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=M1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 60 0 0 {name=l2 lab=nr}
+T {PGA unit, 10 nA} 500 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -60 0 0 {name=MC1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 400 -60 0 0 {name=l3 lab=ibias}
+T {PGA cascode} 500 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 60 0 0 {name=M2 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 60 0 0 {name=l4 lab=nr}
+T {NL buffer unit, 10 nA} 920 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MC2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -60 0 0 {name=l5 lab=ibias}
+T {NL buffer cascode} 920 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 60 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 60 0 0 {name=l6 lab=nr}
+T {integrator unit, 10 nA} 1340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -60 0 0 {name=MC3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 -60 0 0 {name=l7 lab=ibias}
+T {integrator cascode} 1340 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 60 0 0 {name=M4 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 60 0 0 {name=l8 lab=nr}
+T {squarer unit, 10 nA} 1760 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -60 0 0 {name=MC4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 -60 0 0 {name=l9 lab=ibias}
+T {squarer cascode} 1760 -80 0 0 0.2 0.2 {}
