@@ -4,8 +4,9 @@ current_design seq
 set clk_period 500000
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# Settings change between frames and cmp settles within microseconds of an
-# lclk edge, so a fifth of the period each way is generous.
+# Settings change only between frames, and cmp is sampled half a cycle after
+# the lclk edge that starts its compare, so a fifth of the period each way
+# leaves room.
 set inputs [delete_from_list [all_inputs] [get_ports clk]]
 set_input_delay [expr {0.2 * $clk_period}] -clock clk $inputs
 set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]
