@@ -50,9 +50,10 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
         }
     }
     set far $env(SIGNOFF_FAR)
-    if {$far ni {0 1}} {
+    if {![string is double -strict $far] || ($far != 0 && $far != 1)} {
         fail "far is $far, not 0 or 1"
     }
+    set far [expr {round($far)}]
     set range [expr {$far ? "far" : "near"}]
     cd $env(SIGNOFF_DIR)
 

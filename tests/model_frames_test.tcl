@@ -154,7 +154,7 @@ set model {
 }
 
 set tree [bench_tree good $good_params $model]
-lassign [run_bench $tree] status output
+lassign [run_bench $tree 1.0] status output
 set reported ""
 regexp -line {^agree_pct = (\S+)$} $output -> reported
 check "bench reports 475 of 500 frames" [expr {$status == 0 && $reported eq "95.00"}] "$status $output"
@@ -165,7 +165,7 @@ regexp -line {^reference_flags = (\S+)$} $output -> flags
 check "the speech reaches the threshold" [expr {$flags ne "" && $flags >= 20}] $output
 
 set tree [bench_tree near $good_params $model]
-lassign [run_bench $tree 0] status output
+lassign [run_bench $tree 0.0] status output
 check "bench passes far=0 to the model" [expr {$status != 0 && [string match "*+far=0*" $output]}] $output
 
 set tree [bench_tree short $good_params [string map {{$k <= 500} {$k <= 499}} $model]]
@@ -183,5 +183,7 @@ check "bench fails when the extraction fails" [expr {$status != 0 && [string mat
 set tree [bench_tree unset $good_params $model]
 lassign [run_bench $tree ""] status output
 check "bench fails without far" [expr {$status != 0 && ![string match "*agree_pct =*" $output]}] $output
+lassign [run_bench $tree 0.5] status output
+check "bench fails on far=0.5" [expr {$status != 0 && ![string match "*agree_pct =*" $output]}] $output
 
 finish
