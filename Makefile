@@ -11,8 +11,11 @@ FAR := $(if $(filter near,$(RANGE)),0,1)
 JOBS ?= $(shell nproc)
 SAMPLES ?= 20
 SILENCE_SAMPLES ?= 40
+LEVEL ?= -12
+SWEEP_FRAMES ?= 1000
+MODEL_RUN = $$(dirname $$(ls build/model/typ-$(1)/spec/model_frames/*/model.params))
 
-.PHONY: all netlist rtl layout layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
+.PHONY: all netlist rtl layout layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model model-sweep datasheet clean energy-mc silence core-corners
 
 all: netlist rtl layout
 
@@ -119,7 +122,37 @@ core: all
 	    signoff sim $(CONFIG) $$bench --corner typ -j $(JOBS) --out build/signoff/core-typ-$$bench; \
 	done | tee build/core-typ.log
 
-model datasheet:
+# real-number model at typ: on a recording (INPUT=speech.wav LEVEL=-12), else the model benches.
+# model_frames leaves the parameters of its corner in its run folder.
+model:
+ifdef INPUT
+	@mkdir -p build/model
+	@rm -f build/model/input_$(RANGE).txt build/model/recording_$(RANGE).txt
+	tclsh model/wav_input.tcl $(INPUT) $(LEVEL) $(RANGE) build/model/input_$(RANGE).txt
+	$(MAKE) -s all
+	signoff sim $(CONFIG) model_frames --corner typ --at far=$(FAR) -j 1 --out build/model/typ-$(RANGE) \
+	    > build/model/typ-$(RANGE).log || { tail -5 build/model/typ-$(RANGE).log; exit 1; }
+	run=$(call MODEL_RUN,$(RANGE)); \
+	tclsh model/recording.tcl build/model/rolvad_run.vvp $$run/model.params build/model/input_$(RANGE).txt $(RANGE) \
+	    build/model/recording_$(RANGE).log | tee build/model/recording_$(RANGE).txt
+else
+	$(MAKE) -s all
+	signoff sim $(CONFIG) model --corner typ --at far=$(FAR) -j $(JOBS) --out build/model/model-$(RANGE)
+	signoff sim $(CONFIG) model_frames --corner typ --at far=$(FAR) -j $(JOBS) --out build/model/typ-$(RANGE)
+endif
+
+# flag rate of the model on synthetic speech against level and SNR, both ranges, typ parameters
+model-sweep: all
+	@mkdir -p build/model
+	for range in far near; do \
+	    far=$$([ $$range = far ] && echo 1 || echo 0); \
+	    signoff sim $(CONFIG) model_frames --corner typ --at far=$$far -j 1 --out build/model/typ-$$range \
+	        > build/model/typ-$$range.log || { tail -5 build/model/typ-$$range.log; exit 1; }; \
+	    run=$(call MODEL_RUN,$$range); \
+	    tclsh model/sweep.tcl build/model/rolvad_run.vvp $$run/model.params $$range build/model/sweep_$$range.txt $(SWEEP_FRAMES) || exit 1; \
+	done
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending"
 	@exit 1
 

@@ -72,8 +72,8 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
         set synthesis [speech::synthesize $seed [expr {$frames + 2}]]
         speech::write_samples speech.txt [speech::mix $synthesis $level_db $snr_db $range]
         speech::write_labels speech.labels [dict get $synthesis labels]
-        runner::compile $root model.vvp
-        set rows [runner::simulate model.vvp model.params speech.txt $far $codes $frames model.log]
+        set vvp [file join $root build model rolvad_run.vvp]
+        set rows [runner::simulate $vvp model.params speech.txt $far $codes $frames model.log]
         set result [score $rows [dict get $synthesis labels] $codes]
     } message]} {
         fail $message

@@ -1,21 +1,7 @@
-# compiles and runs the real-number model's runner, and reads the frames it prints
+# runs the real-number model's runner and reads the frames it prints
 
 namespace eval runner {
-    variable sources {model/rolvad.sv model/rolvad_run.sv rtl/seq.sv}
     variable frame_samples 256
-}
-
-proc runner::compile {root output} {
-    variable sources
-    set files [lmap source $sources {file join $root $source}]
-    foreach file $files {
-        if {![file readable $file]} {
-            error "no model source $file"
-        }
-    }
-    if {[catch {exec iverilog -g2012 -o $output {*}$files 2>@1} message]} {
-        error "iverilog failed: $message"
-    }
 }
 
 # {e nl flag} of frames 0 to count; a garbled, missing, repeated or extra frame is an error
@@ -51,10 +37,14 @@ proc runner::parse {text count} {
     return $rows
 }
 
+# the runner counts the INIT frame among its +frames
 proc runner::simulate {vvp params input far codes frames log} {
     lassign $codes b1 b2 th
+    if {![file readable $vvp]} {
+        error "no compiled model $vvp (make all builds it)"
+    }
     set failed [catch {
-        exec vvp -n $vvp +params=$params +input=$input +far=$far +b1=$b1 +b2=$b2 +th=$th +frames=$frames >& $log
+        exec vvp -n $vvp +params=$params +input=$input +far=$far +b1=$b1 +b2=$b2 +th=$th +frames=[expr {$frames + 1}] >& $log
     } message]
     set text ""
     if {[file readable $log]} {

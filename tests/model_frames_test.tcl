@@ -42,7 +42,7 @@ check "a line of another form fails" [catch {runner::parse [string map {"frame 3
 check "frames out of order fail" [catch {runner::parse [string map {"frame 2 " "frame 3 " "frame 3 " "frame 2 "} $text] 4}]
 check "a fatal message fails" [catch {runner::parse "[frame_lines $rows]FATAL: rolvad_run.sv:12: no params\n" 4}]
 
-# the bench in a tree of its own: stand-ins for the parameter extraction, iverilog and vvp
+# the bench in a tree of its own: stand-ins for the parameter extraction and vvp
 proc stand_in {folder name body} {
     set path [file join $folder $name]
     set stream [open $path w]
@@ -55,22 +55,16 @@ proc stand_in {folder name body} {
 proc bench_tree {name params_body vvp_body} {
     global root work
     set tree [file join $work $name]
-    foreach folder {benches model rtl tests/cases bin run} {
+    foreach folder {benches model tests/cases build/model bin run} {
         file mkdir [file join $tree $folder]
     }
     foreach path {benches/model_frames.tcl model/vad_ref.tcl model/runner.tcl tests/cases/gen_speech.tcl} {
         file copy [file join $root $path] [file join $tree $path]
     }
-    foreach path {model/rolvad.sv model/rolvad_run.sv rtl/seq.sv} {
-        close [open [file join $tree $path] w]
-    }
+    close [open [file join $tree build model rolvad_run.vvp] w]
     set stream [open [file join $tree benches model_params.tcl] w]
     puts $stream "namespace eval model_params {}\nproc model_params::extract {folder} {$params_body}"
     close $stream
-    stand_in [file join $tree bin] iverilog {
-        set stream [open [lindex $argv [expr {[lsearch $argv -o] + 1}]] w]
-        close $stream
-    }
     stand_in [file join $tree bin] vvp $vvp_body
     return $tree
 }
@@ -117,7 +111,7 @@ set model {
         regexp {^\+(\w+)=(.*)$} $argument -> name value
         set arg($name) $value
     }
-    foreach {name want} {far 1 b1 9 b2 0 th 8 frames 500} {
+    foreach {name want} {far 1 b1 9 b2 0 th 8 frames 501} {
         if {$arg($name) ne $want} {
             puts "ERROR: +$name=$arg($name)"
             exit 1
@@ -175,6 +169,10 @@ check "bench fails on 499 frames" [expr {$status != 0 && ![string match "*agree_
 set tree [bench_tree crash $good_params "puts {frame 0 e=0.01 nl=0.01 flag=0}\nexit 1"]
 lassign [run_bench $tree] status output
 check "bench fails when the model fails" [expr {$status != 0 && ![string match "*agree_pct =*" $output]}] $output
+
+file delete [file join $tree build model rolvad_run.vvp]
+lassign [run_bench $tree] status output
+check "bench fails without a compiled model" [expr {$status != 0 && [string match "*make all*" $output]}] $output
 
 set tree [bench_tree extraction {error "ngspice failed in pga_ac"} $model]
 lassign [run_bench $tree] status output

@@ -1,0 +1,88 @@
+# usage: tclsh model/sweep.tcl MODEL.vvp PARAMS far|near OUTPUT [FRAMES]
+# flag rate of the real-number model on synthetic speech against speech level and against SNR,
+# on the frames labelled speech and on those labelled silence
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model runner.tcl]
+source [file join $root tests cases gen_speech.tcl]
+
+set seed 20261223
+set levels {-36 -30 -24 -18 -12 -6 0}
+set snrs {-5 0 5 10 15 20 25}
+set fixed_snr 15
+set fixed_level 0
+set codes {9 0 8}
+
+proc fail {message} {
+    puts stderr "sweep: $message"
+    exit 1
+}
+
+# {speech rate, silence rate} over frames 1 to the end
+proc rates {rows labels} {
+    set counts {0 0 0 0}
+    foreach row [lrange $rows 1 end] label [lrange $labels 1 [expr {[llength $rows] - 1}]] {
+        set at [expr {$label ? 0 : 2}]
+        lset counts $at [expr {[lindex $counts $at] + [lindex $row 2]}]
+        lset counts [expr {$at + 1}] [expr {[lindex $counts [expr {$at + 1}]] + 1}]
+    }
+    lassign $counts speech_flags speech_frames silence_flags silence_frames
+    if {!$speech_frames || !$silence_frames} {
+        error "the record has no speech or no silence frame"
+    }
+    list [expr {double($speech_flags) / $speech_frames}] [expr {double($silence_flags) / $silence_frames}]
+}
+
+if {$argc < 4 || $argc > 5} {
+    puts stderr "usage: sweep.tcl MODEL.vvp PARAMS far|near OUTPUT \[FRAMES\]"
+    exit 2
+}
+lassign $argv vvp params range output frames
+if {$frames eq ""} {
+    set frames 1000
+}
+if {$range ni {far near}} {
+    fail "range $range is neither far nor near"
+}
+set far [expr {$range eq "far"}]
+set work [file rootname $output]
+file mkdir $work
+
+if {[catch {set synthesis [speech::synthesize $seed [expr {$frames + 2}]]} message]} {
+    fail $message
+}
+set labels [dict get $synthesis labels]
+
+set lines [list "# flag rate of the model, $range-field, seed $seed, $frames frames, B1 0.995, B2 0.95, TH 8" \
+    "# speech level (dB re full-scale peak) at SNR $fixed_snr dB, speech rate, silence rate"]
+foreach level $levels {
+    set input [file join $work level_$level.txt]
+    if {[catch {
+        speech::write_samples $input [speech::mix $synthesis $level $fixed_snr $range]
+        set rows [runner::simulate $vvp $params $input $far $codes $frames [file join $work level_$level.log]]
+        lassign [rates $rows $labels] speech silence
+    } message]} {
+        fail "level $level dB: $message"
+    }
+    lappend lines [format "%6.1f %7.4f %7.4f" $level $speech $silence]
+    file delete $input
+}
+
+lappend lines "" "" "# SNR (dB) at a speech level of $fixed_level dB, speech rate, silence rate"
+foreach snr $snrs {
+    set input [file join $work snr_$snr.txt]
+    if {[catch {
+        speech::write_samples $input [speech::mix $synthesis $fixed_level $snr $range]
+        set rows [runner::simulate $vvp $params $input $far $codes $frames [file join $work snr_$snr.log]]
+        lassign [rates $rows $labels] speech silence
+    } message]} {
+        fail "SNR $snr dB: $message"
+    }
+    lappend lines [format "%6.1f %7.4f %7.4f" $snr $speech $silence]
+    file delete $input
+}
+
+set stream [open $output w]
+puts $stream [join $lines "\n"]
+close $stream
+puts [join $lines "\n"]
