@@ -100,7 +100,7 @@ check "noise 10 dB below the speech" [expr {abs($snr - 10) < 0.01}] $snr
 # frames with no syllable in or beside them are silence and hold noise only
 set volts [speech::mix $synthesis -6 40 far]
 set noise_power [expr {($speech_square / $speech_count) * 1e-4}]
-set loud 0
+set weak 0
 set quiet 0
 set speech_powers {}
 set silence_powers {}
@@ -108,7 +108,7 @@ for {set frame 1} {$frame < 501} {incr frame} {
     set power [frame_power $volts $frame]
     if {[lindex $labels $frame]} {
         lappend speech_powers $power
-        incr loud [expr {$power < 10 * $noise_power}]
+        incr weak [expr {$power < 10 * $noise_power}]
     } else {
         lappend silence_powers $power
     }
@@ -116,7 +116,7 @@ for {set frame 1} {$frame < 501} {incr frame} {
         incr quiet [expr {[lindex $labels $frame] || $power > 3 * $noise_power}]
     }
 }
-check "every speech frame 10 dB above the noise" [expr {$loud == 0}] $loud
+check "every speech frame 10 dB above the noise" [expr {$weak == 0}] $weak
 check "frames away from syllables are silence and hold noise only" [expr {$quiet == 0}] $quiet
 check "speech frames 30 dB above silence frames" [expr {[median $speech_powers] > 1000 * [median $silence_powers]}]
 

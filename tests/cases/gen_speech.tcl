@@ -157,7 +157,7 @@ proc speech::synthesize {seed frames} {
     }
     lassign {0.0 0.0 0.0 0.0 0.0 0.0} y1 y1_last y2 y2_last y3 y3_last
     lassign {0.0 0.0 0.0} h h_last white_last
-    lassign {0.0 1.0 0.0 0.0} h_a h_b h_c
+    lassign {0.0 0.0 0.0} h_a h_b h_c
     set phase 0.0
     set flow_last 0.0
 
