@@ -7,7 +7,7 @@ source [file join $root model runner.tcl]
 source [file join $root tests cases gen_speech.tcl]
 
 set seed 20261223
-set levels {-36 -30 -24 -18 -12 -6 0}
+set levels {-36 -33 -30 -27 -24 -21 -18 -15 -12 -9 -6 -3 0}
 set snrs {-5 0 5 10 15 20 25}
 set fixed_snr 15
 set fixed_level 0
