@@ -5,6 +5,8 @@ source [file join $root tests cases gen_speech.tcl]
 
 set seed 20261222
 set frames 500
+# speech peaks at full scale: at -6 dB only about 3 % of the speech frames clear the 10 mV floor
+# at TH = 8, and nearly every decision would be an easy 0
 set level_db 0
 set snr_db 15
 set codes {9 0 8}
