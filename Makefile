@@ -39,9 +39,10 @@ stimuli:
 	tclsh tests/cases/gen_range.tcl
 
 # whole detector on transistors
+# the table is printed even where a row is missed, and the target then fails with signoff's status
 typ: all
-	signoff sim $(CONFIG) frames --corner typ --at far=$(FAR) -j $(JOBS) | tee build/typ.log
-	@tclsh benches/frames_table.tcl build/signoff/rolvad.sim.frames
+	status=0; signoff sim $(CONFIG) frames --corner typ --at far=$(FAR) -j $(JOBS) | tee build/typ.log || status=$$?; \
+	tclsh benches/frames_table.tcl build/signoff/rolvad.sim.frames; exit $$status
 
 corners: all
 	signoff sim $(CONFIG) frames --corner typ,slow_cold,fast_hot --at far=$(FAR) -j $(JOBS) | tee build/corners.log

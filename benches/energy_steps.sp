@@ -89,8 +89,14 @@ if r3 > ratio_max
 end
 let zero_mv = 1000*e4
 let fs_mv = 1000*e0
+let m6_mv = 1000*e1
+let m12_mv = 1000*e2
+let m18_mv = 1000*e3
 echo "e_ratio_min = $&ratio_min"
 echo "e_ratio_max = $&ratio_max"
 echo "e_zero_mv = $&zero_mv"
 echo "e_fs_mv = $&fs_mv"
+echo "e_m6_mv = $&m6_mv"
+echo "e_m12_mv = $&m12_mv"
+echo "e_m18_mv = $&m18_mv"
 .endc

@@ -39,7 +39,13 @@ cflag flag 0 50f
 .option gmin=1e-15
 * every source rises from 0 V with the supply, so the run starts from 0 V (uic) rather than from an operating
 * point that ngspice reaches only through its transient fallback, after about a minute of failed stepping
-.tran 10u 84.8m uic
+* the waveform is written for the datasheet; the run quits in its control block, because ngspice in batch
+* mode evaluates the .meas lines once more at the end and then fails every param measure
+.control
+tran 10u 84.8m uic
+wrdata frames_wave.txt v(xdut.e) v(xdut.xcore.nl) v(flag)
+quit
+.endc
 .save v(xdut.e) v(xdut.xcore.nl) v(flag) i(vvdd) i(vvref)
 .meas tran e_end0 find v(xdut.e) at=18.74m
 .meas tran nl_end0 find v(xdut.xcore.nl) at=19.9m
