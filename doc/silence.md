@@ -20,87 +20,128 @@ both runs that raise FLAG.
 
 ## Run
 
-`make silence JOBS=2 SILENCE_SAMPLES=20` ran `silence` at slow_cold (ss,
+`make silence SILENCE_SAMPLES=40 JOBS=3` ran `silence` at slow_cold (ss,
 1.08 V, 0 C, wcs passives) and fast_hot (ff, 1.32 V, 70 C, bcs passives), on
-nominal devices and over 20 mismatch samples at each corner (seeds 1 to 20),
-on the schematic netlists with the core's wire-load estimate, with
-`benches/silence.tcl` as of commit 2e58dc2. Forty samples at each corner
-would have taken about 80 minutes on two jobs, so 20 were run. Slow_cold
-sample 6 stopped with 'timestep too small' on e at compare 1 of its steady
-run; the bench now repeats such a run with a shorter step limit (commit
-da030e7), and sample 6 was run once more with it, alone, from the same
-header (seed 6).
+nominal devices and over 40 mismatch samples at each corner (seeds 1 to 40),
+on the extracted decision core of revision 021fbf1 (C_NL as ten plates), with
+`benches/silence.tcl` of that revision. Slow_cold sample 36 stopped once with
+'timestep too small' and was repeated by the bench with a shorter step limit.
 
 | Corner | Devices | nl_error_b1_uv (0.995) | nl_error_b2_uv (0.95) | nl_offset_mv | Samples with false_flags = 0 |
 |---|---|---|---|---|---|
-| slow_cold | nominal | +50.9 | +202.8 | +10.19 | |
-| slow_cold | 20 samples | +34.9 to +61.9 | +191.4 to +214.3 | +6.99 to +12.38 | 19 of 20 |
-| fast_hot | nominal | +196.0 | +526.4 | +39.19 | |
-| fast_hot | 20 samples | -393.3 to +519.1 | -87.3 to +853.7 | -78.65 to +103.82 | 16 of 20 |
+| slow_cold | nominal | +105.7 | +295.8 | +21.13 | |
+| slow_cold | 40 samples | +13.7 to +199.7 | +231.4 to +385.6 | +4.63 to +39.93 | 37 of 40 |
+| fast_hot | nominal | +152.7 | +398.4 | +30.54 | |
+| fast_hot | 40 samples | -738.6 to +876.9 | -625.1 to +1074.7 | -147.72 to +175.38 | 33 of 40 |
 
 Both rows fail. nl_error (within 15 uV) fails on every sample and on the
-nominal devices, and false_flags_mismatch (0 frames in every sample) fails at
-both corners. At fast_hot the code-0.995 error changes sign with mismatch.
-In samples 4, 8, 14 and 19 the frame pushes NL down, so the equilibrium start
-lies 15 to 79 mV below E and below vref. NL keeps falling there (1.3 to
-3.3 mV a frame in samples 4, 14 and 19, 68 uV in sample 8), and compare 2
-raises FLAG in the frames that start there. Sample 4 also flags its steady
-frame at code 0.995 with E equal to NL. At slow_cold every sample pushes NL
-up, but sample 14 flags both frames of its steady run with E equal to NL,
-where compare 2 weighs about -5 mV and the floor against the latch and
-buffer offset. The causes are recorded in doc/failures/core-silence-mismatch.md.
+nominal devices at both corners. false_flags_mismatch (0 frames in every
+sample) fails in 3 of 40 samples at slow_cold and 7 of 40 at fast_hot.
+
+At fast_hot the code-0.995 error changes sign with mismatch, as it did on the
+schematic core. Every sample whose code-0.995 error is negative flags (samples
+1, 6, 16, 26, 29, 30 and 36), and no sample with a positive error does. There
+the equilibrium start lies 10 to 148 mV below E, and compare 2 raises FLAG in
+the frames that start there. At slow_cold every sample pushes NL up, and the
+three samples that flag (6, 29 and 36) are the three with the smallest
+code-0.995 error (14 to 20 uV) and so the smallest equilibrium offset (4.6 to
+5.0 mV). The floor of compare 2 is 4.27 mV at slow_cold on the nominal
+extracted core (floor row), so about 5 mV of latch and buffer offset against
+FLAG = 0 is enough to flag there. The causes are recorded in
+doc/failures/core-silence-mismatch.md, and the buffer offset on the held path
+is the likely common source of the error spread and the flags.
+
+The run before this one (revision 2e58dc2, 20 samples a corner, schematic core
+with its wire-load estimate) found 1 of 20 slow_cold and 4 of 20 fast_hot
+samples flagging, with the same sign pattern at fast_hot.
 
 ## Cost
 
-The run took 79.1 CPU-minutes (user time of `make silence`, 40.4 minutes on
-two jobs with the machine shared) for 42 runs of the bench, 1.9 CPU-minutes a
-run under that load and 1.4 to 1.6 minutes alone (93 s at slow_cold, 84 s at
-fast_hot, nominal). The bench used to take about 5 minutes a run (35
-CPU-minutes for the 7 runs of `make test`), most of it a step limit of 20 us
-through the holds, and at fast_hot its nominal run stopped on e. The 7 runs
-of `make test` now cost about 11 to 13 CPU-minutes.
+The run took 103 CPU-minutes (user time of `make silence`, 34.8 minutes on
+three jobs with the machine shared) for 82 runs of the bench, 1.26
+CPU-minutes a run. The 7 runs of `make test` cost about 8 CPU-minutes.
 
 ## Samples
 
 | Sample | Corner | nl_error_b1_uv | nl_error_b2_uv | nl_offset_mv | false_flags | false_flags row |
 |---|---|---|---|---|---|---|
-| 1 | slow_cold | +53.9 | +204.9 | +10.78 | 0 | pass |
-| 2 | slow_cold | +46.9 | +204.6 | +9.38 | 0 | pass |
-| 3 | slow_cold | +59.9 | +208.3 | +11.99 | 0 | pass |
-| 4 | slow_cold | +43.9 | +195.3 | +8.78 | 0 | pass |
-| 5 | slow_cold | +61.9 | +214.3 | +12.38 | 0 | pass |
-| 6 | slow_cold | +59.9 | +208.2 | +11.98 | 0 | pass (run alone, 20 us step limit in steady) |
-| 7 | slow_cold | +47.9 | +201.6 | +9.58 | 0 | pass |
-| 8 | slow_cold | +39.9 | +193.2 | +7.99 | 0 | pass |
-| 9 | slow_cold | +54.9 | +207.9 | +10.98 | 0 | pass |
-| 10 | slow_cold | +51.9 | +206.7 | +10.38 | 0 | pass |
-| 11 | slow_cold | +44.9 | +201.4 | +8.98 | 0 | pass |
-| 12 | slow_cold | +53.9 | +208.9 | +10.79 | 0 | pass |
-| 13 | slow_cold | +51.9 | +205.8 | +10.38 | 0 | pass |
-| 14 | slow_cold | +40.9 | +191.3 | +8.19 | 2 | fail |
-| 15 | slow_cold | +44.9 | +197.4 | +8.98 | 0 | pass |
-| 16 | slow_cold | +55.9 | +207.9 | +11.18 | 0 | pass |
-| 17 | slow_cold | +52.9 | +212.8 | +10.58 | 0 | pass |
-| 18 | slow_cold | +52.9 | +201.8 | +10.58 | 0 | pass |
-| 19 | slow_cold | +34.9 | +192.0 | +6.99 | 0 | pass |
-| 20 | slow_cold | +45.9 | +198.6 | +9.19 | 0 | pass |
-| 1 | fast_hot | +218.9 | +546.5 | +43.79 | 0 | pass |
-| 2 | fast_hot | +29.9 | +357.4 | +7.15 | 0 | pass |
-| 3 | fast_hot | +452.1 | +795.1 | +90.41 | 0 | pass |
-| 4 | fast_hot | -306.2 | -3.6 | -61.25 | 5 | fail |
-| 5 | fast_hot | +519.1 | +853.7 | +103.81 | 0 | pass |
-| 6 | fast_hot | +450.0 | +763.0 | +90.01 | 0 | pass |
-| 7 | fast_hot | +146.9 | +450.7 | +29.39 | 0 | pass |
-| 8 | fast_hot | -74.1 | +207.1 | -14.82 | 2 | fail |
-| 9 | fast_hot | +323.0 | +665.2 | +64.60 | 0 | pass |
-| 10 | fast_hot | +292.0 | +623.5 | +58.40 | 0 | pass |
-| 11 | fast_hot | -43.1 | +292.5 | -8.63 | 0 | pass |
-| 12 | fast_hot | +267.0 | +608.2 | +53.40 | 0 | pass |
-| 13 | fast_hot | +318.0 | +644.0 | +63.60 | 0 | pass |
-| 14 | fast_hot | -393.3 | -87.3 | -78.65 | 4 | fail |
-| 15 | fast_hot | +38.9 | +352.9 | +7.78 | 0 | pass |
-| 16 | fast_hot | +340.0 | +683.0 | +68.00 | 0 | pass |
-| 17 | fast_hot | +380.0 | +713.2 | +76.00 | 0 | pass |
-| 18 | fast_hot | +234.0 | +563.4 | +46.79 | 0 | pass |
-| 19 | fast_hot | -266.2 | +36.6 | -53.24 | 2 | fail |
-| 20 | fast_hot | +59.9 | +365.1 | +11.98 | 0 | pass |
+| 1 | slow_cold | +73.6 | +281.5 | +14.72 | 0 | pass |
+| 2 | slow_cold | +123.7 | +310.8 | +24.73 | 0 | pass |
+| 3 | slow_cold | +85.7 | +272.1 | +17.14 | 0 | pass |
+| 4 | slow_cold | +98.6 | +301.4 | +19.73 | 0 | pass |
+| 5 | slow_cold | +195.7 | +378.8 | +39.14 | 0 | pass |
+| 6 | slow_cold | +19.7 | +247.4 | +4.95 | 4 | fail |
+| 7 | slow_cold | +91.7 | +289.3 | +18.33 | 0 | pass |
+| 8 | slow_cold | +120.6 | +301.9 | +24.12 | 0 | pass |
+| 9 | slow_cold | +99.7 | +284.6 | +19.93 | 0 | pass |
+| 10 | slow_cold | +97.7 | +288.5 | +19.53 | 0 | pass |
+| 11 | slow_cold | +77.7 | +276.4 | +15.53 | 0 | pass |
+| 12 | slow_cold | +125.7 | +305.4 | +25.14 | 0 | pass |
+| 13 | slow_cold | +153.7 | +324.2 | +30.73 | 0 | pass |
+| 14 | slow_cold | +109.6 | +300.2 | +21.91 | 0 | pass |
+| 15 | slow_cold | +131.7 | +331.2 | +26.33 | 0 | pass |
+| 16 | slow_cold | +51.6 | +260.6 | +10.32 | 0 | pass |
+| 17 | slow_cold | +116.7 | +306.4 | +23.33 | 0 | pass |
+| 18 | slow_cold | +185.6 | +349.4 | +37.12 | 0 | pass |
+| 19 | slow_cold | +167.5 | +334.7 | +33.51 | 0 | pass |
+| 20 | slow_cold | +199.7 | +385.6 | +39.93 | 0 | pass |
+| 21 | slow_cold | +141.7 | +326.2 | +28.34 | 0 | pass |
+| 22 | slow_cold | +176.6 | +339.4 | +35.31 | 0 | pass |
+| 23 | slow_cold | +113.6 | +297.5 | +22.72 | 0 | pass |
+| 24 | slow_cold | +157.7 | +339.7 | +31.54 | 0 | pass |
+| 25 | slow_cold | +111.6 | +293.7 | +22.32 | 0 | pass |
+| 26 | slow_cold | +71.6 | +279.7 | +14.32 | 0 | pass |
+| 27 | slow_cold | +104.7 | +298.9 | +20.93 | 0 | pass |
+| 28 | slow_cold | +88.6 | +283.9 | +17.73 | 0 | pass |
+| 29 | slow_cold | +13.7 | +231.4 | +4.63 | 6 | fail |
+| 30 | slow_cold | +62.6 | +256.1 | +12.52 | 0 | pass |
+| 31 | slow_cold | +100.6 | +288.1 | +20.12 | 0 | pass |
+| 32 | slow_cold | +109.7 | +296.5 | +21.94 | 0 | pass |
+| 33 | slow_cold | +136.6 | +324.1 | +27.33 | 0 | pass |
+| 34 | slow_cold | +99.6 | +293.4 | +19.93 | 0 | pass |
+| 35 | slow_cold | +83.6 | +307.6 | +16.73 | 0 | pass |
+| 36 | slow_cold | +16.7 | +240.6 | +4.81 | 4 | fail (retried with a shorter step) |
+| 37 | slow_cold | +84.7 | +276.9 | +16.93 | 0 | pass |
+| 38 | slow_cold | +173.5 | +341.9 | +34.70 | 0 | pass |
+| 39 | slow_cold | +78.7 | +271.9 | +15.74 | 0 | pass |
+| 40 | slow_cold | +189.6 | +374.3 | +37.92 | 0 | pass |
+| 1 | fast_hot | -232.5 | +44.3 | -46.50 | 2 | fail |
+| 2 | fast_hot | +262.7 | +518.2 | +52.54 | 0 | pass |
+| 3 | fast_hot | +35.7 | +284.4 | +7.13 | 0 | pass |
+| 4 | fast_hot | +86.6 | +365.8 | +17.33 | 0 | pass |
+| 5 | fast_hot | +617.8 | +789.4 | +123.57 | 0 | pass |
+| 6 | fast_hot | -246.4 | -75.2 | -49.28 | 4 | fail |
+| 7 | fast_hot | +29.6 | +206.9 | +5.93 | 0 | pass |
+| 8 | fast_hot | +372.7 | +618.8 | +74.54 | 0 | pass |
+| 9 | fast_hot | +51.7 | +189.2 | +10.33 | 0 | pass |
+| 10 | fast_hot | +117.7 | +362.6 | +23.53 | 0 | pass |
+| 11 | fast_hot | +58.7 | +314.6 | +11.73 | 0 | pass |
+| 12 | fast_hot | +263.7 | +525.6 | +52.75 | 0 | pass |
+| 13 | fast_hot | +456.8 | +664.6 | +91.36 | 0 | pass |
+| 14 | fast_hot | +175.6 | +414.2 | +35.13 | 0 | pass |
+| 15 | fast_hot | +308.7 | +527.7 | +61.74 | 0 | pass |
+| 16 | fast_hot | -428.6 | -223.9 | -85.71 | 4 | fail |
+| 17 | fast_hot | +217.7 | +482.9 | +43.54 | 0 | pass |
+| 18 | fast_hot | +608.8 | +863.5 | +121.76 | 0 | pass |
+| 19 | fast_hot | +668.8 | +912.3 | +133.76 | 0 | pass |
+| 20 | fast_hot | +449.8 | +696.2 | +89.95 | 0 | pass |
+| 21 | fast_hot | +332.8 | +565.3 | +66.55 | 0 | pass |
+| 22 | fast_hot | +876.9 | +1074.7 | +175.38 | 0 | pass |
+| 23 | fast_hot | +126.6 | +350.6 | +25.32 | 0 | pass |
+| 24 | fast_hot | +617.9 | +824.4 | +123.57 | 0 | pass |
+| 25 | fast_hot | +264.7 | +511.2 | +52.94 | 0 | pass |
+| 26 | fast_hot | -52.4 | +218.2 | -10.48 | 2 | fail |
+| 27 | fast_hot | +147.7 | +373.2 | +29.54 | 0 | pass |
+| 28 | fast_hot | +31.6 | +251.1 | +6.33 | 0 | pass |
+| 29 | fast_hot | -738.6 | -625.1 | -147.72 | 5 | fail |
+| 30 | fast_hot | -250.5 | -84.3 | -50.10 | 4 | fail |
+| 31 | fast_hot | +116.6 | +357.2 | +23.33 | 0 | pass |
+| 32 | fast_hot | +183.7 | +436.3 | +36.74 | 0 | pass |
+| 33 | fast_hot | +359.7 | +622.4 | +71.95 | 0 | pass |
+| 34 | fast_hot | +57.6 | +279.3 | +11.53 | 0 | pass |
+| 35 | fast_hot | +55.6 | +311.2 | +11.13 | 0 | pass |
+| 36 | fast_hot | -258.4 | -36.2 | -51.69 | 4 | fail |
+| 37 | fast_hot | +43.6 | +270.6 | +8.73 | 0 | pass |
+| 38 | fast_hot | +758.8 | +932.2 | +151.76 | 0 | pass |
+| 39 | fast_hot | +16.7 | +280.4 | +5.61 | 0 | pass |
+| 40 | fast_hot | +574.8 | +847.4 | +114.95 | 0 | pass |
