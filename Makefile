@@ -157,9 +157,11 @@ model-sweep: all
 	    tclsh model/sweep.tcl build/model/rolvad_run.vvp $$run/model.params $$range build/model/sweep_$$range.txt $(SWEEP_FRAMES) || exit 1; \
 	done
 
+# doc/datasheet.md and its plots from the last signoff run of signoff/rolvad.toml and the model's sweeps
 datasheet:
-	@echo "make $@: not built yet; see signoff/pending"
-	@exit 1
+	@test -s build/signoff/rolvad/report.json || { echo "make datasheet: no signoff run in build/signoff/rolvad; run make test first"; exit 1; }
+	@test -s build/model/sweep_far.txt && test -s build/model/sweep_near.txt || $(MAKE) model-sweep
+	tclsh doc/datasheet.tcl
 
 clean:
 	rm -rf build

@@ -24,6 +24,7 @@ proc measures::read {log caller_name} {
     set stream [open $log]
     set text [::read $stream]
     close $stream
+    array unset measured
     array set measured {}
     set void {}
     foreach line [split $text "\n"] {
