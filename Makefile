@@ -12,9 +12,9 @@ JOBS ?= $(shell nproc)
 SAMPLES ?= 20
 SILENCE_SAMPLES ?= 40
 
-.PHONY: all netlist rtl layout layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
+.PHONY: all netlist rtl layout model-build layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model datasheet clean energy-mc silence core-corners
 
-all: netlist rtl layout
+all: netlist rtl layout model-build
 
 netlist: $(NETLISTS)
 
@@ -29,6 +29,13 @@ rtl: build/rtl/seq_cosim.vvp
 
 build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# real-number model with the sequencer beside it
+model-build: build/model/rolvad_run.vvp
+
+build/model/rolvad_run.vvp: model/rolvad.sv model/rolvad_core.sv model/rolvad_run.sv rtl/seq.sv
+	@mkdir -p build/model
 	iverilog -g2012 -Wall -o $@ $^
 
 stimuli:
