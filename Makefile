@@ -84,7 +84,7 @@ seq: seq-bench seq-reset
 
 seq-bench:
 	@mkdir -p build/rtl
-	@iverilog -g2012 -o build/rtl/seq_tb.vvp rtl/seq.sv tb/seq_tb.sv
+	@iverilog -g2012 -o build/rtl/seq_tb.vvp rtl/seq.sv model/rolvad_core.sv tb/seq_tb.sv
 	@vvp -n build/rtl/seq_tb.vvp | tee build/rtl/seq_tb.log | grep -v '^frame '
 
 seq-reset:

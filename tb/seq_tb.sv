@@ -1,13 +1,13 @@
 `timescale 1ns / 1ps
 
-// Self-checking bench: the sequencer drives a real-number model of the decision
-// core, and every half cycle its outputs are compared with the frame table.
+// Self-checking bench: the sequencer drives the decision core of the real-number
+// model, and every half cycle its outputs are compared with the frame table.
 module seq_tb;
 
     localparam real FLOOR = 0.010;
     localparam time HALF = 250us;
 
-    logic       clk = 1'b0, rstn = 1'b0, far = 1'b1, cmp = 1'b0;
+    logic       clk = 1'b0, rstn = 1'b0, far = 1'b1, cmp;
     logic [3:0] b1 = 4'd9, b2 = 4'd0;
     logic [4:0] th = 5'd8;
     logic       pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, sh1, sh2, hold1, hold2, lclk, flen, flag;
@@ -28,9 +28,10 @@ module seq_tb;
         end
     endtask
 
-    // core model: E and NL in volts above VREF, 1 - beta = 0.005 per unit
+    // decision core of the real-number model: E and NL in volts above VREF, a unit ratio
+    // of 0.005/0.995 so that one unit shares exactly 0.005, no frame error or latch offset
     real energy[$];
-    real e, nl, vf;
+    real e = 0.0, nl;
     int  index = 0;
 
     always @(posedge samp) begin
@@ -38,29 +39,11 @@ module seq_tb;
         index++;
     end
 
-    always @(posedge clk) begin
-        #1us;
-        if (samp) vf = e;
-        if (nlinit) nl = e;
-    end
-
-    always @(posedge sh1 or posedge sh2) begin : share
-        int units, t;
-        #1us;
-        units = 0;
-        t = 0;
-        if (rstn) begin
-            for (int j = 0; j < 10; j++) units += sh1 ? sel1[j] : sel2[j];
-            nl = nl + 0.005 * units * (e - nl);
-            for (int b = 0; b < 5; b++) if (r2sh[b]) t += 1 << b;
-            vf = 8.0 / (8 + t) * e;
-        end
-    end
-
-    always @(posedge lclk) begin
-        #10us;
-        cmp = flen ? vf >= nl + FLOOR : vf > nl;
-    end
+    rolvad_core core (
+        .e, .samp, .nlinit, .sh1, .sh2, .sel1, .sel2, .r2sh, .lclk, .flen, .cmp, .nl,
+        .share1_unit(0.005 / 0.995), .share1_offset(0.0), .share2_unit(0.005 / 0.995), .share2_offset(0.0),
+        .nl_error1(0.0), .nl_error2(0.0), .ratio_unit(0.125), .latch_offset(0.0), .latch_floor(FLOOR)
+    );
 
     // the range may change only while the PGA is in reset
     always @(far_q) begin
