@@ -177,8 +177,8 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
     puts "e_model_m12_mv = [format %.3f [expr {1e3 * $model_m12_e}]]"
     foreach {name scale figure} {
         pga_gain 1 pga_gain
-        pga_f_hp 1 pga_f_hp_hz
-        pga_f_lp 1 pga_f_lp_hz
+        pga_f_hp 1 pga_pole_hp_hz
+        pga_f_lp 1 pga_pole_lp_hz
         sq_i0 1e9 sq_i0_na
         sq_n_ut 1e3 sq_n_ut_mv
         sq_residue 1e12 sq_residue_pa
@@ -196,6 +196,9 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
     } {
         puts "$figure = [format %.5g [expr {$scale * [dict get $params $name]}]]"
     }
+    puts "pga_f_hp_hz = [format %.5g [dict get $model_params::measured pga_edge_hp]]"
+    puts "pga_f_lp_hz = [format %.5g [dict get $model_params::measured pga_edge_lp]]"
+    puts "int_leak_block_pa = [format %.5g [expr {1e12 * [dict get $model_params::measured int_leak_block]}]]"
     puts "ratio_th8 = [format %.5f [expr {1.0 / (1.0 + 8.0 * [dict get $params ratio_unit])}]]"
     puts "e_err_pct = [format %.3f $error]"
 }

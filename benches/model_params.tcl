@@ -207,6 +207,16 @@ proc model_params::integrator_fit {t1 t2 zero signal} {
     list $c $leak $step
 }
 
+# leakage beyond the squarer's residue and the reset step, from the zero-input E of the whole
+# path at t1 and t2 after the release: {leakage step}
+proc model_params::offset_fit {t1 t2 e1 e2 c residue} {
+    if {$t2 <= $t1 || $c <= 0} {
+        error "no offset fit from t1 = $t1, t2 = $t2, C = $c"
+    }
+    set current [expr {$c * ($e2 - $e1) / ($t2 - $t1)}]
+    list [expr {$current - $residue}] [expr {$e1 - ($e2 - $e1) * $t1 / ($t2 - $t1)}]
+}
+
 # realized 1 - beta and the frame's own error from two shares: NL moves by (1 - beta) (E - NL)
 # plus the error
 proc model_params::share_fit {over1 move1 over2 move2} {
@@ -421,6 +431,8 @@ dc vd -0.1 0.1 0.01
 wrdata law_swap1.txt i(vam)
 alterparam swapdc = 0
 reset
+* the fine abstol of the sweeps stops the transient at slow_cold
+option abstol=1e-12
 save v(e) v(vref) i(vam)
 tran 2u 30.3m 0 20u
 let ev = v(e) - v(vref)
@@ -440,6 +452,58 @@ echo "signal_e1 = $&signal_e1"
 echo "signal_e2 = $&signal_e2"
 echo "signal_qa = $&signal_qa"
 echo "signal_qb = $&signal_qb"
+.endc
+.end
+}
+}
+
+# the energy path at zero input, PGA included, in the sequencer's timing: the PGA and the
+# integrator leave reset at 1.5 ms and S opens at 15.5 ms
+proc model_params::zero_deck {far} {
+    string map [concat [includes] [list @FAR@ $far]] {model_params zero: energy path at zero input
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELLS@
+.param far=@FAR@
+
+vdd vdd 0 {vdd}
+ibias vdd ibias 10n
+cibias ibias 0 1p
+vrefs vrefs 0 0.2
+rref vrefs vref 1k
+cref vref 0 10p
+
+* both inputs at one level through the source resistance
+vin src 0 0.6
+rinp src inp 1k
+rinn src inn 1k
+
+vpgarst pgarstx 0 pwl(0 {vdd} 1.5m {vdd} 1.50001m 0)
+vrst rstx 0 pwl(0 {vdd} 1.5m {vdd} 1.50001m 0)
+vswap swapx 0 pwl(0 0 8.5m 0 8.50001m {vdd})
+vfar farx 0 {far*vdd}
+xbpgarst pgarst pgarstx vdd 0 sg13g2_buf_1
+xbrst rst rstx vdd 0 sg13g2_buf_1
+xbswap swap swapx vdd 0 sg13g2_buf_1
+xbfar farc farx vdd 0 sg13g2_buf_1
+
+xbias ibias ib_pga ib_int ib_sq ib_nl vdd 0 bias
+xpga inp inn vop von vcm vcm_sense ib_pga pgarst farc vdd 0 pga
+xsq vop von vcm vcm_sense isq vref ib_sq swap farc vdd 0 squarer
+xint isq e vref ib_int rst farc vdd 0 integrator
+
+* loads: nl buffer bias, and the core sampling bus (c_r1 and 20 unit plates, 1.4 pF)
+xnlload ib_nl ib_nl vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
+xbus e 0 cap_cmim w=30.5u l=30.5u m=1
+
+.save v(e) v(vref)
+.control
+tran 5u 15.55m
+let ev = v(e) - v(vref)
+meas tran zero_e1 find ev at=2.0m
+meas tran zero_e2 find ev at=15.5m
+echo "path_e1 = $&zero_e1"
+echo "path_e2 = $&zero_e2"
 .endc
 .end
 }
@@ -765,10 +829,16 @@ proc model_params::extract {folder far} {
     lassign [integrator_fit 0.5e-3 14.0e-3 \
         [list [dict get $run zero_e1] [dict get $run zero_e2] [dict get $run zero_qa] [dict get $run zero_qb]] \
         [list [dict get $run signal_e1] [dict get $run signal_e2] [dict get $run signal_qa] [dict get $run signal_qb]]] \
-        c leak step
+        c leak_block step_block
     dict set params int_c $c
+
+    # summing-node leakage and reset step of the whole path, PGA included, at zero input
+    set text [simulate $folder zero [zero_deck $far]]
+    set path [figures $text {path_e1 path_e2}]
+    lassign [offset_fit 0.5e-3 14.0e-3 [dict get $path path_e1] [dict get $path path_e2] $c $residue] leak step
     dict set params int_leak $leak
     dict set params int_reset_step $step
+    dict set measured int_leak_block $leak_block
 
     # tracker, ratio and latch
     set frames [core_frames]

@@ -82,6 +82,14 @@ check "integrator leakage raises E" [near $leak 1e-12 1e-4] $leak
 check "integrator reset step" [near $step 2e-3 1e-4] $step
 check "frames swapped fail" [catch {model_params::integrator_fit 0.5e-3 14e-3 [frame_of 1e-9 $c] [frame_of 0.1e-12 $c]}]
 
+# zero-input E of the path: 2 mV reset step, then -5 pA on 10 pF of which 2 pA is the residue
+set e1 [expr {2e-3 - 5e-12 * 0.5e-3 / 10e-12}]
+set e2 [expr {2e-3 - 5e-12 * 14e-3 / 10e-12}]
+lassign [model_params::offset_fit 0.5e-3 14e-3 $e1 $e2 10e-12 -2e-12] leak step
+check "path leakage beyond the residue" [near $leak -3e-12 1e-6] $leak
+check "path reset step" [near $step 2e-3 1e-6] $step
+check "times in the wrong order fail" [catch {model_params::offset_fit 14e-3 0.5e-3 $e2 $e1 10e-12 0}]
+
 # shares: 1 - beta 0.05 with +20 uV a frame, E - NL of +100 and -100 mV, either order
 lassign [model_params::share_fit 0.1 [expr {0.005 + 20e-6}] -0.1 [expr {-0.005 + 20e-6}]] share error
 check "realized 1 - beta" [near $share 0.05 1e-9] $share
