@@ -10,8 +10,8 @@ proc fail {message} {
     exit 1
 }
 
-# the model's input: the bench tone from 0.25 ms at full scale, at -12 dBFS from the second
-# frame, sampled at fs to the end of that frame
+# the model's input: the bench tone from 0.5 ms at full scale, at -12 dBFS from the start of the
+# second frame's integration, sampled at fs to the end of that frame
 proc tone {peak scale fs seconds} {
     global tone_hz
     set pi 3.14159265358979
@@ -19,12 +19,12 @@ proc tone {peak scale fs seconds} {
     set count [expr {int(ceil($seconds * $fs))}]
     for {set n 0} {$n <= $count} {incr n} {
         set t [expr {$n / $fs}]
-        if {$t < 0.25e-3} {
+        if {$t < 0.5e-3} {
             lappend samples 0.0
             continue
         }
-        set amplitude [expr {$t >= 17.25e-3 ? $peak * $scale : $peak}]
-        lappend samples [expr {$amplitude * sin(2.0 * $pi * $tone_hz * ($t - 0.25e-3))}]
+        set amplitude [expr {$t >= 17.5e-3 ? $peak * $scale : $peak}]
+        lappend samples [expr {$amplitude * sin(2.0 * $pi * $tone_hz * ($t - 0.5e-3))}]
     }
     return $samples
 }
@@ -71,7 +71,9 @@ proc error_pct {pairs} {
 }
 
 # transistor energy path in the runner's timing: frame 0 starts at 1.25 ms, the PGA and the
-# integrator leave reset at 1.5 ms, S opens at 15.5 ms; frame 1 at -12 dBFS from 17.25 ms
+# integrator leave reset at 1.5 ms, S opens at 15.5 ms; frame 1 integrates from 17.5 ms at -12 dBFS.
+# The PGA leaves reset at a zero crossing of the tone, so its high-pass edge starts with no
+# offset of the tone's size and both frames are measured close to the steady state.
 proc energy_deck {far} {
     global m12_scale
     string map [concat [model_params::includes] [list @FAR@ $far @DROP@ [expr {1.0 - $m12_scale}]]] {model energy path: 1 kHz at full scale and -12 dBFS
@@ -88,14 +90,14 @@ vrefs vrefs 0 0.2
 rref vrefs vref 1k
 cref vref 0 10p
 
-* 1 kHz from 0.25 ms, full scale 80 mV peak differential at the pga output in both ranges;
-* the -12 dBFS step starts at a zero crossing
+* 1 kHz from 0.5 ms, full scale 80 mV peak differential at the pga output in both ranges;
+* the -12 dBFS step comes at a zero crossing
 vp0 p0 0 0.6
-vp1 p1 p0 sin(0 {0.04/(1+3*far)} 1k 0.25m 0 0)
-vp2 p2 p1 sin(0 {-@DROP@*0.04/(1+3*far)} 1k 17.25m 0 0)
+vp1 p1 p0 sin(0 {0.04/(1+3*far)} 1k 0.5m 0 0)
+vp2 p2 p1 sin(0 {-@DROP@*0.04/(1+3*far)} 1k 17.5m 0 0)
 vn0 n0 0 0.6
-vn1 n1 n0 sin(0 {-0.04/(1+3*far)} 1k 0.25m 0 0)
-vn2 n2 n1 sin(0 {@DROP@*0.04/(1+3*far)} 1k 17.25m 0 0)
+vn1 n1 n0 sin(0 {-0.04/(1+3*far)} 1k 0.5m 0 0)
+vn2 n2 n1 sin(0 {@DROP@*0.04/(1+3*far)} 1k 17.5m 0 0)
 rinp p2 inp 1k
 rinn n2 inn 1k
 

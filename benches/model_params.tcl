@@ -395,9 +395,11 @@ vd dp dn dc 0 pwl(0 0 16m 0 16.00001m @VD@)
 rdp dp mid 10k
 rdn dn mid 10k
 
-* integrator reset for 250 us at 0 and 16 ms, SWAP from the fall of cycle 14 to cycle 31
+* integrator reset for 250 us at 0 and 16 ms, SWAP from the fall of cycle 14. SWAP falls with
+* the reset, because its fall alone at 15.5 ms stops the slow_cold near-field run with
+* 'timestep too small' on ibias.
 vrst rstx 0 dc {vdd} pwl(0 {vdd} 0.25m {vdd} 0.25001m 0 16m 0 16.00001m {vdd} 16.25m {vdd} 16.25001m 0)
-vswap swapx 0 dc {swapdc*vdd} pwl(0 0 7.25m 0 7.25001m {vdd} 15.5m {vdd} 15.50001m 0 23.25m 0 23.25001m {vdd})
+vswap swapx 0 dc {swapdc*vdd} pwl(0 0 7.25m 0 7.25001m {vdd} 16m {vdd} 16.00001m 0 23.25m 0 23.25001m {vdd})
 vfar farx 0 {far*vdd}
 xbrst rst rstx vdd 0 sg13g2_buf_1
 xbswap swap swapx vdd 0 sg13g2_buf_1
@@ -431,7 +433,6 @@ dc vd -0.1 0.1 0.01
 wrdata law_swap1.txt i(vam)
 alterparam swapdc = 0
 reset
-* the fine abstol of the sweeps stops the transient at slow_cold
 option abstol=1e-12
 save v(e) v(vref) i(vam)
 tran 2u 30.3m 0 20u

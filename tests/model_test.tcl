@@ -166,11 +166,27 @@ check "a missing frame fails" [catch {model_energies $lines 3}]
 check "a garbled frame fails" [catch {model_energies [string map {e=1.0e-01 e=1.0e-0x} $lines] 2}]
 check "frames out of order fail" [catch {model_energies [string map {"frame 1" "frame 2"} $lines] 2}]
 
-# the tone starts at 0.25 ms and drops 12 dB at 17.25 ms
+# the tone starts at 0.5 ms and drops 12 dB at 17.5 ms
 set samples [tone 0.02 0.25 64000.0 18e-3]
-check "tone silent before 0.25 ms" [expr {[lindex $samples 15] == 0.0}]
-check "tone peak at 0.5 ms" [near [lindex $samples 32] 0.02 1e-9] [lindex $samples 32]
-check "tone peak after the drop" [near [lindex $samples [expr {32 + 64 * 17}]] 0.005 1e-9] [lindex $samples [expr {32 + 64 * 17}]]
+check "tone silent before 0.5 ms" [expr {[lindex $samples 31] == 0.0}]
+check "tone peak at 0.75 ms" [near [lindex $samples 48] 0.02 1e-9] [lindex $samples 48]
+check "tone peak before the drop" [near [lindex $samples [expr {48 + 64 * 16}]] 0.02 1e-9] [lindex $samples [expr {48 + 64 * 16}]]
+check "tone peak after the drop" [near [lindex $samples [expr {48 + 64 * 17}]] 0.005 1e-9] [lindex $samples [expr {48 + 64 * 17}]]
+
+# whole script with a stand-in ngspice: a failed or silent run is no figure
+source [file join $root tests command_script.tcl]
+set env(SIGNOFF_FAR) 1
+foreach {name body} {crash {exit 1} silent {puts "no figures here"}} {
+    set folder [file join $work $name]
+    file mkdir $folder
+    fake_ngspice $folder $body
+    lassign [run_script $folder] status output
+    check "script fails when ngspice is $name" [expr {$status != 0 && ![string match "*e_err_pct =*" $output]}] $output
+}
+set env(SIGNOFF_FAR) 2
+lassign [run_script [file join $work crash]] status output
+check "script fails on a range that is not 0 or 1" [expr {$status != 0 && [string match "*not 0 or 1*" $output]}] $output
+unset env(SIGNOFF_FAR)
 
 # the model itself with the hand-written parameters: E of a steady tone against its equations
 set vvp [file join $work rolvad_run.vvp]

@@ -29,7 +29,7 @@ is drawn (`layout/core.tcl`), so every bench that contains it simulates its
 extracted netlist, while the PGA, squarer, integrator and bias are schematic.
 signoff's own table labels these mixed netlists "schematic". Where the
 schematic core reads differently, its figure is given beside, with the run
-recorded in `doc/`. No figure comes from the model, which is not built.
+recorded in `doc/`. No figure of this table comes from the model.
 
 | Row | Limit | Worst figure (corner, range), core netlist | Bench |
 |---|---|---|---|
@@ -72,6 +72,35 @@ summing-node leakage), and over mismatch few parts meet the energy rows
 Every open row, with its best figure, is in `signoff/pending`; the review
 table is `doc/design_review.rst`, the design failures met so far are in
 `doc/failures/`, and the layout is described in `doc/core_layout.md`.
+
+## Model
+
+`model/rolvad.sv` is a real-number model of the block in Icarus Verilog, with
+the sequencer (`rtl/seq.sv`) driving its switches. It reads every parameter
+from a file (`+params=FILE`, lines of name and value in SI units). The model
+bench extracts that file at its own corner and range from short block runs
+(`benches/model_params.tcl`): PGA gain and edges from an ac run at the
+power-up operating point, the squarer's cosh law from dc sweeps at 0, 40 and
+80 mV, C_int from the squarer and integrator alone, summing-node leakage and
+reset step from the whole path at zero input, and 1 - beta, the frame error of
+NL, the ratio at TH = 8, the latch offset and the compare-2 floor from 2 ms
+frames of the extracted core. It then compares E of a 1 kHz tone at full scale
+and at -12 dBFS with the transistors. The runner prints one line a frame:
+
+    vvp build/model/rolvad_run.vvp +params=FILE +input=FILE [+fs=16000] [+far] [+b1=9] [+b2=0] [+th=8] +frames=N
+
+The input file holds INP - INN in volts, one sample a line. Frame 0 is the
+INIT frame, and frame K integrates from 1.5 + 16 K ms.
+
+| Row | Figure (corner, range) | Run |
+|---|---|---|
+| Model E against the transistors, at most 10 % | 2.5 to 4.5 % at typ and fast_hot, missed at slow_cold (12.0 % far, 12.5 % near) | `signoff sim signoff/rolvad.toml model --corner typ,slow_cold,fast_hot --at far=0,1`, revision of the model bench's commit |
+
+A whole model run took 176 to 197 CPU-seconds at fast_hot. The datasheet's
+data files (`pga_response.txt`, `squarer_law.txt`, `beta.txt`) are written into
+the bench's run folder.
+
+## Energy scale
 
 The E scale follows U_T squared and the slope factor of the square-law
 devices, so E at full scale moves by a factor of about 1.8 over the corners
@@ -139,8 +168,8 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `spice/` | blocks above the leaves: pga, integrator, core, and the top `rolvad` |
 | `layout/` | the decision core drawn by a Magic script (`core.tcl`) and its hold bench |
 | `rtl/` | frame sequencer (`seq.sv`) and its d_cosim wrapper |
-| `tb/` | sequencer benches: self-checking bench with a core model, reset test |
-| `model/` | reference equations (`vad_ref.tcl`) |
+| `tb/` | sequencer benches: self-checking bench around the model's decision core, reset test |
+| `model/` | reference equations (`vad_ref.tcl`), real-number model (`rolvad.sv`, `rolvad_core.sv`) and its runner |
 | `benches/` | ngspice decks, their measurement scripts, and the crossings configuration |
 | `tests/` | tests of the measurement scripts and reference equations; `cases/` holds generated stimuli with their generators, `faults/` the planted faults |
 | `signoff/` | sign-off configuration, locked limits, pending list |
