@@ -351,6 +351,7 @@ meas tran end_sump find v(xpga.xloop.sump) at=10m
 meas tran end_sumn find v(xpga.xloop.sumn) at=10m
 set powerup_vop = $&end_vop
 set powerup_vcm = $&end_vcm
+set powerup_cm = $&end_vcm_sense
 alterparam ns_vop = $&end_vop
 alterparam ns_von = $&end_von
 alterparam ns_vcm = $&end_vcm
@@ -363,6 +364,7 @@ save v(vop) v(von) v(vcm)
 op
 let op_shift_mv = 1e3*max(abs(v(vop) - $powerup_vop), abs(v(vcm) - $powerup_vcm))
 echo "op_shift_mv = $&op_shift_mv"
+echo "pga_cm = $powerup_cm"
 ac dec 20 10 200k
 let gain_db = db(v(vop) - v(von))
 wrdata pga_gain.txt gain_db
@@ -373,14 +375,15 @@ echo "pga_done = 1"
 }
 
 # squarer into the integrator: the law over vd with the integrator in reset, both SWAP states,
-# then a frame at zero input and one at vd_int
-proc model_params::energy_deck {far} {
+# then a frame at zero input and one at vd_int. The gates sit at the PGA's output common mode,
+# which lies 5 mV above the squarer's own vcm at slow_cold, enough to move E by 15 %.
+proc model_params::energy_deck {far common} {
     variable vd_int
-    string map [concat [includes] [list @FAR@ $far @VD@ $vd_int]] {model_params energy: squarer law and integrator
+    string map [concat [includes] [list @FAR@ $far @VD@ $vd_int @MID@ $common]] {model_params energy: squarer law and integrator
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.param far=@FAR@ vmid=0.6 swapdc=0
+.param far=@FAR@ vmid=@MID@ swapdc=0
 
 vdd vdd 0 {vdd}
 ibias vdd ibias 10n
@@ -417,12 +420,6 @@ xbus e 0 cap_cmim w=30.5u l=30.5u m=1
 
 .control
 option abstol=1e-15
-save v(vcm)
-op
-let common = v(vcm)
-echo "vcm = $&common"
-alterparam vmid = $&common
-reset
 save i(vam)
 dc vd -0.1 0.1 0.01
 wrdata law_swap0.txt i(vam)
@@ -782,6 +779,7 @@ proc model_params::extract {folder far} {
     set text [simulate $folder pga [pga_deck $far]]
     figures $text pga_done
     set shift [dict get [figures $text op_shift_mv] op_shift_mv]
+    set common [dict get [figures $text pga_cm] pga_cm]
     if {abs($shift) > 5} {
         error "the PGA operating point lies $shift mV from the power-up state"
     }
@@ -797,7 +795,7 @@ proc model_params::extract {folder far} {
     set measured [dict create pga_edge_hp $edge_hp pga_edge_lp $edge_lp pga_peak_db $peak]
 
     # squarer and integrator
-    set text [simulate $folder energy [energy_deck $far]]
+    set text [simulate $folder energy [energy_deck $far $common]]
     set run [figures $text {zero_e1 zero_e2 zero_qa zero_qb signal_e1 signal_e2 signal_qa signal_qb}]
     set law0 [read_columns [file join $folder law_swap0.txt]]
     set law1 [read_columns [file join $folder law_swap1.txt]]

@@ -81,7 +81,7 @@ from a file (`+params=FILE`, lines of name and value in SI units). The model
 bench extracts that file at its own corner and range from short block runs
 (`benches/model_params.tcl`): PGA gain and edges from an ac run at the
 power-up operating point, the squarer's cosh law from dc sweeps at 0, 40 and
-80 mV, C_int from the squarer and integrator alone, summing-node leakage and
+80 mV around the PGA's output common mode, C_int from the squarer and integrator alone, summing-node leakage and
 reset step from the whole path at zero input, and 1 - beta, the frame error of
 NL, the ratio at TH = 8, the latch offset and the compare-2 floor from 2 ms
 frames of the extracted core. It then compares E of a 1 kHz tone at full scale
@@ -94,9 +94,10 @@ INIT frame, and frame K integrates from 1.5 + 16 K ms.
 
 | Row | Figure (corner, range) | Run |
 |---|---|---|
-| Model E against the transistors, at most 10 % | 2.5 to 4.5 % at typ and fast_hot, missed at slow_cold (12.0 % far, 12.5 % near) | `signoff sim signoff/rolvad.toml model --corner typ,slow_cold,fast_hot --at far=0,1`, revision of the model bench's commit |
+| Model E against the transistors, worse of full scale and -12 dBFS, at most 10 % | 5.35 % (slow_cold, near); far-field 2.23 to 2.73 %, near-field 4.16 to 5.35 % | `signoff sim signoff/rolvad.toml model --corner typ,slow_cold,fast_hot --at far=0,1` on the model bench of revision REV |
 
-A whole model run took 176 to 197 CPU-seconds at fast_hot. The datasheet's
+A whole model run took about 196 CPU-seconds at fast_hot near-field and 170
+to 175 s on average over the other runs. The datasheet's
 data files (`pga_response.txt`, `squarer_law.txt`, `beta.txt`) are written into
 the bench's run folder.
 

@@ -15,4 +15,5 @@ with the PGA attached.
 The leakage and the reset step are now read from a zero-input run of the whole
 path (PGA, squarer, integrator and bias, 19 CPU-seconds at fast_hot), while
 C_int still comes from the squarer and integrator alone. The same corner and
-range then read 2.94 %.
+range then read 2.94 % (with the PGA released at a peak of the tone, as the
+bench did then).
