@@ -94,10 +94,10 @@ INIT frame, and frame K integrates from 1.5 + 16 K ms.
 
 | Row | Figure (corner, range) | Run |
 |---|---|---|
-| Model E against the transistors, worse of full scale and -12 dBFS, at most 10 % | 5.35 % (slow_cold, near); far-field 2.23 to 2.73 %, near-field 4.16 to 5.35 % | `signoff sim signoff/rolvad.toml model --corner typ,slow_cold,fast_hot --at far=0,1` on the model bench of revision REV |
+| Model E against the transistors, worse of full scale and -12 dBFS, at most 10 % | 5.35 % (slow_cold, near); far-field 2.23 to 2.73 %, near-field 4.16 to 5.35 % | `signoff sim signoff/rolvad.toml model --corner typ,slow_cold,fast_hot --at far=0,1` on revision 1422f89 |
 
-A whole model run took about 196 CPU-seconds at fast_hot near-field and 170
-to 175 s on average over the other runs. The datasheet's
+A whole model run took 196 CPU-seconds at fast_hot near-field, measured
+alone; the six runs took 1033 CPU-seconds together. The datasheet's
 data files (`pga_response.txt`, `squarer_law.txt`, `beta.txt`) are written into
 the bench's run folder.
 
