@@ -1,5 +1,4 @@
-# parameters of the real-number model (model/rolvad.sv) from short block simulations at the
-# corner of the run: model_params::extract FOLDER FAR writes FOLDER/rolvad.params
+# parameters of the real-number model from short block runs at the corner of the run
 
 namespace eval model_params {
     # squarer levels of the law (differential volts at its gates), and the level that drives the

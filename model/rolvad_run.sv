@@ -1,6 +1,5 @@
 `timescale 1ns / 1ps
 
-// vvp rolvad_run.vvp +params=FILE +input=FILE [+fs=HZ] [+far | +far=BIT] [+b1=K] [+b2=K] [+th=T] +frames=N
 module rolvad_run;
 
     localparam real STEP = 15625.0;     // ns, the model's own step
