@@ -15,9 +15,9 @@ LEVEL ?= -12
 SWEEP_FRAMES ?= 1000
 MODEL_RUN = $$(dirname $$(ls build/model/typ-$(1)/spec/model_frames/*/model.params))
 
-.PHONY: all netlist rtl layout layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model model-sweep datasheet clean energy-mc silence core-corners flow
+.PHONY: all netlist rtl layout model-build layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model model-sweep datasheet clean energy-mc silence core-corners flow
 
-all: netlist rtl layout
+all: netlist rtl layout model-build
 
 netlist: $(NETLISTS)
 
@@ -32,6 +32,13 @@ rtl: build/rtl/seq_cosim.vvp
 
 build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# real-number model with the sequencer beside it
+model-build: build/model/rolvad_run.vvp
+
+build/model/rolvad_run.vvp: model/rolvad.sv model/rolvad_core.sv model/rolvad_run.sv rtl/seq.sv
+	@mkdir -p build/model
 	iverilog -g2012 -Wall -o $@ $^
 
 stimuli:
@@ -81,7 +88,7 @@ seq: seq-bench seq-reset
 
 seq-bench:
 	@mkdir -p build/rtl
-	@iverilog -g2012 -o build/rtl/seq_tb.vvp rtl/seq.sv tb/seq_tb.sv
+	@iverilog -g2012 -o build/rtl/seq_tb.vvp rtl/seq.sv model/rolvad_core.sv tb/seq_tb.sv
 	@vvp -n build/rtl/seq_tb.vvp | tee build/rtl/seq_tb.log | grep -v '^frame '
 
 seq-reset:
