@@ -62,9 +62,10 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
     # parameters from the block benches at this corner, kept beside the run for make model
     if {[catch {
         source [file join $root benches model_params.tcl]
-        set params [model_params::extract [file join $env(SIGNOFF_DIR) params]]
+        set folder [file join $env(SIGNOFF_DIR) params]
+        model_params::extract $folder $far
         cd $env(SIGNOFF_DIR)
-        file copy -force $params model.params
+        file copy -force [file join $folder rolvad.params] model.params
     } message]} {
         fail "parameter extraction: $message"
     }

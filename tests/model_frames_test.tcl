@@ -63,7 +63,7 @@ proc bench_tree {name params_body vvp_body} {
     }
     close [open [file join $tree build model rolvad_run.vvp] w]
     set stream [open [file join $tree benches model_params.tcl] w]
-    puts $stream "namespace eval model_params {}\nproc model_params::extract {folder} {$params_body}"
+    puts $stream "namespace eval model_params {}\nproc model_params::extract {folder far} {$params_body}"
     close $stream
     stand_in [file join $tree bin] vvp $vvp_body
     return $tree
