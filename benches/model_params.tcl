@@ -9,6 +9,7 @@ namespace eval model_params {
     variable delta 0.1
     variable nl_start 0.15
     variable steps {-0.004 -0.001 0.002 0.005 0.008 0.011 0.014 0.017}
+    variable energy_path [file join [file dirname [file normalize [info script]]] energy_path.inc]
 }
 
 # name = number lines of a run; a name missing or not a number is an error
@@ -295,7 +296,8 @@ proc model_params::includes {} {
         }
     }
     return [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]
+        @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
+        @ENERGY_PATH@ $model_params::energy_path]
 }
 
 # PGA: closed-loop gain with the squarer load, at the operating point of a power-up
@@ -484,14 +486,7 @@ xbrst rst rstx vdd 0 sg13g2_buf_1
 xbswap swap swapx vdd 0 sg13g2_buf_1
 xbfar farc farx vdd 0 sg13g2_buf_1
 
-xbias ibias ib_pga ib_int ib_sq ib_nl vdd 0 bias
-xpga inp inn vop von vcm vcm_sense ib_pga pgarst farc vdd 0 pga
-xsq vop von vcm vcm_sense isq vref ib_sq swap farc vdd 0 squarer
-xint isq e vref ib_int rst farc vdd 0 integrator
-
-* loads: nl buffer bias, and the core sampling bus (c_r1 and 20 unit plates, 1.4 pF)
-xnlload ib_nl ib_nl vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
-xbus e 0 cap_cmim w=30.5u l=30.5u m=1
+.include @ENERGY_PATH@
 
 .save v(e) v(vref)
 .control
