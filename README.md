@@ -92,14 +92,52 @@ and at -12 dBFS with the transistors. The runner prints one line a frame:
 The input file holds INP - INN in volts, one sample a line. Frame 0 is the
 INIT frame, and frame K integrates from 1.5 + 16 K ms.
 
-| Row | Figure (corner, range) | Run |
-|---|---|---|
-| Model E against the transistors, worse of full scale and -12 dBFS, at most 10 % | 5.35 % (slow_cold, near); far-field 2.23 to 2.73 %, near-field 4.16 to 5.35 % | `signoff sim signoff/rolvad.toml model --corner typ,slow_cold,fast_hot --at far=0,1` on revision 1422f89 |
+The model and the runner run in Icarus Verilog 13, whose real ports serve
+them. `model_frames` extracts the parameters in the same way, runs 500 frames
+of synthetic speech in noise through the model in each range, and scores its
+flags against the reference equations fed with the model's own E. A whole
+model or model_frames run costs about 3 CPU-minutes, most of it the 2 ms
+frames of the extracted core.
 
-A whole model run took 196 CPU-seconds at fast_hot near-field, measured
-alone; the six runs took 1033 CPU-seconds together. The datasheet's
-data files (`pga_response.txt`, `squarer_law.txt`, `beta.txt`) are written into
-the bench's run folder.
+### Synthetic speech
+
+The model's long runs use synthetic speech from `tests/cases/gen_speech.tcl`,
+written at 16 kHz and fixed by its seed. A voiced syllable is a Rosenberg
+glottal pulse train, differentiated for lip radiation, through three formant
+resonators in cascade. Its pitch lies between 90 and 250 Hz, falls through
+each phrase and moves from syllable to syllable. The formants take one of ten
+vowel targets (adult male averages from Peterson and Barney, "Control Methods
+Used in a Study of the Vowels", Table II) and glide from the previous vowel
+over 50 ms. About a third of the syllables carry a fricative before or after
+the vowel, which is differentiated noise through one resonance at 2.5 to
+5.5 kHz, 9 to 16 dB below the vowels. Vowels last 120 to 240 ms and fricatives
+40 to 90 ms. Words have one to three syllables and phrases two to five words.
+Pauses between words (80 to 250 ms) and between phrases (0.3 to 1.0 s) leave
+40 to 49 % of the 16 ms frames with speech, at about 4.7 syllables a second of
+articulation. Stationary Gaussian noise (white, plus a part below about
+150 Hz) is added at a set SNR, taken against the speech power over its
+syllables. The level is the speech peak in dB re the range's full-scale input
+peak (20 mV far-field, 80 mV near-field, differential). A frame is labelled
+speech when it holds at least 4 ms of a syllable, counted between the
+half-amplitude points of its rise and fall. model_frames runs its speech
+peaks at full scale with an SNR of 15 dB.
+
+The synthetic speech has no real speaker, language or intonation beyond the
+falling phrase pitch, and no coarticulation beyond the formant glide. It has
+no nasals, plosives, voiced fricatives or breathiness, and no reverberation,
+microphone response or non-stationary noise. Its flag rates therefore check
+the detector's decisions rather than predict its accuracy on recorded speech.
+
+### Recordings
+
+    make model INPUT=speech.wav LEVEL=-12 RANGE=far
+
+converts a 16 kHz mono 16-bit PCM recording (`model/wav_input.tcl`), scales
+its peak to LEVEL dB re the range's full-scale input peak, extracts the
+model's parameters at typ through the model_frames bench, and prints E, NL and
+FLAG for every frame. A missing, unreadable or wrong-rate file stops it with
+an error and no output. Without INPUT, `make model` runs the model and
+model_frames benches at typ for the range and prints their tables.
 
 ## Energy scale
 
@@ -133,12 +171,13 @@ Other targets, each a longer sweep whose results are recorded in `doc/`:
 | `make mc` | threshold over 40 mismatch samples at slow_cold (doc/threshold_mc.md) |
 | `make range-corners` | range_change at slow_cold and fast_hot (doc/range_change.md) |
 | `make energy-mc SAMPLES=20` | energy_steps over mismatch at typ, both ranges (doc/energy_mismatch.md) |
-| `make silence SILENCE_SAMPLES=40` | silence over mismatch samples at slow_cold and fast_hot (doc/silence.md, run with 20) |
+| `make silence SILENCE_SAMPLES=40` | silence over mismatch samples at slow_cold and fast_hot on the extracted core (doc/silence.md) |
 | `make core` | the core's own sign-off (signoff/core.toml), then beta, floor and threshold_full at typ on the extracted core |
 | `make core-corners` | the core's benches at the three corners |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (doc/crossings.md) |
 | `make seq` | sequencer benches in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, as the seq_flow bench runs it (doc/seq_flow.md) |
+| `make model-sweep` | the model's flag rate on synthetic speech against level and SNR, both ranges, typ parameters (build/model/sweep_far.txt, sweep_near.txt; drawn in doc/datasheet.md) |
 
 The frame timing (2 kHz clock, 32 cycles a frame) is integration from cycle 1
 to the falling edge of cycle 28, compare 1 in the high half of cycle 29, the
@@ -149,14 +188,17 @@ the rising edge of cycle 31. The INIT frame after a reset also resets the PGA
 in its cycle 0, so the range switches never move with the PGA's summing nodes
 released.
 
-`make model` and `make datasheet` are not built yet and fail with a pointer
-to the pending list.
+`make datasheet` writes `doc/datasheet.md` and its plots from the last
+`signoff run signoff/rolvad.toml` in `build/` and the model's flag-rate sweeps
+(`make model-sweep`, run first where they are missing). The plots are drawn by
+gnuplot.
 
 ## Tools
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Magic,
 Yosys, tclsh 8.6, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD with OpenSTA
-(`sta`) and the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off
+(`sta`) and the OpenROAD flow scripts under `$FLOW_HOME`, gnuplot (Debian's
+gnuplot-nox, which `.ci/run` installs) and `signoff`, the sign-off
 command of this machine. `signoff run` judges every row of
 `signoff/rolvad.limits.toml`, the locked copy of the specification's limits.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -177,4 +219,4 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | `benches/` | ngspice decks, their measurement scripts, and the crossings configuration |
 | `tests/` | tests of the measurement scripts and reference equations; `cases/` holds generated stimuli with their generators, `faults/` the planted faults |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `doc/` | design review table, failure notes, records of the longer sweeps |
+| `doc/` | datasheet (`datasheet.md`, written by `datasheet.tcl` from `datasheet.md.in`) and its plots, design review table, failure notes, records of the longer sweeps |
