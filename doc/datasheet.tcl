@@ -91,7 +91,7 @@ proc plot {name script} {
     set png [file join $out $name.png]
     file delete -force $png
     set gp [file join $work $name.gp]
-    spit $gp "set terminal pngcairo size 720,420 font 'sans,10'\nset output '$png'\nset grid\n$script\n"
+    spit $gp "set terminal pngcairo noenhanced size 720,420 font 'sans,10'\nset output '$png'\nset grid\n$script\n"
     if {[catch {exec gnuplot $gp 2>@1} message]} {
         datasheet_fail "gnuplot failed on $name: $message"
     }
@@ -230,7 +230,7 @@ foreach row $wave {
     }
 }
 set path [data frames $rows]
-plot datasheet_frames "set xlabel 'time (ms)'\nset ylabel 'E, NL above VREF (mV)'\nset y2label 'FLAG'\nset y2range \[-0.1:4\]\nset ytics nomirror\nset y2tics (0, 1)\nset key left top\nplot '$path' using 1:2 with lines title 'integrator output', '$path' using 1:3 with lines title 'NL', '$path' using 1:4 axes x1y2 with steps title 'FLAG'"
+plot datasheet_frames "set xrange \[2:85\]\nset xlabel 'time (ms)'\nset ylabel 'E, NL above VREF (mV)'\nset y2label 'FLAG'\nset y2range \[-0.1:4\]\nset ytics nomirror\nset y2tics (0, 1)\nset key left top\nplot '$path' using 1:2 with lines title 'integrator output', '$path' using 1:3 with lines title 'NL', '$path' using 1:4 axes x1y2 with steps title 'FLAG'"
 set fill(FRAMES_CAPTION) "The frames bench at typ, far-field: after 4 ms of settling an INIT frame presets NL, and four frames follow, noise, two tone bursts at -3 dBFS and noise, with B1 = 0.995, B2 = 0.95 and TH = 8. Energy path on schematic netlists, decision core extracted, sequencer co-simulated, from the run named above."
 
 # detection range, from the model on synthetic speech; a sweep file holds the level block and
@@ -247,7 +247,9 @@ foreach {far range} $ranges {
     if {![regexp {at SNR (\S+) dB} $level_block -> fixed_snr] || ![regexp {speech level of (\S+) dB} $snr_block -> fixed_level]} {
         datasheet_fail "$path names no fixed SNR or level"
     }
-    set sweep_title($far) [string trim [string range $title 1 end]]
+    if {![regexp {seed (\d+), (\d+) frames} $title -> seed frames]} {
+        datasheet_fail "$path names no seed and frame count"
+    }
     foreach name {level snr} block [list $level_block $snr_block] {
         set block_path [file join $work sweep_${name}_$range.txt]
         spit $block_path $block
@@ -258,7 +260,7 @@ foreach {far range} $ranges {
 }
 plot datasheet_level "set xlabel 'speech peak (dB re full scale)'\nset ylabel 'frames flagged (%)'\nset yrange \[0:100\]\nset key left top\nplot [join $curves_level {, }]"
 plot datasheet_snr "set xlabel 'SNR (dB)'\nset ylabel 'frames flagged (%)'\nset yrange \[0:100\]\nset key left top\nplot [join $curves_snr {, }]"
-set fill(DETECTION) "The real-number model sets the detection range that a user can expect. It ran the synthetic speech of `tests/cases/gen_speech.tcl` ($sweep_title(1); $sweep_title(0)) with parameters extracted at typ by its own block runs (`make model-sweep`). A speech frame holds at least 4 ms of a syllable. The first figure sweeps the speech peak at an SNR of $fixed_snr dB, the second the SNR at a speech peak of $fixed_level dB re full scale. Both come from the model, not from transistors.\n\n!\[Flag rate against level\](datasheet_level.png)\n\n!\[Flag rate against SNR\](datasheet_snr.png)"
+set fill(DETECTION) "The real-number model sets the detection range that a user can expect. It ran $frames frames of the synthetic speech of `tests/cases/gen_speech.tcl` (seed $seed) in each range, with B1 = 0.995, B2 = 0.95 and TH = 8 and the parameters that its own block runs extracted at typ (`make model-sweep` on the revision named above). A frame counts as speech when it holds at least 4 ms of a syllable. The first figure sweeps the speech peak at an SNR of $fixed_snr dB, the second the SNR at a speech peak of $fixed_level dB re full scale. Both come from the model, not from transistors.\n\n!\[Flag rate against level\](datasheet_level.png)\n\n!\[Flag rate against SNR\](datasheet_snr.png)"
 
 # the document
 set text [slurp [file join $root doc datasheet.md.in]]
