@@ -22,20 +22,22 @@ near-field (PGA 0 dB, C_int 10 pF) and far-field (+12 dB, 40 pF).
 ## Results
 
 Figures come from the `signoff run signoff/rolvad.toml` that `make test` ran on
-a clean clone of revision 03d1c04 (SIGNOFF OPEN, exit 0; 66 minutes, 353 CPU-minutes), at
+a clean clone of revision 6a1069e with nothing else running (SIGNOFF OPEN,
+exit 0; 32 minutes and 183 CPU-minutes of user time on 8 cores), at
 the worst of the corners each row is judged at: typ (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The decision core
 is drawn (`layout/core.tcl`), so every bench that contains it simulates its
 extracted netlist, while the PGA, squarer, integrator and bias are schematic.
 signoff's own table labels these mixed netlists "schematic". Where the
 schematic core reads differently, its figure is given beside, with the run
-recorded in `doc/`. No figure of this table comes from the model.
+recorded in `doc/`. The model rows compare the real-number model with the
+transistors at the same corner.
 
 | Row | Limit | Worst figure (corner, range), core netlist | Bench |
 |---|---|---|---|
 | Flags against the reference, four frames | 0 frames | 0 at every corner far-field, 0 at typ near-field (extracted) | frames |
 | Flags against the meant pattern 0, 1, 1, 0 | 0 frames | 0, as above | frames |
-| Supply power over a frame, IBIAS and VREF included | at most 1.7 uW at typ | 0.85 uW (typ, far) | frames |
+| Supply power over a frame, IBIAS and VREF included | at most 1.7 uW at typ | 0.85 uW (typ, far), 0.84 uW (typ, near); the sequencer adds 0.06 uW (seq_flow) | frames |
 | NL against the reference chain over four frames | at most 0.5 mV | missed: 0.67 mV (typ, far), 0.75 mV (typ, near); 0.20 mV at fast_hot (extracted) | frames |
 | Smallest E ratio of a 6 dB step, FS to -18 dBFS | at least 3 | missed at fast_hot near-field (-71.8); 3.54 or more elsewhere | energy_steps |
 | Largest E ratio of a 6 dB step | at most 5 | missed at fast_hot near-field (5.13) | energy_steps |
@@ -53,11 +55,14 @@ recorded in `doc/`. No figure of this table comes from the model.
 | Compare-2 floor, latch and buffer | 5 to 15 mV | missed: 4.27 mV (slow_cold); up to 14.0 mV at fast_hot (extracted) | floor |
 | C_r1 at compare 2 against the sampled E | within 2 mV | missed: -2.51 mV (fast_hot) in floor; met at every corner in signoff/core.toml | floor, hold |
 | NL error of one frame in silence | within 15 uV | missed: +398 uV (fast_hot, extracted) | silence |
-| Frames that flag in silence, nominal and 2 mismatch samples at each extreme | 0 | missed: fast_hot sample 1 flags 2 frames (extracted) | silence |
-| Threshold ratio at TH = 8, full frame at fast_hot | 0.4 to 0.6 | 0.528 (extracted) | threshold_full |
+| Frames that flag in silence, nominal and 2 mismatch samples at each extreme | 0 | missed: fast_hot sample 1 flags 2 frames (extracted); over 40 samples 3 flag at slow_cold and 7 at fast_hot (`make silence`, doc/silence.md) | silence |
+| Threshold ratio at TH = 8, full frame at fast_hot | 0.4 to 0.6 | 0.524 (extracted) | threshold_full |
 | Threshold ratio at TH = 8, 40 mismatch samples at slow_cold | 38 of 40 in band | 40 of 40 (extracted) | threshold |
 | Range change, recovery and flags (typ, inputs at 0 V and at the supply) | at most 1 frame, 0 errors | 0 frames, 0 errors | range_change |
-| Sequencer bench, reset test | 0 failures, 0 unknown | 0, 0 | seq_bench, seq_reset |
+| Model E against the transistors, full scale and -12 dBFS | within 10 % | 5.35 % (slow_cold, near); far-field 2.2 to 2.7 % | model |
+| Model decisions against the reference, 500 frames of synthetic speech (stretch) | at least 95 % | 97.8 % (fast_hot, near); 98.8 to 99.6 % elsewhere | model_frames |
+| Sequencer bench around the model's core, reset test | 0 failures, 0 unknown | 0, 0 | seq_bench, seq_reset |
+| Sequencer through the OpenROAD flow: routing violations, worst setup and hold slack with 5 % derate | 0, at least 0 ns | 0; setup 150 us at both corners, hold 0.399 ns (slow) and 0.164 ns (fast) | seq_flow |
 | Drawn core: DRC, LVS, extracted C_r1 hold at three corners | 0 errors, match, within 2 mV | SIGNOFF PASS of signoff/core.toml | core.toml |
 
 The whole detector decides right at every corner, on the drawn core too. On
@@ -69,6 +74,9 @@ round-off alone (`doc/failures/layout-nl-hold-drift.md`). The
 near-field energy path fails at fast_hot (zero-input E of -5 mV from
 summing-node leakage), and over mismatch few parts meet the energy rows
 (`doc/energy_mismatch.md`) and some parts flag in silence (`doc/silence.md`).
+The planted faults in the PGA (feedback capacitor), the sequencer and the
+core layout are caught. The energy-path fault is not counted, because its
+row, e_zero, already fails at fast_hot near-field without it.
 Every open row, with its best figure, is in `signoff/pending`; the review
 table is `doc/design_review.rst`, the design failures met so far are in
 `doc/failures/`, and the layout is described in `doc/core_layout.md`.
