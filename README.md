@@ -23,7 +23,9 @@ near-field (PGA 0 dB, C_int 10 pF) and far-field (+12 dB, 40 pF).
 
 Figures come from the `signoff run signoff/rolvad.toml` that `make test` ran on
 a clean clone of revision 6a1069e with nothing else running (SIGNOFF OPEN,
-exit 0; 32 minutes and 183 CPU-minutes of user time on 8 cores), at
+exit 0; 32 minutes and 183 CPU-minutes of user time on 8 cores; a second
+quiet run of revision 3144cb4 gave the same figures in 38 minutes and 220
+CPU-minutes), at
 the worst of the corners each row is judged at: typ (tt, 1.2 V, 27 C),
 slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The decision core
 is drawn (`layout/core.tcl`), so every bench that contains it simulates its
