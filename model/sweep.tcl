@@ -53,33 +53,30 @@ if {[catch {set synthesis [speech::synthesize $seed [expr {$frames + 2}]]} messa
 }
 set labels [dict get $synthesis labels]
 
+# one point of a sweep: the formatted level or SNR with its speech and silence rates
+proc point {name label value level snr} {
+    global synthesis work vvp params far codes frames range labels
+    set input [file join $work ${name}_$value.txt]
+    if {[catch {
+        speech::write_samples $input [speech::mix $synthesis $level $snr $range]
+        set rows [runner::simulate $vvp $params $input $far $codes $frames [file join $work ${name}_$value.log]]
+        lassign [rates $rows $labels] speech silence
+    } message]} {
+        fail "$label $value dB: $message"
+    }
+    file delete $input
+    format "%6.1f %7.4f %7.4f" $value $speech $silence
+}
+
 set lines [list "# flag rate of the model, $range-field, seed $seed, $frames frames, B1 0.995, B2 0.95, TH 8" \
     "# speech level (dB re full-scale peak) at SNR $fixed_snr dB, speech rate, silence rate"]
 foreach level $levels {
-    set input [file join $work level_$level.txt]
-    if {[catch {
-        speech::write_samples $input [speech::mix $synthesis $level $fixed_snr $range]
-        set rows [runner::simulate $vvp $params $input $far $codes $frames [file join $work level_$level.log]]
-        lassign [rates $rows $labels] speech silence
-    } message]} {
-        fail "level $level dB: $message"
-    }
-    lappend lines [format "%6.1f %7.4f %7.4f" $level $speech $silence]
-    file delete $input
+    lappend lines [point level level $level $level $fixed_snr]
 }
 
 lappend lines "" "" "# SNR (dB) at a speech level of $fixed_level dB, speech rate, silence rate"
 foreach snr $snrs {
-    set input [file join $work snr_$snr.txt]
-    if {[catch {
-        speech::write_samples $input [speech::mix $synthesis $fixed_level $snr $range]
-        set rows [runner::simulate $vvp $params $input $far $codes $frames [file join $work snr_$snr.log]]
-        lassign [rates $rows $labels] speech silence
-    } message]} {
-        fail "SNR $snr dB: $message"
-    }
-    lappend lines [format "%6.1f %7.4f %7.4f" $snr $speech $silence]
-    file delete $input
+    lappend lines [point snr SNR $snr $fixed_level $snr]
 }
 
 set stream [open $output w]
