@@ -844,32 +844,26 @@ proc model_params::extract {folder far} {
     set params [dict merge $params $core]
 
     # files
-    set stream [open [file join $folder rolvad.params] w]
-    puts $stream "# written by benches/model_params.tcl at corner [corner_name], far = $far"
-    dict for {name value} $params {
-        puts $stream "$name [format %.6e $value]"
-    }
-    close $stream
-    set stream [open [file join $folder pga_response.txt] w]
-    puts $stream "# written by benches/model_params.tcl at corner [corner_name], far = $far: frequency (Hz), closed-loop gain (dB)"
-    foreach row $response {
-        puts $stream [format "%.6g %.4f" {*}$row]
-    }
-    close $stream
-    set stream [open [file join $folder squarer_law.txt] w]
-    puts $stream "# written by benches/model_params.tcl at corner [corner_name], far = $far: vd (V), measured current (A), fitted law (A)"
+    write_table [file join $folder rolvad.params] ", far = $far" "%s %.6e" [lmap {name value} $params {list $name $value}]
+    write_table [file join $folder pga_response.txt] ", far = $far: frequency (Hz), closed-loop gain (dB)" "%.6g %.4f" $response
+    set rows {}
     foreach row $law {
         lassign $row vd current
-        puts $stream [format "%.4f %.6e %.6e" $vd $current [squarer_law $i0 $n_ut $residue $vd]]
+        lappend rows [list $vd $current [squarer_law $i0 $n_ut $residue $vd]]
     }
-    close $stream
-    set stream [open [file join $folder beta.txt] w]
-    puts $stream "# written by benches/model_params.tcl at corner [corner_name]: array, code, realized 1 - beta"
-    foreach row $table {
-        puts $stream [format "%d %.3f %.6f" {*}$row]
-    }
-    close $stream
+    write_table [file join $folder squarer_law.txt] ", far = $far: vd (V), measured current (A), fitted law (A)" "%.4f %.6e %.6e" $rows
+    write_table [file join $folder beta.txt] ": array, code, realized 1 - beta" "%d %.3f %.6f" $table
     return $params
+}
+
+# a data file under its own title line, one formatted row a line
+proc model_params::write_table {path title format rows} {
+    set stream [open $path w]
+    puts $stream "# written by benches/model_params.tcl at corner [corner_name]$title"
+    foreach row $rows {
+        puts $stream [format $format {*}$row]
+    }
+    close $stream
 }
 
 proc model_params::corner_name {} {
