@@ -55,7 +55,7 @@ xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
 + sel2_0 sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n
 + sh1 sh2 hold1 hold2 lclk flen cmp VDD 0 core
 
-.save v(e) v(vref) v(xdut.nl) v(cmp) v(VDD)
+.save v(e) v(vref) v(xdut.nl) v(xdut.nlbus) v(xdut.u1_0) v(xdut.u2_0) v(sh1) v(sh2) v(lclk) v(cmp) v(VDD)
 
 .control
 tran 2u 161.25m 0 20u
@@ -99,6 +99,26 @@ meas tran pick6 find v(cmp) at=112.15m
 meas tran pick7 find v(cmp) at=128.15m
 meas tran pick8 find v(cmp) at=144.15m
 meas tran pick9 find v(cmp) at=160.15m
+
+* unit 0 against NL as the ten-unit shares end, at the falling edge of sh1 or sh2
+meas tran unit1 find v(xdut.u1_0) when v(sh1)=0.5 fall=2
+meas tran link1 find v(xdut.nl) when v(sh1)=0.5 fall=2
+meas tran unit4 find v(xdut.u2_0) when v(sh2)=0.5 fall=3
+meas tran link4 find v(xdut.nl) when v(sh2)=0.5 fall=3
+meas tran unit6 find v(xdut.u1_0) when v(sh1)=0.5 fall=4
+meas tran link6 find v(xdut.nl) when v(sh1)=0.5 fall=4
+meas tran unit9 find v(xdut.u2_0) when v(sh2)=0.5 fall=5
+meas tran link9 find v(xdut.nl) when v(sh2)=0.5 fall=5
+
+* nlbus against NL as compare 2 starts, the second rising edge of lclk in each normal frame
+meas tran bus1 find v(xdut.nlbus) when v(lclk)=0.5 rise=2
+meas tran hold1 find v(xdut.nl) when v(lclk)=0.5 rise=2
+meas tran bus2 find v(xdut.nlbus) when v(lclk)=0.5 rise=4
+meas tran hold2 find v(xdut.nl) when v(lclk)=0.5 rise=4
+meas tran bus3 find v(xdut.nlbus) when v(lclk)=0.5 rise=6
+meas tran hold3 find v(xdut.nl) when v(lclk)=0.5 rise=6
+meas tran bus4 find v(xdut.nlbus) when v(lclk)=0.5 rise=8
+meas tran hold4 find v(xdut.nl) when v(lclk)=0.5 rise=8
 
 meas tran vr0 find v(vref) at=1m
 meas tran supply find v(VDD) at=1m
@@ -182,6 +202,28 @@ if abs(droop) gt abs(droop_uv)
   let droop_uv = droop
 end
 
+* share residual of the ten-unit frames, in % of E - NL before the share
+let residual1 = 100 * (unit1 - link1) / (e1 - nl0)
+let residual4 = 100 * (unit4 - link4) / (e4 - nl3)
+let residual6 = 100 * (unit6 - link6) / (e6 - nl5)
+let residual9 = 100 * (unit9 - link9) / (e9 - nl8)
+let residual_pct = residual1
+if abs(residual4) gt abs(residual_pct)
+  let residual_pct = residual4
+end
+if abs(residual6) gt abs(residual_pct)
+  let residual_pct = residual6
+end
+if abs(residual9) gt abs(residual_pct)
+  let residual_pct = residual9
+end
+
+* nlbus - nl at compare 2 of frames 1 to 4
+let bus_nl1 = 1e3 * (bus1 - hold1)
+let bus_nl2 = 1e3 * (bus2 - hold2)
+let bus_nl3 = 1e3 * (bus3 - hold3)
+let bus_nl4 = 1e3 * (bus4 - hold4)
+
 let pick_errors = (pick1 lt half) + (pick2 gt half) + (pick3 lt half) + (pick4 gt half) + (pick6 lt half) + (pick7 lt half) + (pick8 lt half) + (pick9 lt half)
 
 echo "realized_1 = $&realized1"
@@ -199,6 +241,15 @@ echo "err_0995_low_pct = $&err_0995_low_pct"
 echo "err_095_pct = $&err_095_pct"
 echo "err_0995_pct = $&err_0995_pct"
 echo "droop_uv = $&droop_uv"
+echo "residual_1_pct = $&residual1"
+echo "residual_4_pct = $&residual4"
+echo "residual_6_pct = $&residual6"
+echo "residual_9_pct = $&residual9"
+echo "residual_pct = $&residual_pct"
+echo "nlbus_nl_1_mv = $&bus_nl1"
+echo "nlbus_nl_2_mv = $&bus_nl2"
+echo "nlbus_nl_3_mv = $&bus_nl3"
+echo "nlbus_nl_4_mv = $&bus_nl4"
 echo "pick_errors = $&pick_errors"
 .endc
 .end
