@@ -47,10 +47,11 @@ xdrv_samp_n sampoff samp VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 xdrv_sampon_p samp_on sampb ehi ehi sg13_lv_pmos w=0.15u l=0.13u ng=1
 xdrv_sampon_n samp_on sampb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* share order. Holds open on nshare, before anything closes. release, nshare delayed by a kit
-* delay cell, closes the link, branches and selects, and at the end of the share the link opens
-* on nshare alone, so every edge after it lands on nodes that are held or resampled before the
-* next share. The link needs no dummy: its channel and overlap charge land on C_NL at both edges.
+* share order. release is nshare through a kit delay cell. At the start the holds open on
+* nshare and the link closes on release. At the end the link opens on nshare alone, and the
+* selects, branches and holds move on release, so every edge after the link lands on nodes that
+* are held or resampled before the next share. The link needs no dummy: its channel and overlap
+* charge land on C_NL at both edges.
 xnor_share nshare sh1 sh2 VDD VSS sg13g2_nor2_1
 xdly_release release nshare VDD VSS sg13g2_dlygate4sd3_1
 

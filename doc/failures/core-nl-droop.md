@@ -15,6 +15,7 @@ C_r1 leaked the same way.
 | 1 | One minimum NMOS from NL to a bus held at nlh, branches from the bus to both arrays and the INIT path; every held node switched by NMOS with their gates at 0 V when off, or PMOS with their gates at ehi; share gates at two \|Vgs\| above NL | NL leakage at fast_hot falls from about 1.5 pA to the buffer's input gate (+0.11 pA at 0.22 V, -0.13 pA at 0.7 V; +50 fA at typical); silence at typical +105 uV at code 0.995 and +293 uV at 0.95 |
 | 2 | Share and hold gates at one \|Vgs\| above NL, so the select switches draw little channel charge | +92 uV and +173 uV at typical |
 | 3 | Buffer mirror 0.5/16 um (for the floor, see core-latch-floor-regime.md) | +96 uV and +176 uV at typical; +42 / +106 uV at slow_cold, +211 / +399 uV at fast_hot |
+| 4 | Dummies on the common nodes, link opened first, selects at nlon (core-share-charge.md) | +132 / +245 uV at fast_hot on the schematic with 1 pF on e, against +179 / +511 uV |
 
 The select switches then went back to ehi, because at nlon ten units at 0.8 V
 did not reach NL within the share at slow_cold (beta_095 10.6 %), and a
