@@ -119,6 +119,46 @@ proc nor3 {name a b c y} {
     nmos ${name}_n2 $y $c VSS 0.77 0.13
 }
 proc pass {name d g s} { nmos $name $d $g $s 0.15 0.13 }
+
+# other kit cells, drawn from the kit's own transistor netlist
+proc kit_cell {cell name args} {
+    if {![info exists ::kit_cells]} {
+        set fh [open $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl]
+        set text [read $fh]
+        close $fh
+        foreach line [split $text \n] {
+            if {[string match {.SUBCKT *} $line]} {
+                set current [lindex $line 1]
+                dict set ::kit_cells $current [list [lrange $line 2 end] {}]
+            } elseif {[string match {M*} $line]} {
+                dict set ::kit_cells $current [list [lindex [dict get $::kit_cells $current] 0] \
+                    [concat [lindex [dict get $::kit_cells $current] 1] [list $line]]]
+            }
+        }
+    }
+    lassign [dict get $::kit_cells sg13g2_$cell] ports body
+    set map {VDD VDD VSS VSS}
+    foreach port [lrange $ports 0 end-2] net $args { lappend map $port $net }
+    foreach line $body {
+        if {![regexp {^M(\S+) (\S+) (\S+) (\S+) (\S+) sg13_lv_(n|p)mos .* w=([0-9.]+)(u|n) l=([0-9.]+)(u|n)} $line \
+                -> device d g s b type w wu l lu]} continue
+        set nets {}
+        foreach net [list $d $g $s $b] {
+            lappend nets [expr {[dict exists $map $net] ? [dict get $map $net] : "${name}_[string tolower $net]"}]
+        }
+        set w [expr {$wu eq "n" ? $w / 1000.0 : $w}]
+        set l [expr {$lu eq "n" ? $l / 1000.0 : $l}]
+        mos $type ${name}_[string tolower $device] {*}$nets $w $l
+    }
+}
+# share-path gate driver: on falls only once release is high, off drives the dummy
+proc share_driver {name in on off} {
+    inv xinv_$name $in ${name}b
+    pmos xdrv_${name}_p $on ${name}b nlon nlon 0.15 0.13
+    nmos xdrv_${name}_n $on ${name}b ${name}_low 0.15 0.13
+    nmos xdrv_${name}_r ${name}_low release VSS 0.15 0.13
+    driver xdrv_${name}d $off $on nlon
+}
 proc driver {name out in rail} {
     pmos ${name}_p $out $in $rail $rail 0.15 0.13
     nmos ${name}_n $out $in VSS 0.15 0.13
@@ -138,27 +178,31 @@ foreach array $pattern {
     set u u${array}_$k
     nmos xsa${array}_${k}_n $u samp_on e 0.15 0.13
     pmos xsa${array}_${k}_p $u sampoff e e 0.15 0.13
-    pass xse${array}_$k $u sel${array}_${k}_on c$array
+    nmos xse${array}_$k $u sel${array}_${k}_on c$array 0.2 0.13
 }
 
-# select drivers, array 1 left of the field and array 2 right of it
+# select drivers, array 1 at the start of row A and array 2 right of the field; the dummies
+# of array 1 left of the field, so that c1 stays off row A
 foreach array {1 2} {
-    section [expr {$array == 1 ? "left" : "right"}]
     for {set k 0} {$k < 10} {incr k} {
-        inv xinv_sel${array}_$k sel${array}_$k sel${array}_${k}b
-        driver xdrv_sel${array}_$k sel${array}_${k}_on sel${array}_${k}b ehi
+        section [expr {$array == 1 ? "bottom" : "right"}]
+        share_driver sel${array}_$k sel${array}_$k sel${array}_${k}_on sel${array}_${k}_off
+        section [expr {$array == 1 ? "left" : "right"}]
+        nmos xse${array}_${k}_dummy c$array sel${array}_${k}_off c$array 0.17 0.13
     }
 }
 
 # share switches in row B beside the arrays, so that c1, c2 and nlbus stay off row A
 section left
 pass xhold1 c1 hold1_on nlh
-pass xbranch1 c1 sh1_on nlbus
-pass xlink nl link_on nlbus
+nmos xbranch1_dummy c1 sh1_off c1 0.3 0.13
+nmos xbranch1 c1 sh1_on nlbus 0.3 0.13
+nmos xlink nl link_on nlbus 0.3 0.13
 pass xlink_init nl nlinit_on nlbus
-pass xbus_hold nlbus linkb_on nlh
+pass xbus_hold nlbus bus_on nlh
 pass xbranch_init imid nlinit_on nlbus
-pass xbranch2 c2 sh2_on nlbus
+nmos xbranch2 c2 sh2_on nlbus 0.3 0.13
+nmos xbranch2_dummy c2 sh2_off c2 0.3 0.13
 pass xhold2 c2 hold2_on nlh
 
 # nl buffer, next to the share switches so that nl stays a short net
@@ -188,20 +232,19 @@ pass xs_n e samp_on sbus
 pmos xs_p e sampoff sbus e 0.15 0.13
 
 # share drivers
+nor2 xnor_share sh1 sh2 nshare
+kit_cell dlygate4sd3_1 xdly_release release nshare
 foreach array {1 2} {
-    inv xinv_hold$array hold$array hold${array}b
+    kit_cell a21oi_1 xaoi_hold$array hold${array}b nshare release hold$array
     driver xdrv_hold$array hold${array}_on hold${array}b nlon
+    share_driver sh$array sh$array sh${array}_on sh${array}_off
 }
-nor3 xnor_link sh1 sh2 nlinit linkb
+kit_cell or2_1 xor_link linkb nshare release
 driver xdrv_link link_on linkb nlon
-inv xinv_link linkb link
-driver xdrv_linkb linkb_on link nlon
-inv xinv_sh1 sh1 sh1b
-driver xdrv_sh1 sh1_on sh1b nlon
-inv xinv_sh2 sh2 sh2b
-driver xdrv_sh2 sh2_on sh2b nlon
 inv xinv_nlinit nlinit nlinitb
 driver xdrv_nlinit nlinit_on nlinitb ehi
+kit_cell nand3_1 xnand_bus busb nshare release nlinitb
+driver xdrv_bus bus_on busb nlon
 pass xbranch_init_b sbus nlinit_on imid
 pass xinit_mid imid nlinitb e
 
@@ -386,7 +429,7 @@ foreach cap $extra_caps {
     set caps_right [expr {$caps_right + [lindex $cap 2] + 1.2 + 2.0}]
 }
 set regions(bottom) [list A 1.5 $caps_right]
-set regions(left) [list B 1.0 [expr {[column_x $middle] - 6.0}]]
+set regions(left) [list B 3.0 [expr {[column_x $middle] - 6.0}]]
 set regions(right) [list B [expr {[column_x [expr {$middle + 19}]] + 6.0}] $caps_right]
 foreach part {left right bottom} {
     lassign $regions($part) row cursor limit
