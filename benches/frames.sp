@@ -46,7 +46,7 @@ tran 10u 84.8m uic
 wrdata frames_wave.txt v(xdut.e) v(xdut.xcore.nl) v(flag)
 quit
 .endc
-.save v(xdut.e) v(xdut.xcore.nl) v(flag) i(vvdd) i(vvref)
+.save v(xdut.e) v(xdut.xcore.nl) v(xdut.xcore.sbus) v(flag) i(vvdd) i(vvref)
 .meas tran e_end0 find v(xdut.e) at=18.74m
 .meas tran nl_end0 find v(xdut.xcore.nl) at=19.9m
 .meas tran E0 param='e_end0-0.2'
@@ -75,6 +75,25 @@ quit
 .meas tran b2_code param='b2code'
 .meas tran th_code param='thcode'
 .meas tran vdd_v param='vdd'
+
+* C_r1 against the sampled E in each normal frame: its drift from the sampling edge to the share,
+* and from the share to compare 2 referred to E through the ratio; the share's own step is left out
+.meas tran cr1_pre1 find v(xdut.xcore.sbus) at=35.49m
+.meas tran cr1_post1 find v(xdut.xcore.sbus) at=35.76m
+.meas tran cr1_cmp1 find v(xdut.xcore.sbus) at=35.99m
+.meas tran cr1_hold1 param='1e3*(cr1_pre1-e_end1+(cr1_cmp1-cr1_post1)*(8+thcode)/8)'
+.meas tran cr1_pre2 find v(xdut.xcore.sbus) at=51.49m
+.meas tran cr1_post2 find v(xdut.xcore.sbus) at=51.76m
+.meas tran cr1_cmp2 find v(xdut.xcore.sbus) at=51.99m
+.meas tran cr1_hold2 param='1e3*(cr1_pre2-e_end2+(cr1_cmp2-cr1_post2)*(8+thcode)/8)'
+.meas tran cr1_pre3 find v(xdut.xcore.sbus) at=67.49m
+.meas tran cr1_post3 find v(xdut.xcore.sbus) at=67.76m
+.meas tran cr1_cmp3 find v(xdut.xcore.sbus) at=67.99m
+.meas tran cr1_hold3 param='1e3*(cr1_pre3-e_end3+(cr1_cmp3-cr1_post3)*(8+thcode)/8)'
+.meas tran cr1_pre4 find v(xdut.xcore.sbus) at=83.49m
+.meas tran cr1_post4 find v(xdut.xcore.sbus) at=83.76m
+.meas tran cr1_cmp4 find v(xdut.xcore.sbus) at=83.99m
+.meas tran cr1_hold4 param='1e3*(cr1_pre4-e_end4+(cr1_cmp4-cr1_post4)*(8+thcode)/8)'
 
 * supply power over the last frame, reference current and VREF included
 .meas tran i_vdd avg i(vvdd) from=68.5m to=84.5m

@@ -412,7 +412,7 @@ xbfar farc farx vdd 0 sg13g2_buf_1
 xbias ibias ib_pga ib_int ib_sq ib_nl vdd 0 bias
 xsq dp dn vcm mid isq_sq vref ib_sq swap farc vdd 0 squarer
 vam isq isq_sq 0
-xint isq e vref ib_int rst farc vdd 0 integrator
+xint isq e vref ib_int rst 0 farc vdd 0 integrator
 
 * loads: pga and nl buffer bias, and the core sampling bus (c_r1 and 20 unit plates, 1.4 pF)
 xpgaload ib_pga ib_pga vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1

@@ -54,7 +54,7 @@ module rolvad_model (
     end
 
     // sequencer
-    logic       pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, sh1, sh2, hold1, hold2, lclk, flen, cmp;
+    logic       pga_rst, far_q, int_rst, freeze, swap, samp, nlinit, cr2rst, sh1, sh2, hold1, hold2, lclk, flen, cmp;
     logic [4:0] r2sh;
     logic [9:0] sel1, sel2;
 
@@ -97,14 +97,16 @@ module rolvad_model (
     endfunction
 
     // integrator: current drawn from the summing node raises E; held at VREF in reset,
-    // and released with the reset switch's charge step
+    // released with the reset switch's charge step, and held at E while frozen
     real e_int = 0.0, i_int = 0.0, t_last = 0.0;
 
     task automatic advance();
-        if (!int_rst) e_int += i_int * ($realtime - t_last) * 1e-9 / int_c;
+        if (!int_rst && !freeze) e_int += i_int * ($realtime - t_last) * 1e-9 / int_c;
         t_last = $realtime;
         e = e_int;
     endtask
+
+    always @(posedge freeze) advance();
 
     always @(posedge int_rst) begin
         advance();

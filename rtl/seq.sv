@@ -15,6 +15,7 @@ module seq (
     output logic       pga_rst,
     output logic       far_q,
     output logic       int_rst,
+    output logic       freeze,
     output logic       swap,
     output logic       samp,
     output logic       nlinit,
@@ -90,7 +91,7 @@ module seq (
         end
 
     // window marks at the rising edge, for the cycle that begins
-    logic int_rise, pga_rise, samp_rise, nlinit_rise, cr2_rise, share_rise, cmp_rise, flen_rise, rel_rise;
+    logic int_rise, pga_rise, samp_rise, nlinit_rise, cr2_rise, share_rise, cmp_rise, late_rise;
     logic int_fall, pga_fall, samp_fall, nlinit_fall, cr2_fall, share_fall, cmp_fall, rel_fall, late_fall;
 
     // The INIT frame resets the PGA in cycle 0 too, because far_q leaves its
@@ -99,7 +100,7 @@ module seq (
     always_ff @(posedge clk or negedge rstn)
         if (!rstn) begin
             {int_rise, pga_rise, samp_rise, nlinit_rise, cr2_rise} <= '0;
-            {share_rise, cmp_rise, flen_rise, rel_rise} <= '0;
+            {share_rise, cmp_rise, late_rise} <= '0;
         end else if (go) begin
             int_rise    <= start;
             pga_rise    <= start && kind_new != NORMAL;
@@ -108,8 +109,7 @@ module seq (
             cr2_rise    <= next <= 5'd29;
             share_rise  <= next == 5'd30 && kind_at == NORMAL;
             cmp_rise    <= next == 5'd29 && kind_at == NORMAL;
-            flen_rise   <= next == 5'd31 && kind_at == NORMAL;
-            rel_rise    <= next == 5'd31;
+            late_rise   <= next == 5'd31 && kind_at == NORMAL;
         end
 
     // window ends at the falling edge
@@ -126,7 +126,7 @@ module seq (
             share_fall  <= share_rise;
             cmp_fall    <= cmp_rise;
             rel_fall    <= run && kind == NORMAL && (cycle == 5'd29 || cycle == 5'd30);
-            late_fall   <= run && kind == NORMAL && cycle == 5'd31;
+            late_fall   <= late_rise;
         end
 
     // decisions: array at the fall of cycle 29, flag at the rise of the next cycle 0
@@ -147,22 +147,30 @@ module seq (
         else if (cycle == 5'd31)        swap <= 1'b0;
 
     // outputs; in reset every switch ties C_NL and the arrays to the integrator output
-    logic share;
+    logic share, sampling;
 
     always_comb begin
-        share   = share_rise & ~share_fall;
+        share    = share_rise & ~share_fall;
+        sampling = samp_rise & ~samp_fall;
         int_rst = !run | (int_rise & ~int_fall);
         pga_rst = !run | (pga_rise & ~pga_fall);
-        samp    = !run | (samp_rise & ~samp_fall);
+        samp    = !run | sampling;
+        // the squarer current is steered away from the integrator from the
+        // sampling edge to the reset, so e holds E for S, the C_r2 t-switch
+        // middles and the INIT middle, which all sit at e beside C_r1
+        freeze  = run & ~sampling;
         nlinit  = !run | (nlinit_rise & ~nlinit_fall);
         cr2rst  = !run | (cr2_rise & ~cr2_fall);
         sh1     = !run | (share & sel);
         sh2     = !run | (share & ~sel);
-        hold1   = run & ~(rel_fall & ~rel_rise & sel);
-        hold2   = run & ~(rel_fall & ~rel_rise & ~sel);
-        // compare 1 in the high half of cycle 29, compare 2 in the low half of cycle 31
-        lclk    = run & (cmp_rise & ~cmp_fall | late_fall & ~int_rise);
-        flen    = run & flen_rise;
+        // Compare 2 takes the high half of cycle 31 while the selected common
+        // node still floats, and its hold closes as lclk falls, so the node's
+        // charge reaches nlh only after the decision. flen rises as the share
+        // opens, a half cycle before compare 2.
+        hold1   = run & ~(rel_fall & sel);
+        hold2   = run & ~(rel_fall & ~sel);
+        lclk    = run & (cmp_rise & ~cmp_fall | late_rise & ~late_fall);
+        flen    = run & (share_fall | late_rise);
         for (int b = 0; b < 5; b++)
             r2sh[b] = run & share & th_q[b];
         for (int j = 0; j < 10; j++) begin

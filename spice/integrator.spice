@@ -1,8 +1,16 @@
 .include ../build/xschem/int_ota.spice
 .include ../build/xschem/int_reset.spice
 
-.subckt integrator isq e vref ib rst far VDD VSS
-xloop isq e e vref ib rst far VDD VSS integrator_loop
+.subckt integrator isq e vref ib rst freeze far VDD VSS
+
+* squarer current into the summing node while integrating, into vref while frozen
+* minimum nmos: both sides sit at vref, so the off device passes no subthreshold current, and
+* its channel charge moves E by about 10 uV on 10 pF
+xfreezeb freezeb freeze VDD VSS sg13g2_inv_1
+xpass isq freezeb sum VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xdump isq freeze vref VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+
+xloop sum e e vref ib rst far VDD VSS integrator_loop
 .ends
 
 * the same integrator with the ota output (out) apart from its output node (e),

@@ -9,7 +9,7 @@ module seq_frame_tb;
     logic       clk = 1'b0, rstn = 1'b0, far = 1'b1, cmp = 1'b0;
     logic [3:0] b1 = 4'd9, b2 = 4'd0;
     logic [4:0] th = 5'd8;
-    logic       pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, sh1, sh2, hold1, hold2, lclk, flen, flag;
+    logic       pga_rst, far_q, int_rst, freeze, swap, samp, nlinit, cr2rst, sh1, sh2, hold1, hold2, lclk, flen, flag;
     logic [4:0] r2sh;
     logic [9:0] sel1, sel2;
 

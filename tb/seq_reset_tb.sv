@@ -9,7 +9,7 @@ module seq_reset_tb;
     logic       clk, rstn, far, cmp;
     logic [3:0] b1, b2;
     logic [4:0] th;
-    logic       pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, sh1, sh2, hold1, hold2, lclk, flen, flag;
+    logic       pga_rst, far_q, int_rst, freeze, swap, samp, nlinit, cr2rst, sh1, sh2, hold1, hold2, lclk, flen, flag;
     logic [4:0] r2sh;
     logic [9:0] sel1, sel2;
 
@@ -17,15 +17,15 @@ module seq_reset_tb;
 
     int unknown = 0, samples = 0;
 
-    function automatic int unknown_bits(input logic [38:0] bits);
+    function automatic int unknown_bits(input logic [39:0] bits);
         int count = 0;
-        for (int k = 0; k < 39; k++) if ($isunknown(bits[k])) count++;
+        for (int k = 0; k < 40; k++) if ($isunknown(bits[k])) count++;
         return count;
     endfunction
 
     task automatic sample(input string when);
-        logic [38:0] bits;
-        bits = {pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, r2sh, sel1, sel2, sh1, sh2, hold1, hold2, lclk, flen, flag};
+        logic [39:0] bits;
+        bits = {pga_rst, far_q, int_rst, freeze, swap, samp, nlinit, cr2rst, r2sh, sel1, sel2, sh1, sh2, hold1, hold2, lclk, flen, flag};
         samples++;
         if (unknown_bits(bits) > 0) begin
             unknown += unknown_bits(bits);

@@ -10,7 +10,7 @@ module seq_tb;
     logic       clk = 1'b0, rstn = 1'b0, far = 1'b1, cmp;
     logic [3:0] b1 = 4'd9, b2 = 4'd0;
     logic [4:0] th = 5'd8;
-    logic       pga_rst, far_q, int_rst, swap, samp, nlinit, cr2rst, sh1, sh2, hold1, hold2, lclk, flen, flag;
+    logic       pga_rst, far_q, int_rst, freeze, swap, samp, nlinit, cr2rst, sh1, sh2, hold1, hold2, lclk, flen, flag;
     logic [4:0] r2sh;
     logic [9:0] sel1, sel2;
 
@@ -53,11 +53,11 @@ module seq_tb;
 
     // no switch of the core moves while the latch decides
     always @(posedge lclk) begin : still
-        logic [32:0] switches;
-        switches = {samp, nlinit, cr2rst, r2sh, sel1, sel2, sh1, sh2, hold1, hold2, flen};
+        logic [33:0] switches;
+        switches = {freeze, samp, nlinit, cr2rst, r2sh, sel1, sel2, sh1, sh2, hold1, hold2, flen};
         #(HALF - 1us);
         checks++;
-        if ({samp, nlinit, cr2rst, r2sh, sel1, sel2, sh1, sh2, hold1, hold2, flen} !== switches) begin
+        if ({freeze, samp, nlinit, cr2rst, r2sh, sel1, sel2, sh1, sh2, hold1, hold2, flen} !== switches) begin
             failures++;
             $display("FAIL %0t: a core switch moved while lclk was high", $time);
         end
@@ -76,15 +76,16 @@ module seq_tb;
         bit normal, share, released;
         normal   = kind == NORMAL;
         share    = normal && cycle == 30 && high;
-        released = normal && (cycle == 29 && !high || cycle == 30);
+        released = normal && (cycle == 29 && !high || cycle == 30 || cycle == 31 && high);
         expect_bit("int_rst", int_rst, cycle == 0 && high);
         expect_bit("pga_rst", pga_rst, kind != NORMAL && cycle == 0 && high);
         expect_bit("samp", samp, in_window(cycle, high, 0, 28));
+        expect_bit("freeze", freeze, !in_window(cycle, high, 0, 28));
         expect_bit("nlinit", nlinit, kind == INIT && in_window(cycle, high, 0, 28));
         expect_bit("cr2rst", cr2rst, in_window(cycle, high, 0, 29));
         expect_bit("swap", swap, cycle >= 15 && cycle < 31 || cycle == 14 && !high || cycle == 31 && high);
-        expect_bit("lclk", lclk, normal && (cycle == 29 && high || cycle == 31 && !high));
-        expect_bit("flen", flen, normal && cycle == 31);
+        expect_bit("lclk", lclk, normal && (cycle == 29 || cycle == 31) && high);
+        expect_bit("flen", flen, normal && (cycle == 30 && !high || cycle == 31));
         expect_bit("hold1", hold1, !(released && chosen1));
         expect_bit("hold2", hold2, !(released && !chosen1));
         expect_bit("sh1", sh1, share && chosen1);
@@ -187,6 +188,7 @@ module seq_tb;
         expect_bit("hold2 in reset", hold2, 1'b0);
         expect_bit("lclk in reset", lclk, 1'b0);
         expect_bit("flen in reset", flen, 1'b0);
+        expect_bit("freeze in reset", freeze, 1'b0);
         expect_bit("flag in reset", flag, 1'b0);
         expect_bit("far_q in reset", far_q, 1'b0);
 
