@@ -15,7 +15,7 @@ LEVEL ?= -12
 SWEEP_FRAMES ?= 1000
 MODEL_RUN = $$(dirname $$(ls build/model/typ-$(1)/spec/model_frames/*/model.params))
 
-.PHONY: all netlist rtl layout model-build layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model model-sweep datasheet clean energy-mc silence core-corners flow
+.PHONY: all netlist rtl phases layout model-build layout-png stimuli typ corners range-corners mc crossings seq seq-bench seq-reset unit test core model model-sweep datasheet clean energy-mc silence core-corners flow
 
 all: netlist rtl layout model-build
 
@@ -28,11 +28,24 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
-rtl: build/rtl/seq_cosim.vvp
+rtl: build/rtl/seq_cosim.vvp phases
 
 build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $^
+
+# phase table of the core benches, recorded from the sequencer, and the sources cut from it
+phases: build/phases/core_phases.inc build/phases/beta_phases.inc
+
+build/rtl/seq_phases.txt: rtl/seq.sv tb/seq_phases_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/seq_phases.vvp $^
+	vvp -n build/rtl/seq_phases.vvp +table=$@.tmp > build/rtl/seq_phases.log
+	mv $@.tmp $@
+
+build/phases/%_phases.inc: build/rtl/seq_phases.txt benches/phases.tcl
+	@mkdir -p build/phases
+	tclsh benches/phases.tcl $* $< $@
 
 # real-number model with the sequencer beside it
 model-build: build/model/rolvad_run.vvp

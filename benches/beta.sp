@@ -4,7 +4,6 @@ beta: realized 1-beta of both arrays at codes 0.95 and 0.995 over a 16 ms hold, 
 vdd VDD 0 {vdd}
 
 * E from a source, through an output resistance like the integrator's
-ve esrc 0 pwl(0 {vr} 1.5m {vr} 15m {vr+0.3} 17.25m {vr+0.3} 17.25001m {vr} 17.5m {vr} 31m {vr+0.6} 33.25m {vr+0.6} 33.25001m {vr} 33.5m {vr} 47m {vr+0.015} 49.25m {vr+0.015} 49.25001m {vr} 49.5m {vr} 63m {vr+0.6135} 65.25m {vr+0.6135} 65.25001m {vr} 65.5m {vr} 79m {vr+0.015} 81.25m {vr+0.015} 81.25001m {vr} 81.5m {vr} 95m {vr+0.02} 97.25m {vr+0.02} 97.25001m {vr} 97.5m {vr} 111m {vr+0.32} 113.25m {vr+0.32} 113.25001m {vr} 113.5m {vr} 127m {vr+0.335} 129.25m {vr+0.335} 129.25001m {vr} 129.5m {vr} 143m {vr+0.3365} 145.25m {vr+0.3365} 145.25001m {vr} 145.5m {vr} 159m {vr+0.338} 161.25m {vr+0.338})
 re esrc e 100k
 vvref vrefsrc 0 {vr}
 rvref vrefsrc vref 10k
@@ -14,40 +13,12 @@ iref VDD ibdiode 10n
 xbias_d ibdiode ibdiode 0 0 sg13_lv_nmos w=1u l=4u ng=1
 xbias_m ib ibdiode 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
-* sequencer phases. Frames 0 and 5 are INIT frames that preset NL to 300 mV and 20 mV above
-* vref. At 300 mV, E - NL = +-300 mV: array 1 at 0.95, array 2 at 0.995, array 1 at 0.995,
-* array 2 at 0.95. At 20 mV the same order with E about 300 mV above NL in every frame. TH = 8.
-vsamp samp_s 0 pwl(0 {vdd} 15.5m {vdd} 15.50001m {0} 17.25m {0} 17.25001m {vdd} 31.5m {vdd} 31.50001m {0} 33.25m {0} 33.25001m {vdd} 47.5m {vdd} 47.50001m {0} 49.25m {0} 49.25001m {vdd} 63.5m {vdd} 63.50001m {0} 65.25m {0} 65.25001m {vdd} 79.5m {vdd} 79.50001m {0} 81.25m {0} 81.25001m {vdd} 95.5m {vdd} 95.50001m {0} 97.25m {0} 97.25001m {vdd} 111.5m {vdd} 111.50001m {0} 113.25m {0} 113.25001m {vdd} 127.5m {vdd} 127.50001m {0} 129.25m {0} 129.25001m {vdd} 143.5m {vdd} 143.50001m {0} 145.25m {0} 145.25001m {vdd} 159.5m {vdd} 159.50001m {0})
-vnlinit nlinit_s 0 pwl(0 {vdd} 15.5m {vdd} 15.50001m {0} 81.25m {0} 81.25001m {vdd} 95.5m {vdd} 95.50001m {0})
-vcr2rst cr2rst_s 0 pwl(0 {vdd} 16m {vdd} 16.00001m {0} 17.25m {0} 17.25001m {vdd} 32m {vdd} 32.00001m {0} 33.25m {0} 33.25001m {vdd} 48m {vdd} 48.00001m {0} 49.25m {0} 49.25001m {vdd} 64m {vdd} 64.00001m {0} 65.25m {0} 65.25001m {vdd} 80m {vdd} 80.00001m {0} 81.25m {0} 81.25001m {vdd} 96m {vdd} 96.00001m {0} 97.25m {0} 97.25001m {vdd} 112m {vdd} 112.00001m {0} 113.25m {0} 113.25001m {vdd} 128m {vdd} 128.00001m {0} 129.25m {0} 129.25001m {vdd} 144m {vdd} 144.00001m {0} 145.25m {0} 145.25001m {vdd} 160m {vdd} 160.00001m {0})
-vsel1_0 sel1_0_s 0 pwl(0 {vdd} 1.25m {vdd} 1.25001m {0} 32.25m {0} 32.25001m {vdd} 32.5m {vdd} 32.50001m {0} 64.25m {0} 64.25001m {vdd} 64.5m {vdd} 64.50001m {0} 112.25m {0} 112.25001m {vdd} 112.5m {vdd} 112.50001m {0} 144.25m {0} 144.25001m {vdd} 144.5m {vdd} 144.50001m {0})
-vsel1_n sel1_n_s 0 pwl(0 {vdd} 1.25m {vdd} 1.25001m {0} 32.25m {0} 32.25001m {vdd} 32.5m {vdd} 32.50001m {0} 112.25m {0} 112.25001m {vdd} 112.5m {vdd} 112.50001m {0})
-vsel2_0 sel2_0_s 0 pwl(0 {vdd} 1.25m {vdd} 1.25001m {0} 48.25m {0} 48.25001m {vdd} 48.5m {vdd} 48.50001m {0} 80.25m {0} 80.25001m {vdd} 80.5m {vdd} 80.50001m {0} 128.25m {0} 128.25001m {vdd} 128.5m {vdd} 128.50001m {0} 160.25m {0} 160.25001m {vdd} 160.5m {vdd} 160.50001m {0})
-vsel2_n sel2_n_s 0 pwl(0 {vdd} 1.25m {vdd} 1.25001m {0} 80.25m {0} 80.25001m {vdd} 80.5m {vdd} 80.50001m {0} 160.25m {0} 160.25001m {vdd} 160.5m {vdd} 160.50001m {0})
-vsh1 sh1_s 0 pwl(0 {vdd} 1.25m {vdd} 1.25001m {0} 32.25m {0} 32.25001m {vdd} 32.5m {vdd} 32.50001m {0} 64.25m {0} 64.25001m {vdd} 64.5m {vdd} 64.50001m {0} 112.25m {0} 112.25001m {vdd} 112.5m {vdd} 112.50001m {0} 144.25m {0} 144.25001m {vdd} 144.5m {vdd} 144.50001m {0})
-vsh2 sh2_s 0 pwl(0 {vdd} 1.25m {vdd} 1.25001m {0} 48.25m {0} 48.25001m {vdd} 48.5m {vdd} 48.50001m {0} 80.25m {0} 80.25001m {vdd} 80.5m {vdd} 80.50001m {0} 128.25m {0} 128.25001m {vdd} 128.5m {vdd} 128.50001m {0} 160.25m {0} 160.25001m {vdd} 160.5m {vdd} 160.50001m {0})
-vhold1 hold1_s 0 pwl(0 {0} 1.25m {0} 1.25001m {vdd} 32m {vdd} 32.00001m {0} 32.75m {0} 32.75001m {vdd} 64m {vdd} 64.00001m {0} 64.75m {0} 64.75001m {vdd} 112m {vdd} 112.00001m {0} 112.75m {0} 112.75001m {vdd} 144m {vdd} 144.00001m {0} 144.75m {0} 144.75001m {vdd} 162.25m {vdd} 162.25001m {0})
-vhold2 hold2_s 0 pwl(0 {0} 1.25m {0} 1.25001m {vdd} 48m {vdd} 48.00001m {0} 48.75m {0} 48.75001m {vdd} 80m {vdd} 80.00001m {0} 80.75m {0} 80.75001m {vdd} 128m {vdd} 128.00001m {0} 128.75m {0} 128.75001m {vdd} 160m {vdd} 160.00001m {0} 160.75m {0} 160.75001m {vdd} 162.25m {vdd} 162.25001m {0})
-vlclk lclk_s 0 pwl(0 {0} 31.75m {0} 31.75001m {vdd} 32m {vdd} 32.00001m {0} 33m {0} 33.00001m {vdd} 33.25m {vdd} 33.25001m {0} 47.75m {0} 47.75001m {vdd} 48m {vdd} 48.00001m {0} 49m {0} 49.00001m {vdd} 49.25m {vdd} 49.25001m {0} 63.75m {0} 63.75001m {vdd} 64m {vdd} 64.00001m {0} 65m {0} 65.00001m {vdd} 65.25m {vdd} 65.25001m {0} 79.75m {0} 79.75001m {vdd} 80m {vdd} 80.00001m {0} 81m {0} 81.00001m {vdd} 81.25m {vdd} 81.25001m {0} 111.75m {0} 111.75001m {vdd} 112m {vdd} 112.00001m {0} 113m {0} 113.00001m {vdd} 113.25m {vdd} 113.25001m {0} 127.75m {0} 127.75001m {vdd} 128m {vdd} 128.00001m {0} 129m {0} 129.00001m {vdd} 129.25m {vdd} 129.25001m {0} 143.75m {0} 143.75001m {vdd} 144m {vdd} 144.00001m {0} 145m {0} 145.00001m {vdd} 145.25m {vdd} 145.25001m {0} 159.75m {0} 159.75001m {vdd} 160m {vdd} 160.00001m {0} 161m {0} 161.00001m {vdd} 161.25m {vdd} 161.25001m {0})
-vflen flen_s 0 pwl(0 {0} 32.75m {0} 32.75001m {vdd} 33.25m {vdd} 33.25001m {0} 48.75m {0} 48.75001m {vdd} 49.25m {vdd} 49.25001m {0} 64.75m {0} 64.75001m {vdd} 65.25m {vdd} 65.25001m {0} 80.75m {0} 80.75001m {vdd} 81.25m {vdd} 81.25001m {0} 112.75m {0} 112.75001m {vdd} 113.25m {vdd} 113.25001m {0} 128.75m {0} 128.75001m {vdd} 129.25m {vdd} 129.25001m {0} 144.75m {0} 144.75001m {vdd} 145.25m {vdd} 145.25001m {0} 160.75m {0} 160.75001m {vdd} 161.25m {vdd} 161.25001m {0})
-vr2sh3 r2sh3_s 0 pwl(0 {0} 32.25m {0} 32.25001m {vdd} 32.5m {vdd} 32.50001m {0} 48.25m {0} 48.25001m {vdd} 48.5m {vdd} 48.50001m {0} 64.25m {0} 64.25001m {vdd} 64.5m {vdd} 64.50001m {0} 80.25m {0} 80.25001m {vdd} 80.5m {vdd} 80.50001m {0} 112.25m {0} 112.25001m {vdd} 112.5m {vdd} 112.50001m {0} 128.25m {0} 128.25001m {vdd} 128.5m {vdd} 128.50001m {0} 144.25m {0} 144.25001m {vdd} 144.5m {vdd} 144.50001m {0} 160.25m {0} 160.25001m {vdd} 160.5m {vdd} 160.50001m {0})
+* E and the sequencer's phases in full frames. Frames 0 and 5 are INIT frames that preset NL to
+* 300 mV and 20 mV above vref. At 300 mV, E - NL = +-300 mV: array 1 at 0.95, array 2 at 0.995,
+* array 1 at 0.995, array 2 at 0.95. At 20 mV the same order with E about 300 mV above NL in every
+* frame. TH = 8.
+.include ../build/phases/beta_phases.inc
 vlow low_s 0 0
-
-* kit buffers give the phases real edges
-xb_samp samp samp_s VDD 0 sg13g2_buf_1
-xb_nlinit nlinit nlinit_s VDD 0 sg13g2_buf_1
-xb_cr2rst cr2rst cr2rst_s VDD 0 sg13g2_buf_1
-xb_sel1_0 sel1_0 sel1_0_s VDD 0 sg13g2_buf_1
-xb_sel1_n sel1_n sel1_n_s VDD 0 sg13g2_buf_1
-xb_sel2_0 sel2_0 sel2_0_s VDD 0 sg13g2_buf_1
-xb_sel2_n sel2_n sel2_n_s VDD 0 sg13g2_buf_1
-xb_sh1 sh1 sh1_s VDD 0 sg13g2_buf_1
-xb_sh2 sh2 sh2_s VDD 0 sg13g2_buf_1
-xb_hold1 hold1 hold1_s VDD 0 sg13g2_buf_1
-xb_hold2 hold2 hold2_s VDD 0 sg13g2_buf_1
-xb_lclk lclk lclk_s VDD 0 sg13g2_buf_1
-xb_flen flen flen_s VDD 0 sg13g2_buf_1
-xb_r2sh3 r2sh3 r2sh3_s VDD 0 sg13g2_buf_1
 xb_low low low_s VDD 0 sg13g2_buf_1
 
 xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
@@ -58,47 +29,47 @@ xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
 .save v(e) v(vref) v(xdut.nl) v(cmp) v(VDD)
 
 .control
-tran 2u 161.25m 0 20u
+tran 2u $&stop_at 0 20u
 
 * E(i) at the sampling edge, NL(i) after each share, NL before the next share
-meas tran e0 find v(e) at=15.45m
-meas tran e1 find v(e) at=31.45m
-meas tran e2 find v(e) at=47.45m
-meas tran e3 find v(e) at=63.45m
-meas tran e4 find v(e) at=79.45m
-meas tran e5 find v(e) at=95.45m
-meas tran e6 find v(e) at=111.45m
-meas tran e7 find v(e) at=127.45m
-meas tran e8 find v(e) at=143.45m
-meas tran e9 find v(e) at=159.45m
-meas tran nl0 find v(xdut.nl) at=16.7m
-meas tran nl1 find v(xdut.nl) at=32.7m
-meas tran nl2 find v(xdut.nl) at=48.7m
-meas tran nl3 find v(xdut.nl) at=64.7m
-meas tran nl4 find v(xdut.nl) at=80.7m
-meas tran nl5 find v(xdut.nl) at=96.7m
-meas tran nl6 find v(xdut.nl) at=112.7m
-meas tran nl7 find v(xdut.nl) at=128.7m
-meas tran nl8 find v(xdut.nl) at=144.7m
-meas tran nl9 find v(xdut.nl) at=160.7m
-meas tran nlend0 find v(xdut.nl) at=32.24m
-meas tran nlend1 find v(xdut.nl) at=48.24m
-meas tran nlend2 find v(xdut.nl) at=64.24m
-meas tran nlend3 find v(xdut.nl) at=80.24m
-meas tran nlend5 find v(xdut.nl) at=112.24m
-meas tran nlend6 find v(xdut.nl) at=128.24m
-meas tran nlend7 find v(xdut.nl) at=144.24m
-meas tran nlend8 find v(xdut.nl) at=160.24m
+meas tran e0 find v(e) at=$&e_at_0
+meas tran e1 find v(e) at=$&e_at_1
+meas tran e2 find v(e) at=$&e_at_2
+meas tran e3 find v(e) at=$&e_at_3
+meas tran e4 find v(e) at=$&e_at_4
+meas tran e5 find v(e) at=$&e_at_5
+meas tran e6 find v(e) at=$&e_at_6
+meas tran e7 find v(e) at=$&e_at_7
+meas tran e8 find v(e) at=$&e_at_8
+meas tran e9 find v(e) at=$&e_at_9
+meas tran nl0 find v(xdut.nl) at=$&nl_at_0
+meas tran nl1 find v(xdut.nl) at=$&nl_at_1
+meas tran nl2 find v(xdut.nl) at=$&nl_at_2
+meas tran nl3 find v(xdut.nl) at=$&nl_at_3
+meas tran nl4 find v(xdut.nl) at=$&nl_at_4
+meas tran nl5 find v(xdut.nl) at=$&nl_at_5
+meas tran nl6 find v(xdut.nl) at=$&nl_at_6
+meas tran nl7 find v(xdut.nl) at=$&nl_at_7
+meas tran nl8 find v(xdut.nl) at=$&nl_at_8
+meas tran nl9 find v(xdut.nl) at=$&nl_at_9
+meas tran nlend0 find v(xdut.nl) at=$&nlend_at_0
+meas tran nlend1 find v(xdut.nl) at=$&nlend_at_1
+meas tran nlend2 find v(xdut.nl) at=$&nlend_at_2
+meas tran nlend3 find v(xdut.nl) at=$&nlend_at_3
+meas tran nlend5 find v(xdut.nl) at=$&nlend_at_5
+meas tran nlend6 find v(xdut.nl) at=$&nlend_at_6
+meas tran nlend7 find v(xdut.nl) at=$&nlend_at_7
+meas tran nlend8 find v(xdut.nl) at=$&nlend_at_8
 
 * compare 1 must find E above NL in every frame but 2 and 4
-meas tran pick1 find v(cmp) at=32.15m
-meas tran pick2 find v(cmp) at=48.15m
-meas tran pick3 find v(cmp) at=64.15m
-meas tran pick4 find v(cmp) at=80.15m
-meas tran pick6 find v(cmp) at=112.15m
-meas tran pick7 find v(cmp) at=128.15m
-meas tran pick8 find v(cmp) at=144.15m
-meas tran pick9 find v(cmp) at=160.15m
+meas tran pick1 find v(cmp) at=$&pick_at_1
+meas tran pick2 find v(cmp) at=$&pick_at_2
+meas tran pick3 find v(cmp) at=$&pick_at_3
+meas tran pick4 find v(cmp) at=$&pick_at_4
+meas tran pick6 find v(cmp) at=$&pick_at_6
+meas tran pick7 find v(cmp) at=$&pick_at_7
+meas tran pick8 find v(cmp) at=$&pick_at_8
+meas tran pick9 find v(cmp) at=$&pick_at_9
 
 meas tran vr0 find v(vref) at=1m
 meas tran supply find v(VDD) at=1m

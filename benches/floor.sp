@@ -4,14 +4,6 @@ floor: compare-2 floor of latch and buffer together, and the C_r1 hold, NL near 
 vdd VDD 0 {vdd}
 
 * E steps 2 mV a frame, from 2 mV above the INIT level
-ve esrc 0 pwl(0 {vr+preset} 2.5m {vr+preset}
-+ 2.50001m {vr+preset+0.002} 4.5m {vr+preset+0.002} 4.50001m {vr+preset+0.004} 6.5m {vr+preset+0.004}
-+ 6.50001m {vr+preset+0.006} 8.5m {vr+preset+0.006} 8.50001m {vr+preset+0.008} 10.5m {vr+preset+0.008}
-+ 10.50001m {vr+preset+0.010} 12.5m {vr+preset+0.010} 12.50001m {vr+preset+0.012} 14.5m {vr+preset+0.012}
-+ 14.50001m {vr+preset+0.014} 16.5m {vr+preset+0.014} 16.50001m {vr+preset+0.016} 18.5m {vr+preset+0.016}
-+ 18.50001m {vr+preset+0.018} 20.5m {vr+preset+0.018} 20.50001m {vr+preset+0.020} 22.5m {vr+preset+0.020}
-+ 22.50001m {vr+preset+0.022} 24.5m {vr+preset+0.022} 24.50001m {vr+preset+0.024} 26.5m {vr+preset+0.024}
-+ 26.50001m {vr+preset+0.026} 28.5m {vr+preset+0.026})
 .include core_phases.inc
 
 .save v(e) v(xdut.nl) v(xdut.sbus) v(cmp) v(VDD)
@@ -20,20 +12,19 @@ ve esrc 0 pwl(0 {vr+preset} 2.5m {vr+preset}
 foreach preset 0.02 0.3
   alterparam preset=$preset
   reset
-  tran 1u 28.5m 0 10u
+  tran 1u $&stop_at 0 10u
 
   * V_F - NL before each compare 2, the decision after it, the C_r1 drift since the sampling edge
   meas tran supply find v(VDD) at=1m
-  let frames = 13
   let over = vector(frames)
   let flag = vector(frames)
   let drift = vector(frames)
   let k = 0
   while k lt frames
-    let start = 2.5e-3 + 2e-3 * k
-    let at_sample = start + 0.24e-3
-    let at_compare = start + 1.74e-3
-    let at_decision = start + 1.99e-3
+    let start = frame_start + frame_length * k
+    let at_sample = start + sample_at
+    let at_compare = start + compare_at
+    let at_decision = start + decision_at
     meas tran vf find v(xdut.sbus) at=$&at_compare
     meas tran nl find v(xdut.nl) at=$&at_compare
     meas tran es find v(e) at=$&at_sample
