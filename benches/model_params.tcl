@@ -1,5 +1,7 @@
 # parameters of the real-number model from short block runs at the corner of the run
 
+source [file join [file dirname [file normalize [info script]]] phases.tcl]
+
 namespace eval model_params {
     # squarer levels of the law (differential volts at its gates), and the level that drives the
     # integrator: about the mean current of a full-scale tone
@@ -501,32 +503,9 @@ echo "path_e2 = $&zero_e2"
 }
 }
 
-# pwl of a phase high in the given windows (ms), edges of 10 ns
-proc model_params::pwl {windows} {
-    set merged {}
-    foreach window [lsort -real -index 0 $windows] {
-        if {[llength $merged] && [lindex $window 0] <= [lindex $merged end 1]} {
-            lset merged end 1 [expr {max([lindex $merged end 1], [lindex $window 1])}]
-        } else {
-            lappend merged $window
-        }
-    }
-    set points [list "0 {0}"]
-    foreach window $merged {
-        lassign $window on off
-        if {$on == 0} {
-            set points [list "0 {vdd}"]
-        } else {
-            lappend points "[format %.5f $on]m {0}" "[format %.5f [expr {$on + 1e-5}]]m {vdd}"
-        }
-        lappend points "[format %.5f $off]m {vdd}" "[format %.5f [expr {$off + 1e-5}]]m {0}"
-    }
-    return "pwl([join $points])"
-}
-
 # tracker frames of 2 ms that keep cycles 28 to 31 of a full frame: {array units over th}, with
-# E - NL = over; the INIT frame presets NL to nl_start, and a last integration of 14 ms with
-# no share shows how NL drifts over the rest of a full frame's hold. Each edge of the latch
+# E - NL = over; the INIT frame presets NL to nl_start, and a last integration of cycles 1 to 28
+# with no share shows how NL drifts over the rest of a full frame's hold. Each edge of the latch
 # costs seconds of the extracted core, so only the frames at TH = 0 clock it.
 proc model_params::core_frames {} {
     variable delta
@@ -545,86 +524,59 @@ proc model_params::core_frames {} {
 
 proc model_params::core_deck {frames} {
     variable nl_start
-    set init 2.5
-    set length 2.0
-    foreach name {samp nlinit cr2rst sel1_0 sel1_n sel2_0 sel2_n sh1 sh2 lclk flen r2sh3} {
-        set window($name) {}
+    set segments [list {reset 1} {init 0 0 0 25 28}]
+    foreach frame $frames {
+        lassign $frame array units over th
+        lappend segments [list normal $array $units $th 28 31]
     }
-    foreach name {samp nlinit cr2rst sel1_0 sel1_n sel2_0 sel2_n sh1 sh2} {
-        lappend window($name) [list 0 0.25]
-    }
-    lappend window(samp) [list 0.25 2.25]
-    lappend window(nlinit) [list 0.25 2.25]
-    lappend window(cr2rst) [list 0.25 2.5]
-    lappend window(lclk) [list 1.0 1.25]
-    set hold(1) [list 0.25]
-    set hold(2) [list 0.25]
+    lappend segments {normal 1 1 0 1 28}
+    set timeline [phases::timeline $segments]
 
     # E: the INIT level, then each frame's level from the ideal NL
     set nl $nl_start
-    set level $nl
-    set energy [list "0 {vr}" "0.25m {vr}" "0.5m {vr+$level}"]
+    set levels [list $nl $nl]
     set measures {}
+    set clocked $timeline
     set index 0
     foreach frame $frames {
         lassign $frame array units over th
-        set t [expr {$init + $length * $index}]
-        lappend energy "[format %.5f $t]m {vr+$level}"
-        set level [expr {$nl + $over}]
-        lappend energy "[format %.5f [expr {$t + 0.01}]]m {vr+$level}"
+        set segment [expr {$index + 2}]
+        lappend levels [expr {$nl + $over}]
         set nl [expr {$nl + $units * 0.005 / (1.0 + $units * 0.005) * $over}]
-        lappend window(samp) [list $t [expr {$t + 0.25}]]
-        lappend window(cr2rst) [list $t [expr {$t + 0.75}]]
-        if {$th == 0} {
-            lappend window(lclk) [list [expr {$t + 0.5}] [expr {$t + 0.75}]] [list [expr {$t + 1.75}] [expr {$t + 1.99}]]
-            lappend window(flen) [list [expr {$t + 1.5}] [expr {$t + 1.99}]]
-        }
-        lappend window(sh$array) [list [expr {$t + 1.0}] [expr {$t + 1.25}]]
-        lappend window(sel${array}_0) [list [expr {$t + 1.0}] [expr {$t + 1.25}]]
-        if {$units > 1} {
-            lappend window(sel${array}_n) [list [expr {$t + 1.0}] [expr {$t + 1.25}]]
-        }
-        if {$th == 8} {
-            lappend window(r2sh3) [list [expr {$t + 1.0}] [expr {$t + 1.25}]]
-        }
-        lappend hold($array) [expr {$t + 0.75}]
-        foreach {name at} [list e 0.24 c1 0.74 nl 1.45 vf 1.7 c2 1.99] {
-            append measures "meas tran ${name}_$index find v([dict get {e e c1 cmp nl xdut.nl vf xdut.sbus c2 cmp} $name]) at=[format %.5f [expr {$t + $at}]]m\n"
+        lassign [phases::span $timeline $segment] start stop
+        set at [dict create \
+            e [expr {[phases::edge $timeline $segment samp fall] - 0.01}] \
+            c1 [expr {[phases::edge $timeline $segment lclk fall first] - 0.01}] \
+            nl [expr {[phases::edge $timeline $segment sh$array fall] + 0.2}] \
+            vf [expr {[phases::edge $timeline $segment lclk rise last] - 0.05}] \
+            c2 [expr {$stop - 0.01}]]
+        foreach {name node} {e e c1 cmp nl xdut.nl vf xdut.sbus c2 cmp} {
+            append measures "meas tran ${name}_$index find v($node) at=[phases::ms [dict get $at $name]]\n"
             append measures "echo \"${name}_$index = \$&${name}_$index\"\n"
+        }
+        if {$th != 0} {
+            foreach name {lclk lclk flen} {
+                set clocked [phases::drop_pulse $clocked $segment $name]
+            }
         }
         incr index
     }
+    lappend levels [lindex $levels end]
 
     # the last integration: E at the last level, S closed, no share
-    set t [expr {$init + $length * $index}]
-    lappend window(samp) [list $t [expr {$t + 14.25}]]
-    lappend window(cr2rst) [list $t [expr {$t + 14.25}]]
-    set stop [expr {$t + 14.5}]
-    append measures "meas tran hold_a find v(xdut.nl) at=[format %.5f [expr {$t + 0.25}]]m\n"
-    append measures "meas tran hold_b find v(xdut.nl) at=[format %.5f [expr {$t + 14.25}]]m\n"
+    set segment [expr {$index + 2}]
+    lassign [phases::span $timeline $segment] start stop
+    append measures "meas tran hold_a find v(xdut.nl) at=[phases::ms [expr {$start + 0.01}]]\n"
+    append measures "meas tran hold_b find v(xdut.nl) at=[phases::ms [expr {[phases::edge $timeline $segment samp fall] - 0.01}]]\n"
     append measures "echo \"hold_a = \$&hold_a\"\necho \"hold_b = \$&hold_b\"\n"
+    append measures "meas tran nl_init find v(xdut.nl) at=[phases::ms [expr {[phases::edge $timeline 1 nlinit fall] + 0.2}]]\n"
+    append measures "echo \"nl_init = \$&nl_init\"\n"
+    set energy [phases::energy $timeline $levels]
+    set phases [phases::sources $clocked]
+    set buffers "[phases::buffers]xb_low low low_s VDD 0 sg13g2_buf_1\n"
 
-    # the selected array's hold opens from the fall of cycle 29 to the rise of cycle 31
-    foreach array {1 2} {
-        set windows {}
-        set from [lindex $hold($array) 0]
-        foreach at [lrange $hold($array) 1 end] {
-            lappend windows [list $from $at]
-            set from [expr {$at + 0.75}]
-        }
-        lappend windows [list $from [expr {$stop + 1}]]
-        set window(hold$array) $windows
-    }
-    set phases {}
-    set buffers {}
-    foreach name [lsort [array names window]] {
-        append phases "v$name ${name}_s 0 [pwl $window($name)]\n"
-        append buffers "xb_$name $name ${name}_s VDD 0 sg13g2_buf_1\n"
-    }
-    append buffers "xb_low low low_s VDD 0 sg13g2_buf_1\n"
-
-    string map [concat [includes] [list @ENERGY@ "pwl([join $energy])" @PHASES@ $phases \
-        @BUFFERS@ $buffers @STOP@ [format %.5f $stop] @MEASURES@ $measures]] {model_params core: shares, ratio and latch
+    string map [concat [includes] [list @ENERGY@ $energy @PHASES@ $phases \
+        @BUFFERS@ $buffers @STOP@ [phases::ms $stop] @MEASURES@ $measures]] {model_params core: shares, ratio and latch
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
@@ -657,13 +609,11 @@ xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
 .save v(e) v(vref) v(xdut.nl) v(xdut.sbus) v(cmp) v(VDD)
 
 .control
-tran 1u @STOP@m 0 20u
+tran 1u @STOP@ 0 20u
 meas tran supply find v(VDD) at=1m
 meas tran vref find v(vref) at=1m
-meas tran nl_init find v(xdut.nl) at=2.45m
 echo "supply = $&supply"
 echo "vref = $&vref"
-echo "nl_init = $&nl_init"
 @MEASURES@.endc
 .end
 }

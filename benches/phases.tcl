@@ -189,18 +189,29 @@ proc phases::ms {value} {
     format %.5fm $value
 }
 
-# pwl text of a net, edges of 10 ns at the half-cycle boundaries
-proc phases::pwl {timeline name} {
+# pwl text of a net, edges of 10 ns at the half-cycle boundaries; marks (ms) add points that keep
+# the level, which bound the time step there
+proc phases::pwl {timeline name {marks {}}} {
     set half [lindex $timeline 0]
     set supply [list "{0}" "{vdd}"]
     set levels [levels $timeline $name]
     set level [lindex $levels 0]
     set points [list "0 [lindex $supply $level]"]
-    for {set slot 1} {$slot < [llength $levels]} {incr slot} {
+    set last 0.0
+    set marks [lsort -real $marks]
+    for {set slot 1} {$slot <= [llength $levels]} {incr slot} {
+        set at [expr {$slot * $half}]
+        while {[llength $marks] && [lindex $marks 0] < $at - 1e-6} {
+            if {[lindex $marks 0] > $last + 1e-6} {
+                set last [lindex $marks 0]
+                lappend points "[ms $last] [lindex $supply $level]"
+            }
+            set marks [lrange $marks 1 end]
+        }
         set next [lindex $levels $slot]
-        if {$next != $level} {
-            set at [expr {$slot * $half}]
-            lappend points "[ms $at] [lindex $supply $level]" "[ms [expr {$at + 1e-5}]] [lindex $supply $next]"
+        if {$next ne "" && $next != $level} {
+            set last [expr {$at + 1e-5}]
+            lappend points "[ms $at] [lindex $supply $level]" "[ms $last] [lindex $supply $next]"
             set level $next
         }
     }

@@ -6,122 +6,54 @@ proc fail {message} {
     exit 1
 }
 
-# pwl text of a phase that is high in the given windows (ms), edges of 10 ns
-proc pwl {windows} {
-    set points [list "0 {0}"]
-    set high 0
-    foreach window [lsort -real -index 0 $windows] {
-        lassign $window on off
-        if {$on == 0} {
-            set points [list "0 {vdd}"]
-        } else {
-            lappend points "${on}m {0}" "[format %.5f [expr {$on + 1e-5}]]m {vdd}"
-        }
-        lappend points "${off}m {vdd}" "[format %.5f [expr {$off + 1e-5}]]m {0}"
-    }
-    return "pwl([join $points])"
-}
+source [file join [file dirname [file normalize [info script]]] phases.tcl]
 
-# phases of reset, then frames of {kind array units} in the agreed 32-cycle timing; times in ms
-proc phases {frames start} {
-    foreach name {samp nlinit cr2rst sel1_0 sel1_n sel2_0 sel2_n sh1 sh2 lclk flen r2sh3} {
-        set window($name) {}
-    }
-    foreach name {samp nlinit cr2rst sel1_0 sel1_n sel2_0 sel2_n sh1 sh2} {
-        lappend window($name) [list 0 $start]
-    }
-    set window(hold1) {}
-    set window(hold2) {}
-    set open(1) {}
-    set open(2) {}
-    set index 0
+# reset to 1.25 ms, then full frames of {kind array units} as the sequencer drives them, TH = 8
+proc timeline {frames} {
+    set segments [list {reset 5}]
     foreach frame $frames {
         lassign $frame kind array units
-        set t [expr {$start + 16.0 * $index}]
-        incr index
-        lappend window(samp) [list $t [expr {$t + 14.25}]]
-        lappend window(cr2rst) [list $t [expr {$t + 14.75}]]
         if {$kind eq "init"} {
-            lappend window(nlinit) [list $t [expr {$t + 14.25}]]
-            continue
+            lappend segments {init 0 0 0 0 31}
+        } else {
+            lappend segments [list $kind $array $units 8 0 31]
         }
-        lappend window(lclk) [list [expr {$t + 14.5}] [expr {$t + 14.75}]] [list [expr {$t + 15.75}] [expr {$t + 16.0}]]
-        lappend window(flen) [list [expr {$t + 15.5}] [expr {$t + 16.0}]]
-        lappend window(sel${array}_0) [list [expr {$t + 15.0}] [expr {$t + 15.25}]]
-        if {$units > 1} {
-            lappend window(sel${array}_n) [list [expr {$t + 15.0}] [expr {$t + 15.25}]]
-        }
-        lappend window(sh$array) [list [expr {$t + 15.0}] [expr {$t + 15.25}]]
-        lappend window(r2sh3) [list [expr {$t + 15.0}] [expr {$t + 15.25}]]
-        lappend open($array) [expr {$t + 14.75}]
     }
-
-    # the selected array's hold opens from the fall of cycle 29 to the rise of cycle 31
-    set end [expr {$start + 16.0 * [llength $frames] + 1}]
-    foreach array {1 2} {
-        set from $start
-        foreach at $open($array) {
-            lappend window(hold$array) [list $from $at]
-            set from [expr {$at + 0.75}]
-        }
-        lappend window(hold$array) [list $from $end]
-    }
-    set text {}
-    foreach name [lsort [array names window]] {
-        set merged {}
-        foreach w [lsort -real -index 0 $window($name)] {
-            if {[llength $merged] && [lindex $w 0] <= [lindex $merged end 1]} {
-                lset merged end 1 [expr {max([lindex $merged end 1], [lindex $w 1])}]
-            } else {
-                lappend merged $w
-            }
-        }
-        append text "v$name ${name}_s 0 [pwl $merged]\n"
-    }
-    return $text
-}
-
-# E holds through compare 2 and resets with the next frame
-proc energy {levels start} {
-    set points [list "0 {vr}"]
-    set index 0
-    foreach level $levels {
-        set t [expr {$start + 16.0 * $index}]
-        incr index
-        if {$index > 1} {
-            lappend points "[format %.5f [expr {$t + 1e-5}]]m {vr}"
-        }
-        lappend points "[expr {$t + 0.25}]m {vr}" "[expr {$t + 13.75}]m {vr+$level}" "[expr {$t + 16.0}]m {vr+$level}"
-    }
-    return "pwl([join $points])"
+    phases::timeline $segments
 }
 
 proc deck {frames levels {step 250u}} {
     global env
-    set start 1.25
-    set stop [expr {$start + 16.0 * [llength $frames]}]
+    set timeline [timeline $frames]
+    set stop [lindex [phases::span $timeline end] 1]
     set measures {}
     set index 0
     foreach frame $frames {
-        set t [expr {$start + 16.0 * $index}]
-        append measures "meas tran e$index find v(e) at=[expr {$t + 14.2}]m\n"
-        append measures "meas tran nl$index find v(xdut.nl) at=[expr {$t + 15.45}]m\n"
+        set segment [expr {$index + 1}]
+        set sample [expr {[phases::edge $timeline $segment samp fall] - 0.05}]
+        append measures "meas tran e$index find v(e) at=[phases::ms $sample]\n"
+        if {[lindex $frame 0] eq "init"} {
+            set settled [phases::edge $timeline $segment nlinit fall]
+        } else {
+            set settled [phases::edge $timeline $segment sh[lindex $frame 1] fall]
+        }
+        append measures "meas tran nl$index find v(xdut.nl) at=[phases::ms [expr {$settled + 0.2}]]\n"
         append measures "echo \"frame_${index}_e = \$&e$index\"\n"
         append measures "echo \"frame_${index}_nl = \$&nl$index\"\n"
         if {[lindex $frame 0] ne "init"} {
-            append measures "meas tran flag$index find v(cmp) at=[expr {$t + 15.99}]m\n"
+            set decided [expr {[lindex [phases::span $timeline $segment] 1] - 0.01}]
+            append measures "meas tran flag$index find v(cmp) at=[phases::ms $decided]\n"
             append measures "echo \"frame_${index}_flag = \$&flag$index\"\n"
         }
         incr index
     }
-    set buffers {}
-    foreach name {samp nlinit cr2rst sel1_0 sel1_n sel2_0 sel2_n sh1 sh2 hold1 hold2 lclk flen r2sh3 low} {
-        append buffers "xb_$name $name ${name}_s VDD 0 sg13g2_buf_1\n"
-    }
+    set buffers "[phases::buffers]xb_low low low_s VDD 0 sg13g2_buf_1\n"
+
+    # E holds through compare 2 and resets with the next frame
     return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
         @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice] \
-        @ENERGY@ [energy $levels $start] @PHASES@ [phases $frames $start] @BUFFERS@ $buffers \
-        @STOP@ $stop @STEP@ $step @MEASURES@ $measures] {silence trial
+        @ENERGY@ [phases::energy $timeline [concat 0 $levels]] @PHASES@ [phases::sources $timeline] \
+        @BUFFERS@ $buffers @STOP@ [phases::ms $stop] @STEP@ $step @MEASURES@ $measures] {silence trial
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
@@ -157,7 +89,7 @@ xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
 
 .control
 set num_threads=1
-tran 2u @STOP@m 0 @STEP@
+tran 2u @STOP@ 0 @STEP@
 meas tran supply find v(VDD) at=1m
 echo "supply = $&supply"
 @MEASURES@.endc

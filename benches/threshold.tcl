@@ -124,53 +124,54 @@ proc figures {low high nl_low nl_high} {
     list $ratio [expr {$ratio >= $least && $ratio <= $most ? 1 : 0}] $flip $nl
 }
 
-# frame timings in us: a compressed frame (INIT in 100 us, integration in 60 us) and a full one.
-# Every compare cycle repeats the frame from the INIT ramp at 20 us; cycle k is shifted by k periods.
-set timings(short) {
-    init 100 frame 120 rise 130 top 150 sample 180 cycle29 430
-}
-set timings(full) {
-    init 15250 frame 17000 rise 17250 top 30750 sample 31250 cycle29 31500
-}
+source [file join [file dirname [file normalize [info script]]] phases.tcl]
+
+# compare cycles as the sequencer drives them: an INIT frame, then a normal frame on array 1 at
+# code 0.995 with TH = 8. The short mode keeps cycle 28 of the INIT frame and cycles 28 to 31 of
+# the normal one; the full mode keeps every cycle.
+set timings(short) {{init 0 0 0 28 28} {normal 1 1 8 28 31}}
+set timings(full) {{init 0 0 0 0 31} {normal 1 1 8 0 31}}
 set cycles 16
 
-# event times of cycle k in us
-proc times {mode k} {
-    global timings
-    set times $timings($mode)
-    set t29 [dict get $times cycle29]
-    set end [expr {$t29 + 1500}]
-    set period [expr {$end + 20}]
-    set shift [expr {$k * $period}]
-    set result [dict create period $period]
-    foreach name {init frame rise top sample} {
-        dict set result $name [expr {[dict get $times $name] + $shift}]
+proc timeline {mode} {
+    global timings cycles timeline_of
+    if {![info exists timings($mode)]} {
+        error "unknown frame mode $mode"
     }
-    dict set result start [expr {20 + $shift}]
-    dict set result ramp [expr {40 + $shift}]
-    foreach {name offset} {c29 0 f29 250 c30 500 f30 750 c31 1000 f31 1250 end 1500 nl_at 970 cmp_at 1490} {
-        dict set result $name [expr {$t29 + $offset + $shift}]
+    if {![info exists timeline_of($mode)]} {
+        set segments [list {reset 1}]
+        for {set k 0} {$k < $cycles} {incr k} {
+            lappend segments {*}$timings($mode)
+        }
+        set timeline_of($mode) [phases::timeline $segments]
     }
-    dict set result pause [expr {[dict get $result end] + 10}]
-    return $result
+    return $timeline_of($mode)
 }
 
-# pwl text of a phase: a list of {time level} in us with levels 0 or 1, 10 ns edges; an event
-# that keeps the level is a point of its own
-proc phase {events} {
-    set supply [list "{0}" "{vdd}"]
-    set level [lindex $events 0 1]
-    set points [list "0 [lindex $supply $level]"]
-    foreach event [lrange $events 1 end] {
-        lassign $event at next
-        if {$next == $level} {
-            lappend points "${at}u [lindex $supply $level]"
-            continue
-        }
-        lappend points "${at}u [lindex $supply $level]" "[format %.2f [expr {$at + 0.01}]]u [lindex $supply $next]"
-        set level $next
+# event times of cycle k in us. E holds the last candidate until the pause after the previous
+# cycle, ramps to the INIT level, drops to vr as the INIT opens, and ramps to the candidate in
+# the normal frame, ending half a millisecond (at most half the window) before S opens.
+proc times {mode k} {
+    global cycles
+    set timeline [timeline $mode]
+    set init [expr {2 * $k + 1}]
+    set frame [expr {$init + 1}]
+    set us {ms {expr {round(1000.0 * $ms * 100) / 100.0}}}
+    lassign [phases::span $timeline $init] start
+    lassign [phases::span $timeline $frame] frame_start end
+    set release [phases::edges $timeline $frame int_rst fall]
+    set rise [expr {[lindex [concat $release $frame_start] 0] + 0.02}]
+    set sample [phases::edge $timeline $frame samp fall]
+    set top [expr {$sample - min(0.5, ($sample - $rise) / 2.0)}]
+    set share_end [phases::edge $timeline $frame sh1 fall]
+    set compare [phases::edge $timeline $frame lclk rise last]
+    set result [dict create]
+    foreach {name value} [list start [expr {$start + 0.02}] ramp [expr {$start + 0.04}] init [phases::edge $timeline $init nlinit fall] \
+            rise $rise top $top sample $sample compare $compare end $end \
+            nl_at [expr {$share_end + 0.22}] cmp_at [expr {$end - 0.01}] pause [expr {$end + 0.01}]] {
+        dict set result $name [apply $us $value]
     }
-    return "pwl([join $points])"
+    return $result
 }
 
 # E of each cycle: INIT at 0.3 V above vref, integration reset, ramp to the candidate; cycles
@@ -191,49 +192,25 @@ proc energy {mode levels} {
 }
 
 proc deck {energy {mode short}} {
-    global env timings cycles
-    if {![info exists timings($mode)]} {
-        error "unknown frame mode $mode"
-    }
-    foreach name {samp nlinit cr2rst share r2sh3 hold1 lclk flen} {
-        set events($name) {}
-    }
-    lappend events(samp) {0 1}
-    lappend events(nlinit) {0 1}
-    lappend events(cr2rst) {0 1}
-    lappend events(share) {0 1} {20 0}
-    lappend events(r2sh3) {0 0}
-    lappend events(hold1) {0 0} {30 1}
-    lappend events(lclk) {0 0}
-    lappend events(flen) {0 0}
-    for {set k 0} {$k < $cycles} {incr k} {
-        set at [times $mode $k]
-        if {$k > 0} {
-            lappend events(samp) [list [dict get $at start] 1]
-            lappend events(nlinit) [list [dict get $at start] 1]
-        }
-        lappend events(samp) [list [dict get $at init] 0] [list [dict get $at frame] 1] [list [dict get $at sample] 0]
-        lappend events(nlinit) [list [dict get $at init] 0]
-        lappend events(cr2rst) [list [dict get $at f29] 0] [list [dict get $at end] 1]
-        lappend events(share) [list [dict get $at c30] 1] [list [dict get $at f30] 0]
-        lappend events(r2sh3) [list [dict get $at c30] 1] [list [dict get $at f30] 0]
-        lappend events(hold1) [list [dict get $at f29] 0] [list [dict get $at c31] 1]
-        lappend events(lclk) [list [dict get $at c29] 1] [list [dict get $at f29] 0] [list [dict get $at f31] 1]
+    global env cycles
+    set timeline [timeline $mode]
 
-        # points after the clock edge of compare 2 keep the step short while the latch regenerates;
-        # without them some slow_cold samples stop on e there with 'timestep too small'
+    # points after the clock edge of compare 2 keep the step short while the latch regenerates;
+    # without them some slow_cold samples stop on e there with 'timestep too small'
+    set marks {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        set compare [expr {[dict get [times $mode $k] compare] / 1000.0 + 1e-5}]
         foreach delay {0.25 0.5 1 2 4 8 16 32} {
-            lappend events(lclk) [list [format %.2f [expr {[dict get $at f31] + 0.01 + $delay}]] 1]
+            lappend marks [expr {$compare + $delay * 1e-3}]
         }
-        lappend events(lclk) [list [dict get $at end] 0]
-        lappend events(flen) [list [dict get $at c31] 1] [list [dict get $at end] 0]
     }
     set phases {}
-    foreach name {samp nlinit cr2rst share r2sh3 hold1 lclk flen} {
-        append phases "v$name ${name}_s 0 [phase $events($name)]\n"
+    foreach name $phases::bench_signals {
+        set extra [expr {$name eq "lclk" ? $marks : {}}]
+        append phases "v$name ${name}_s 0 [phases::pwl $timeline $name $extra]\n"
     }
     return [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-        @ENERGY@ [energy $mode [list $energy]] @PHASES@ $phases \
+        @ENERGY@ [energy $mode [list $energy]] @PHASES@ $phases @BUFFERS@ [phases::buffers] \
         @STDCELLS@ [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]] {threshold trial
 .include @HEADER@
 .include @NETLIST@
@@ -256,31 +233,17 @@ iref VDD ibdiode 10n
 xbias_d ibdiode ibdiode 0 0 sg13_lv_nmos w=1u l=4u ng=1
 xbias_m ib ibdiode 0 0 sg13_lv_nmos w=1u l=4u ng=1
 
-* compare cycles, each an INIT to NL = 300 mV, integration, then cycles 29 to 31 of the frame
-* at 2 kHz: compare 1, share on array 1 at code 0.995 with C_r2 = 8 units, compare 2 with the
-* floor in the low half of cycle 31
-@PHASES@vsel_off sel_off_s 0 pwl(0 {vdd} 20u {vdd} 20.01u {0})
-vhold2 hold2_s 0 pwl(0 {0} 30u {0} 30.01u {vdd})
-vlow low_s 0 0
+* compare cycles, each an INIT to NL = 300 mV, then compare 1, the share on array 1 at code
+* 0.995 with C_r2 = 8 units, and compare 2 with the floor
+@PHASES@vlow low_s 0 0
 
 * kit buffers give the phases real edges
-xb_samp samp samp_s VDD 0 sg13g2_buf_1
-xb_nlinit nlinit nlinit_s VDD 0 sg13g2_buf_1
-xb_cr2rst cr2rst cr2rst_s VDD 0 sg13g2_buf_1
-xb_sel1_0 sel1_0 share_s VDD 0 sg13g2_buf_1
-xb_sel_off sel_off sel_off_s VDD 0 sg13g2_buf_1
-xb_sh1 sh1 share_s VDD 0 sg13g2_buf_1
-xb_hold1 hold1 hold1_s VDD 0 sg13g2_buf_1
-xb_hold2 hold2 hold2_s VDD 0 sg13g2_buf_1
-xb_lclk lclk lclk_s VDD 0 sg13g2_buf_1
-xb_flen flen flen_s VDD 0 sg13g2_buf_1
-xb_r2sh3 r2sh3 r2sh3_s VDD 0 sg13g2_buf_1
-xb_low low low_s VDD 0 sg13g2_buf_1
+@BUFFERS@xb_low low low_s VDD 0 sg13g2_buf_1
 
 xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
-+ sel1_0 sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off
-+ sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off sel_off
-+ sh1 sel_off hold1 hold2 lclk flen cmp VDD 0 core
++ sel1_0 sel1_n sel1_n sel1_n sel1_n sel1_n sel1_n sel1_n sel1_n sel1_n
++ sel2_0 sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n
++ sh1 sh2 hold1 hold2 lclk flen cmp VDD 0 core
 
 .save v(cmp) v(xdut.nl) v(vref) v(VDD)
 .end
@@ -294,7 +257,7 @@ proc advance_commands {mode k energies step previous} {
     set commands {}
     if {$k == 0} {
         lappend commands "stop when time > [dict get $at pause]u"
-        lappend commands "tran 0.2u [dict get [times $mode $::cycles] ramp]u 0 $step"
+        lappend commands "tran 0.2u [expr {[dict get [times $mode [expr {$::cycles - 1}]] end] + 40}]u 0 $step"
     } else {
         lappend commands "alter @ve\[pwl\] = \[ [energy $mode $energies] \]"
         lappend commands "delete $previous"

@@ -12,19 +12,20 @@ source [file join $root tests check.tcl]
 proc points {text name} {
     regexp -line "^v$name ${name}_s 0 pwl\\((.*)\\)$" $text -> body
     regsub -all {[{}m]} $body {} body
-    return $body
+    lmap token $body {expr {[string first . $token] >= 0 ? double($token) : $token}}
 }
 
 # INIT frame, then array 2 at ten units: hold2 opens at the fall of cycle 29 of frame 1
-# (17.25 + 14.75 ms) and closes at the rise of cycle 31; hold1 stays closed
-set text [phases {{init 0 0} {normal 2 10}} 1.25]
-check "hold2 opens at 32 ms and closes at 32.75 ms" [string match "*32.0 vdd 32.00001 0 32.75 0 32.75001 vdd*" [points $text hold2]] [points $text hold2]
-check "hold1 closes after reset and stays closed" [expr {[points $text hold1] eq "0 0 1.25 0 1.25001 vdd 34.25 vdd 34.25001 0"}] [points $text hold1]
+# (17.25 + 14.75 ms) and closes at the fall of cycle 31; hold1 stays closed
+set text [phases::sources [timeline {{init 0 0} {normal 2 10}}]]
+check "hold2 opens at 32 ms and closes at 33 ms" [string match "*32.0 vdd 32.00001 0 33.0 0 33.00001 vdd" [points $text hold2]] [points $text hold2]
+check "hold1 closes after reset and stays closed" [expr {[points $text hold1] eq "0 0 1.25 0 1.25001 vdd"}] [points $text hold1]
 check "both arrays' units in the share of frame 1" [string match "*32.25 0 32.25001 vdd 32.5 vdd*" [points $text sel2_n]] [points $text sel2_n]
 check "no unit of array 1 in the share" [expr {[points $text sel1_n] eq "0 vdd 1.25 vdd 1.25001 0"}] [points $text sel1_n]
-check "compare 2 in the low half of cycle 31" [string match "*33.0 0 33.00001 vdd 33.25 vdd 33.25001 0*" [points $text lclk]] [points $text lclk]
-check "floor on from the rise of cycle 31" [string match "*32.75 0 32.75001 vdd 33.25 vdd*" [points $text flen]] [points $text flen]
+check "compare 2 in the high half of cycle 31" [string match "*32.75 0 32.75001 vdd 33.0 vdd 33.00001 0" [points $text lclk]] [points $text lclk]
+check "floor on from the fall of cycle 30" [expr {[points $text flen] eq "0 0 32.5 0 32.50001 vdd"}] [points $text flen]
 check "INIT frame keeps C_NL on the bus until the fall of cycle 28" [expr {[points $text nlinit] eq "0 vdd 15.5 vdd 15.50001 0"}] [points $text nlinit]
+check "a code without a recorded frame fails" [catch {timeline {{init 0 0} {normal 1 5}}}]
 
 # E through the integrator's output resistance and capacitance, steps set by the edges
 set env(SIGNOFF_HEADER) header.spice
@@ -34,8 +35,11 @@ if {![info exists env(PDK_ROOT)]} {
 }
 set text [deck {{init 0 0} {normal 1 1}} {0.01 0.01}]
 check "100 kOhm and 1 pF on e" [expr {[regexp -line {^re esrc e 100k$} $text] && [regexp -line {^ce e 0 1p$} $text]}]
-check "transient to the end of frame 1 with a 250 us step limit" [regexp -line {^tran 2u 33.25m 0 250u$} $text]
-check "a shorter step limit when asked" [regexp -line {^tran 2u 33.25m 0 20u$} [deck {{init 0 0} {normal 1 1}} {0.01 0.01} 20u]]
+check "transient to the end of frame 1 with a 250 us step limit" [regexp -line {^tran 2u 33.25000m 0 250u$} $text]
+check "a shorter step limit when asked" [regexp -line {^tran 2u 33.25000m 0 20u$} [deck {{init 0 0} {normal 1 1}} {0.01 0.01} 20u]]
+check "E taken 50 us before S opens, the flag 10 us before the frame ends" [expr {
+    [regexp -line {^meas tran e1 find v\(e\) at=31.45000m$} $text] && [regexp -line {^meas tran flag1 find v\(cmp\) at=33.24000m$} $text]}]
+check "E ramps to its level 0.5 ms before S opens" [string match "*17.25001m {vr} 17.50000m {vr} 31.00000m {vr+0.01})*" $text]
 
 # frame errors against the reference
 set frames {{init 0 0} {normal 1 1} {normal 2 10}}

@@ -19,46 +19,50 @@ proc flat {flip energy} {
     list [expr {$energy >= $flip ? 1 : 0}] 0.3
 }
 
-# cycle timings: compare 2 in the low half of cycle 31, the selected hold closed 250 us before it,
-# every later cycle shifted by one period
+# cycle timings from the sequencer: compare 2 in the high half of cycle 31, the selected hold
+# closed as it ends, every later cycle shifted by one period of 2.5 ms
 set env(SIGNOFF_HEADER) header.spice
 set env(SIGNOFF_NETLIST) cells.spice
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /
 }
 set text [deck 0.6 short]
-check "short frame: compare 2 from 1680 us to 1930 us" [string match "*vlclk lclk_s 0 pwl(0 {0} 430u {0} 430.01u {vdd} 680u {vdd} 680.01u {0} 1680u {0} 1680.01u {vdd} * 1712.01u {vdd} 1930u {vdd} 1930.01u {0} 2380u {0}*" $text]
-check "short frame: step points 0.25 us to 32 us after the edge of compare 2" [string match "*1680.01u {vdd} 1680.26u {vdd} 1680.51u {vdd} 1681.01u {vdd} 1682.01u {vdd} 1684.01u {vdd} 1688.01u {vdd} 1696.01u {vdd} 1712.01u {vdd} 1930u*" $text]
-check "no step points after compare 1" [string match "*430.01u {vdd} 680u {vdd}*" $text]
-check "short frame: hold1 open from 680 us to 1430 us" [string match "*vhold1 hold1_s 0 pwl(0 {0} 30u {0} 30.01u {vdd} 680u {vdd} 680.01u {0} 1430u {0} 1430.01u {vdd} 2630u {vdd}*" $text]
-check "short frame: C_r2 reset again at the end of the cycle" [string match "*vcr2rst cr2rst_s 0 pwl(0 {vdd} 680u {vdd} 680.01u {0} 1930u {0} 1930.01u {vdd} 2630u*" $text]
-check "short frame: INIT again from the start of cycle 1" [string match "*vnlinit nlinit_s 0 pwl(0 {vdd} 100u {vdd} 100.01u {0} 1970u {0} 1970.01u {vdd} 2050u {vdd}*" $text]
-check "short frame: share and C_r2 share in the high half of cycle 30" [string match "*vshare share_s 0 pwl(0 {vdd} 20u {vdd} 20.01u {0} 930u {0} 930.01u {vdd} 1180u*" $text]
-check "short frame: C_r2 share open at start-up" [string match "*vr2sh3 r2sh3_s 0 pwl(0 {0} 930u {0} 930.01u {vdd} 1180u*" $text]
-check "E: INIT at 0.5 V, then the candidate" [string match "*ve esrc 0 pwl(0 0.2 20u 0.2 40u 0.5 100u 0.5 100.01u 0.2 130u 0.2 150u 0.8 1970u 0.8 1990u 0.5 *" $text]
+check "short frame: compare 1 from 1.25 ms, compare 2 from 2.25 ms to 2.5 ms" [string match "*vlclk lclk_s 0 pwl(0 {0} 1.25000m {0} 1.25001m {vdd} 1.50000m {vdd} 1.50001m {0} 2.25000m {0} 2.25001m {vdd} * 2.28201m {vdd} 2.50000m {vdd} 2.50001m {0} 3.75000m {0}*" $text]
+check "short frame: step points 0.25 us to 32 us after the edge of compare 2" [string match "*2.25001m {vdd} 2.25026m {vdd} 2.25051m {vdd} 2.25101m {vdd} 2.25201m {vdd} 2.25401m {vdd} 2.25801m {vdd} 2.26601m {vdd} 2.28201m {vdd} 2.50000m*" $text]
+check "no step points after compare 1" [string match "*1.25001m {vdd} 1.50000m {vdd}*" $text]
+check "short frame: hold1 open from 1.5 ms to 2.5 ms" [string match "*vhold1 hold1_s 0 pwl(0 {0} 0.25000m {0} 0.25001m {vdd} 1.50000m {vdd} 1.50001m {0} 2.50000m {0} 2.50001m {vdd} 4.00000m {vdd}*" $text]
+check "short frame: C_r2 reset again at the end of the cycle" [string match "*vcr2rst cr2rst_s 0 pwl(0 {vdd} 1.50000m {vdd} 1.50001m {0} 2.75000m {0} 2.75001m {vdd} 4.00000m*" $text]
+check "short frame: INIT again from the start of cycle 1" [string match "*vnlinit nlinit_s 0 pwl(0 {vdd} 0.50000m {vdd} 0.50001m {0} 2.75000m {0} 2.75001m {vdd} 3.00000m {vdd}*" $text]
+check "short frame: share and C_r2 share in the high half of cycle 30" [expr {
+    [string match "*vsh1 sh1_s 0 pwl(0 {vdd} 0.25000m {vdd} 0.25001m {0} 1.75000m {0} 1.75001m {vdd} 2.00000m {vdd} 2.00001m {0}*" $text]
+    && [string match "*vsel1_0 sel1_0_s 0 pwl(0 {vdd} 0.25000m {vdd} 0.25001m {0} 1.75000m {0} 1.75001m {vdd} 2.00000m*" $text]}]
+check "short frame: C_r2 share open at start-up" [string match "*vr2sh3 r2sh3_s 0 pwl(0 {0} 1.75000m {0} 1.75001m {vdd} 2.00000m*" $text]
+check "short frame: units 1 to 9 closed in reset only" [string match "*vsel1_n sel1_n_s 0 pwl(0 {vdd} 0.25000m {vdd} 0.25001m {0})*" $text]
+check "E: INIT at 0.5 V, then the candidate" [string match "*ve esrc 0 pwl(0 0.2 270.0u 0.2 290.0u 0.5 500.0u 0.5 500.01u 0.2 770.0u 0.2 885.0u 0.8 2770.0u 0.8 2790.0u 0.5 *" $text]
 check "the integrator output's capacitance on e" [regexp -line {^ce e 0 1p$} $text]
 set at [times short 1]
-check "cycle 1: flag read at 3870 us, NL at 3350 us, pause at 3890 us" [expr {
-    [dict get $at cmp_at] == 3870 && [dict get $at nl_at] == 3350 && [dict get $at pause] == 3890}] $at
+check "cycle 1: flag read at 5240 us, NL at 4720 us, pause at 5260 us" [expr {
+    [dict get $at cmp_at] == 5240 && [dict get $at nl_at] == 4720 && [dict get $at pause] == 5260}] $at
 set at [times full 0]
-check "full frame: S opens at the fall of cycle 28, 31.25 ms" [expr {[dict get $at sample] == 31250}] $at
-check "full frame: C_r2 held at vref until the fall of cycle 29" [expr {[dict get $at f29] == 31750}] $at
-check "full frame: compare 2 from 32750 us" [expr {[dict get $at f31] == 32750}] $at
+check "full frame: S opens at the fall of cycle 28, 30.5 ms" [expr {[dict get $at sample] == 30500}] $at
+check "full frame: E ramps from the integrator's release to 0.5 ms before S opens" [expr {
+    [dict get $at rise] == 16520 && [dict get $at top] == 30000}] $at
+check "full frame: compare 2 from 31750 us" [expr {[dict get $at compare] == 31750}] $at
 set text [deck 0.6 full]
-check "full frame: S opens at 31.25 ms in the deck" [string match "*vsamp samp_s 0 pwl(0 {vdd} 15250u {vdd} 15250.01u {0} 17000u {0} 17000.01u {vdd} 31250u {vdd} 31250.01u {0}*" $text]
+check "full frame: S opens at 30.5 ms in the deck" [string match "*vsamp samp_s 0 pwl(0 {vdd} 14.50000m {vdd} 14.50001m {0} 16.25000m {0} 16.25001m {vdd} 30.50000m {vdd} 30.50001m {0}*" $text]
 check "unknown frame mode fails" [catch {deck 0.6 long}]
 
 # commands of a cycle
 set commands [advance_commands short 0 {0.6} 20u {}]
 check "cycle 0 starts the transient with its step limit" [expr {
-    [lindex $commands 0] eq "stop when time > 1940u" && [string match "tran 0.2u *u 0 20u" [lindex $commands 1]]}] $commands
+    [lindex $commands 0] eq "stop when time > 2760.0u" && [string match "tran 0.2u *u 0 20u" [lindex $commands 1]]}] $commands
 set commands [advance_commands short 2 {0.6 0.62 0.61} 20u 7]
 check "cycle 2 sets its candidate, moves the pause and resumes" [expr {
-    [string match "alter @ve\\\[pwl\\\] = \\\[ * 3920u 0.82 3940u 0.5 * 5870u 0.81 5890u 0.5 * \\\]" [lindex $commands 0]]
-    && [lrange $commands 1 end] eq {{delete 7} {stop when time > 5840u} resume}}] $commands
+    [string match "alter @ve\\\[pwl\\\] = \\\[ * 5270.0u 0.82 5290.0u 0.5 * 7770.0u 0.81 7790.0u 0.5 * \\\]" [lindex $commands 0]]
+    && [lrange $commands 1 end] eq {{delete 7} {stop when time > 7760.0u} resume}}] $commands
 set commands [measure_commands short 2]
-check "cycle 2 reads the flag at 5820 us under names of its own" [expr {
-    [lindex $commands 0] eq "meas tran cmp2 find v(cmp) at=5820u" && [lindex $commands 4] eq {echo "trial_cmp = $&cmp2"}}] $commands
+check "cycle 2 reads the flag at 7740 us under names of its own" [expr {
+    [lindex $commands 0] eq "meas tran cmp2 find v(cmp) at=7740.0u" && [lindex $commands 4] eq {echo "trial_cmp = $&cmp2"}}] $commands
 check "pause number read" [expr {[check_advance "ngspice 35 -> resume\n6 : condition met: stop  when time > 0.00389\n"] == 6}]
 check "pause number 10 read" [expr {[check_advance "10: condition met: stop  when time > 0.01169\n"] == 10}]
 check "a stop at 'timestep too small' is stiff" [string match "stiff:*" [catch {check_advance "doAnalyses: TRAN:  Timestep too small; time = 0.00093\n"} message; set message]]
