@@ -1,11 +1,5 @@
-# phase sources of the core benches, cut from the sequencer's own waveform
-#
 # usage: tclsh benches/phases.tcl core|beta TABLE OUTPUT
-#
-# TABLE is build/rtl/seq_phases.txt, written by tb/seq_phases_tb.sv. A bench gives a list of
-# segments: {reset HALVES} holds the reset state, {KIND ARRAY UNITS TH FIRST LAST} keeps cycles
-# FIRST to LAST of the recorded frame. Integration is shortened by leaving out cycles whose core
-# outputs are those of cycle 0.
+# writes the phase sources of the beta or the floor and hold benches from the sequencer's phase table
 
 namespace eval phases {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -91,8 +85,11 @@ proc phases::load {{path ""}} {
     set loaded $path
 }
 
-# the half-cycle slots of a bench: {half LEVELS SEGMENTS}, LEVELS a dict of output name to the
-# list of levels, SEGMENTS a list of {first count start stop}, times in ms
+# The half-cycle slots of a bench from its segments: {reset HALVES} holds the reset state, and
+# {KIND ARRAY UNITS TH FIRST LAST} keeps cycles FIRST to LAST of a recorded frame. Benches shorten
+# integration by leaving out cycles in which the core's inputs are those of cycle 0.
+# Returns {half LEVELS SEGMENTS}: LEVELS maps each output to its levels, SEGMENTS lists
+# {first count start stop}, times in ms.
 proc phases::timeline {segments} {
     variable half
     variable outputs
@@ -273,8 +270,8 @@ proc phases::buffers {{names ""}} {
 }
 
 # E of a source: each segment's level (an expression above vr). A segment that begins with the
-# integrator reset drops to vr at its start and ramps from its release to the
-# level at lead ms before the sampling edge; any other segment steps to its level at its start.
+# integrator reset drops to vr at its start and ramps from the release to its level, reached
+# lead ms before the sampling edge; any other segment steps to its level at its start.
 proc phases::energy {timeline levels {lead 0.5}} {
     set count [llength [lindex $timeline 2]]
     if {[llength $levels] != $count} {

@@ -191,12 +191,25 @@ Other targets, each a longer sweep whose results are recorded in `doc/`:
 
 The frame timing (2 kHz clock, 32 cycles a frame) is integration from cycle 1
 to the falling edge of cycle 28, compare 1 in the high half of cycle 29, the
-share in the high half of cycle 30 and compare 2 in the low half of cycle 31.
-FLAG is taken at the rising edge that starts the next frame. Only the selected
-array's common node leaves the NL buffer, from the falling edge of cycle 29 to
-the rising edge of cycle 31. The INIT frame after a reset also resets the PGA
-in its cycle 0, so the range switches never move with the PGA's summing nodes
-released.
+share in the high half of cycle 30 and compare 2 in the high half of cycle 31.
+From the falling edge of cycle 28 to the next reset the sequencer's freeze
+output steers the squarer current into VREF, so e holds the sampled E while S
+and the switch middles that wait at e sit beside C_r1. FLAG is taken at the
+rising edge that starts the next frame. Only the selected array's common node
+leaves the NL buffer, from the falling edge of cycle 29 to the falling edge of
+cycle 31, when compare 2 has decided. The INIT frame after a reset also resets
+the PGA in its cycle 0, so the range switches never move with the PGA's summing
+nodes released.
+
+The core benches (beta, floor, hold, silence, threshold and the model's core
+run) take their phases from the sequencer. `make rtl` records its outputs in
+every half cycle of a reset, an INIT frame and one normal frame for each array,
+unit count (1 and 10) and TH (0 and 8) in `build/rtl/seq_phases.txt`
+(`tb/seq_phases_tb.sv`), and `benches/phases.tcl` cuts each bench's frames from
+that table, leaving out integration cycles where a bench shortens its frames.
+The same timeline gives the benches' E sources and measure times. floor and
+hold leave compare 1 out (`doc/failures/core-latch-history.md`), and the
+model's core run clocks the latch only in its frames at TH = 0.
 
 `make datasheet` writes `doc/datasheet.md` and its plots from the last
 `signoff run signoff/rolvad.toml` in `build/` and the model's flag-rate sweeps
