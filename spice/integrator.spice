@@ -3,11 +3,15 @@
 
 .subckt integrator isq e vref ib rst freeze far VDD VSS
 
-* squarer current into the summing node while integrating, into vref while frozen
-* minimum nmos: both sides sit at vref, so the off device passes no subthreshold current, and
-* its channel charge moves E by about 10 uV on 10 pF
-xfreezeb freezeb freeze VDD VSS sg13g2_inv_1
-xpass isq freezeb sum VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* squarer current into the summing node while integrating, into vref while frozen.
+* Minimum nmos with both sides at vref. The pass switch closes at passon, one |Vgs| above vref,
+* because a gate at VDD over a channel at vref tunnels about 3 pA into the summing node at
+* fast_hot (zero-input E -9.1 mV near-field against -5.0 mV without the switch).
+xlevel_bias passon ib VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+xlevel_follow VSS vref passon VDD sg13_lv_pmos w=0.15u l=4u ng=1 m=1
+xlevel_hold passon VSS cap_cmim w=8.2u l=8.2u m=1
+xpass_drv passgate freeze passon VSS sg13g2_inv_1
+xpass isq passgate sum VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 xdump isq freeze vref VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 
 xloop sum e e vref ib rst far VDD VSS integrator_loop
