@@ -21,21 +21,22 @@ from the sampling edge to the share plus its drift from the share to compare 2
 referred to E by the ratio. The share's own step is left out. The figures
 below come from `signoff sim signoff/rolvad.toml frames --corner fast_hot` on
 the extracted core, before (revision bf01dc8, with the same measures added)
-and after the change (revision 44ce2fb).
+and after the change (revision 801527c).
 
 | Frame (far-field) | E | C_r1 hold before | C_r1 hold after |
 |---|---|---|---|
-| 1, noise | 10.4 mV | -1.13 mV | -1.43 mV |
-| 2, burst | 161 mV | -4.78 mV | -4.62 mV |
-| 3, burst | 162 mV | -4.51 mV | -4.22 mV |
-| 4, noise | 11.6 mV | -1.23 mV | -1.52 mV |
+| 1, noise | 11.5 mV | -1.13 mV | -1.42 mV |
+| 2, burst | 162 mV | -4.78 mV | -4.63 mV |
+| 3, burst | 163 mV | -4.51 mV | -4.22 mV |
+| 4, noise | 12.7 mV | -1.23 mV | -1.51 mV |
 
-Near-field at fast_hot after the change gave -0.89, -3.21, -3.19 and -0.95 mV.
-In burst frame 2, e at compare 2 now lies 0.9 mV above its value at the
-sampling edge, against 13.3 mV before. C_r1 still falls about 4.5 mV in the
+Near-field at fast_hot gave -0.89, -3.21, -3.19 and -0.95 mV (revision
+44ce2fb, whose pass switch still closed at VDD). In burst frame 2, e at
+compare 2 now lies 0.9 mV above its value at the sampling edge, against
+13.3 mV before. C_r1 still falls about 4.5 mV in the
 750 us from the sampling edge to the share of a burst frame, and less than
 0.2 mV from the share to compare 2. That drift grows with E on C_r1 itself
 (the latch input's gate current and the pedestal of S are the likely causes,
 as in `core-cr1-hold.md` with NL 300 mV above vref), so the C_r1 hold is
 within 2 mV in the noise frames only. The flags and the NL chain were right in
-both runs (nl_err_mv 0.20 far-field before and after).
+both runs (nl_err_mv 0.20 before and 0.19 after, far-field).
