@@ -26,7 +26,7 @@ xdut e vref ib samp nlinit cr2rst low low low r2sh3 low
 + sel2_0 sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n sel2_n
 + sh1 sh2 hold1 hold2 lclk flen cmp VDD 0 core
 
-.save v(e) v(vref) v(xdut.nl) v(xdut.nlbus) v(xdut.u1_0) v(xdut.u2_0) v(sh1) v(sh2) v(lclk) v(cmp) v(VDD)
+.save v(e) v(vref) v(xdut.nl) v(xdut.nlbus) v(xdut.xu1_0.u) v(xdut.xu2_0.u) v(sh1) v(sh2) v(lclk) v(cmp) v(VDD)
 
 .control
 tran 2u $&stop_at 0 20u
@@ -72,13 +72,13 @@ meas tran pick8 find v(cmp) at=$&pick_at_8
 meas tran pick9 find v(cmp) at=$&pick_at_9
 
 * unit 0 against NL as the ten-unit shares end, at the falling edge of sh1 or sh2
-meas tran unit1 find v(xdut.u1_0) when v(sh1)=0.5 fall=2
+meas tran unit1 find v(xdut.xu1_0.u) when v(sh1)=0.5 fall=2
 meas tran link1 find v(xdut.nl) when v(sh1)=0.5 fall=2
-meas tran unit4 find v(xdut.u2_0) when v(sh2)=0.5 fall=3
+meas tran unit4 find v(xdut.xu2_0.u) when v(sh2)=0.5 fall=3
 meas tran link4 find v(xdut.nl) when v(sh2)=0.5 fall=3
-meas tran unit6 find v(xdut.u1_0) when v(sh1)=0.5 fall=4
+meas tran unit6 find v(xdut.xu1_0.u) when v(sh1)=0.5 fall=4
 meas tran link6 find v(xdut.nl) when v(sh1)=0.5 fall=4
-meas tran unit9 find v(xdut.u2_0) when v(sh2)=0.5 fall=5
+meas tran unit9 find v(xdut.xu2_0.u) when v(sh2)=0.5 fall=5
 meas tran link9 find v(xdut.nl) when v(sh2)=0.5 fall=5
 
 * nlbus against NL as compare 2 starts, the second rising edge of lclk in each normal frame

@@ -52,5 +52,6 @@ N 0 220 240 220 {lab=VSS}
 N 240 110 240 220 {lab=VSS}
 C {lab_pin.sym} 100 -40 3 0 {name=l1 lab=VSS}
 C {lab_pin.sym} 100 40 1 0 {name=l2 lab=e}
+C {lab_pin.sym} 200 0 3 0 {name=l5 lab=u}
 C {lab_pin.sym} 340 0 3 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 460 0 3 0 {name=l4 lab=VSS}
