@@ -301,7 +301,10 @@ set extra_caps [list \
     [list xlevel_e1_c1 emid 8.2] \
     [list xlevel_e2_c1 ehi 8.2] \
     [list xlevel_nl_c1 nlon 8.2] \
-    [list xlatch_c1 xlatch_pending 5]]
+    [list xlatch_c1 xlatch_pending 5] \
+    [list xcnlon_0 nlon 57.7] \
+    [list xcnlon_1 nlon 57.7] \
+    [list xcehi_0 ehi 57.7]]
 
 # generator cells and pin offsets of every device
 # row A lies below the channel with its pins on top, row B above it with its pins below.
@@ -527,9 +530,10 @@ foreach item $xpins {
 # are, each track between two metal3 shields on VSS: unshielded, sbus and samp_on coupled by
 # some 50 fF over the channel.
 set held {sbus imid}
+set t_order {xbuf_mirror xbuf_tail nl nlh nlbus c2 c1}
 foreach net [array names span] {
     if {$net in $held || [regexp {^(r2_|r2mid|xlatch_(p|q|pa|qa|outp|outm|tail|floor|dummy|source)$)} $net]} { set side($net) S }
-    if {$net in {nl nlh c1 c2 nlbus xbuf_tail xbuf_mirror}} { set side($net) T }
+    if {$net in $t_order} { set side($net) T }
 }
 set order [lsort -command {apply {{a b} {
     expr {[lindex $::span($a) 0] < [lindex $::span($b) 0] ? -1 : 1}}}} [array names span]]
@@ -537,7 +541,14 @@ set order [lsort -command {apply {{a b} {
 # outm take neighbouring lanes, so that both sides see the same shields and crossings; the
 # stubs of outp run on past their track to outm's, as far as those of outm.
 set lanes {{xlatch_outp} {xlatch_outm} {xlatch_p xlatch_q} {xlatch_pa xlatch_qa} {xlatch_floor xlatch_dummy}}
+# the common nodes take the tracks next to row B: every gate stub of a row B device passes the
+# tracks below its own, and a dummy's gate stub runs between its two c1 stubs
 foreach class {A M B S T} {
+    if {$class eq "T"} {
+        foreach net $t_order { set tracknum($net) [lsearch $t_order $net] }
+        set count(T) [llength $t_order]
+        continue
+    }
     set ends {}
     if {$class eq "S"} {
         foreach lane $lanes {
@@ -579,6 +590,7 @@ foreach block {S T} {
     }
 }
 puts "[llength $placed] devices, [array size span] nets, $ntracks tracks"
+foreach net {nl nlh c1 c2 nlbus xbuf_tail xbuf_mirror} { puts "track $net $tracknum($net) of $ntracks" }
 
 # rows and channel
 set channel 1.0

@@ -47,6 +47,14 @@ xlevel_e1 e emid ib VDD VSS level
 xlevel_e2 emid ehi ib VDD VSS level
 xlevel_nl nlh nlon ib VDD VSS level
 
+* reservoirs: the followers source only a few nA, and the gate nets they feed carry about
+* 100 fF of track each on the drawn core. At the start of a share nlon fell from 0.9 to 0.27 V,
+* so ten units were still 13 % from NL at its end; as S opened, ehi fell to 0.62 V and the
+* unit pmos stayed on while e dipped, so the units kept E - 30 mV (extracted core, typ).
+xcnlon_0 nlon VSS cap_cmim w=57.7u l=57.7u
+xcnlon_1 nlon VSS cap_cmim w=57.7u l=57.7u
+xcehi_0 ehi VSS cap_cmim w=57.7u l=57.7u
+
 * sampling phase, closed at ehi rather than VDD to halve the charge the nmos gates leave on
 * C_r1 and the plates when they open
 xdrv_sampon samp sampb samp_on ehi VDD VSS gate_drv
