@@ -27,7 +27,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        1.6/0.4 nA by FAR so both ranges share one E scale; summing-node
        leakage at most 0.2 pA.
      - ``energy_steps`` row ``e_zero`` (both ranges, every corner)
-     - met at typ and slow_cold in both ranges and at fast_hot far-field; near-field fast_hot open (-4.97 mV); over mismatch few samples meet it (doc/energy_mismatch.md)
+     - met at every corner in both ranges, -0.69 to +1.53 mV (signoff sim of energy_steps at three corners); over mismatch few samples meet it (doc/energy_mismatch.md)
    * - R2
      - Zero input, typical: replica gates at VCM and pair gates at the PGA
        output common mode, and drains at different voltages, give hundreds of
@@ -177,7 +177,7 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        mirror; integrator input wells on the tail, reset with only NMOS on
        the summing node.
      - ``energy_steps`` rows ``e_zero``, ``e_step_min``, ``e_step_max``
-     - far-field met at fast_hot (e_zero +0.80 mV); near-field fast_hot open (e_zero -4.97 mV, about 3.5 pA into the summing node)
+     - fixed: nr held at vref by an amplifier, OTA pair 0.5/1 um, MQO leakage copied onto nr; e_zero -0.69 mV near-field and +1.53 mV far-field at fast_hot (doc/failures/energy-corner-floor.md)
    * - V5
      - Slow_cold: the replica cascode leaves saturation, and the PGA output
        common mode ends 10.6 mV from VCM after 6 ms of reset.

@@ -41,15 +41,15 @@ transistors at the same corner.
 | Flags against the meant pattern 0, 1, 1, 0 | 0 frames | 0, as above | frames |
 | Supply power over a frame, IBIAS and VREF included | at most 1.7 uW at typ | 0.85 uW (typ, far), 0.84 uW (typ, near); the sequencer adds 0.06 uW (seq_flow) | frames |
 | NL against the reference chain over four frames | at most 0.5 mV | missed: 0.67 mV (typ, far), 0.75 mV (typ, near); 0.20 mV at fast_hot (extracted) | frames |
-| Smallest E ratio of a 6 dB step, FS to -18 dBFS | at least 3 | missed at fast_hot near-field (-71.8); 3.54 or more elsewhere | energy_steps |
-| Largest E ratio of a 6 dB step | at most 5 | missed at fast_hot near-field (5.13) | energy_steps |
-| Zero-input E | -1.0 to +2.0 mV | missed at fast_hot near-field (-4.97 mV); +0.80 mV at worst elsewhere | energy_steps |
+| Smallest E ratio of a 6 dB step, FS to -18 dBFS | at least 3 | 3.22 (fast_hot, far) | energy_steps |
+| Largest E ratio of a 6 dB step | at most 5 | 4.52 (fast_hot, near) | energy_steps |
+| Zero-input E | -1.0 to +2.0 mV | -0.69 mV (fast_hot, near) to +1.53 mV (fast_hot, far) | energy_steps |
 | PGA differential phase margin, squarer load | at least 55 deg | 82.9 deg (fast_hot, near) | pga_ac |
 | PGA common-mode loop phase margin | at least 45 deg | 79.1 deg (fast_hot, near) | pga_ac |
 | PGA high-pass edge | 100 to 600 Hz | 144 to 274 Hz | pga_ac |
 | PGA low-pass edge | 4760 to 8840 Hz | 6199 to 8065 Hz | pga_ac |
 | PGA input noise, 300 Hz to 6.8 kHz (stretch, typ, far) | at most 15 uV | 16.1 uV | pga_noise |
-| Integrator phase margin, worst of three loads | at least 45 deg | 87.7 deg (fast_hot, far) | int_ac |
+| Integrator phase margin, worst of three loads | at least 45 deg | 87.35 deg (fast_hot, far) | int_ac |
 | NL buffer phase margin | at least 45 deg | 83.4 deg (fast_hot) | nlbuf_ac |
 | Start-up, inputs at 0 V / at the supply | at most 5 ms | 0.40 / 0.37 ms (slow_cold) | startup, startup_high |
 | Realized 1 - beta at code 0.95 | within 10 % | missed: 12.2 % (slow_cold); 3.4 % at typ (extracted) | beta |
@@ -73,8 +73,10 @@ frame, +0.07 to +0.37 mV against 15 uV (buffer input gate current and switch
 channel charge). C_NL is ten plates of 25.77 um: as 200 units in parallel, each with the
 kit's 55 mOhm plate resistor, NL drifted by millivolts a hold from ngspice's
 round-off alone (`doc/failures/layout-nl-hold-drift.md`). The
-near-field energy path fails at fast_hot (zero-input E of -5 mV from
-summing-node leakage), and over mismatch few parts meet the energy rows
+energy rows were last run by hand (`signoff sim` of energy_steps and int_ac at
+the three corners) after the summing-node fix of
+`doc/failures/energy-corner-floor.md`, and the table gives those figures.
+Over mismatch few parts meet the energy rows
 (`doc/energy_mismatch.md`) and some parts flag in silence (`doc/silence.md`).
 The planted faults in the PGA (feedback capacitor), the sequencer and the
 core layout are caught. The energy-path fault is not counted, because its

@@ -1,4 +1,4 @@
-# Energy path at the corners (fast_hot near-field open)
+# Energy path at the corners
 
 The first cut met the energy rows at typical only. At fast_hot in near-field
 the 0.3/10 um square-law NMOS passed 0.68 nA at Vgs = 0, more than I0
@@ -65,3 +65,57 @@ The next step is a regulated replica drain: a small amplifier holding nr at
 vref, with both mirror halves cascoded into nodes near 0.2 V. Its input device
 on nr can be a copy of the OTA input device at the same current, so that its
 gate current cancels that of the OTA on isq.
+
+## Fast_hot near-field closed
+
+An operating point of the energy path at zero input, with the summing node
+held by the integrator and ammeters on each branch into isq, split the
+3.8 pA at fast_hot near-field into four parts. Gate currents and junction
+leakage, not I0, set every one of them, so each lands hardest on the 10 pF
+range at the fast corner:
+
+| Part | Into isq at fast_hot near-field |
+|---|---|
+| replica drain nr 4.6 mV above isq (MC at Vds 50 mV, MCB at 36 mV, both below saturation) | +1.95 pA |
+| OTA input device gate current (1/4 um) | +0.96 pA |
+| MQO drain on isq: gate-to-drain tunnelling and gate-edge junction leakage, 0.5 pA each | +1.0 pA |
+| replica gates 33 uV above the pair gates: the on NMOS of the vcm_sense steering tunnels 3.4 pA each into the PGA's sense network | +0.76 pA |
+| mirror gate current on nm (three 0.3/20 um PMOS) | about -1 pA near-field, -5.9 pA far-field |
+
+The changes, each against its own part:
+
+- A PMOS-pair amplifier drives the gate of MC and holds nr at vref (within
+  0.3 mV near-field and 0.9 mV far-field over the corners). Its load mirror
+  is a pair of sixteen-device stacks of 0.5/0.13 um NMOS, which stay
+  saturated from 0.04 V (fast_hot) to 0.45 V (slow_cold). The loop crosses
+  unity at 10 to 12 kHz with 89 degrees of margin (ac with the loop broken
+  at the MC gate, every corner and range), so it settles well inside a half
+  frame after SWAP.
+- The OTA input pair is 0.5/1 um. Its gate current at fast_hot is 0.16 pA,
+  against 0.2 pA allowed. The offset sigma of the pair rises from 1.6 to
+  4.4 mV (2.2 mV um of the kit), and it adds straight to E.
+- MQR, a 0.15/1 um PMOS with drain and source on nr and its gate on vbp,
+  copies the drain-side leakage of MQO onto the replica side, where the
+  mirror returns it to isq with the opposite sign.
+- The mirror devices are 0.2/20 um, half the gate area.
+- The vcm_sense side of the replica gate steering is NMOS only (the node
+  never rises above 0.45 V), which removes the off PMOS leakage into the
+  sense network.
+
+Figures from `signoff sim signoff/rolvad.toml energy_steps` at each corner
+and range on the schematic netlists of the revision that carries this note:
+
+| Corner, range | e_ratio_min | e_ratio_max | e_zero_mv | e_fs_mv |
+|---|---|---|---|---|
+| typ, near | 3.48 | 4.20 | +1.15 | 366.4 |
+| typ, far | 3.74 | 4.15 | +0.55 | 364.8 |
+| slow_cold, near | 3.80 | 4.33 | +0.60 | 529.6 |
+| slow_cold, far | 3.98 | 4.22 | +0.10 | 509.8 |
+| fast_hot, near | 4.17 | 4.52 | -0.69 | 325.7 |
+| fast_hot, far | 3.22 | 4.05 | +1.53 | 287.2 |
+
+`int_ac` gives at least 87.35 degrees over the same six runs. What is left
+at fast_hot is the 33 uV on vcm_sense (the NMOS steering alone still tunnels
+into the sense resistors) and the mirror gate current, which pull the two
+ranges apart: near-field has 0.31 mV to its lower limit and far-field
+0.47 mV to its upper one. A lower-impedance vcm_sense would remove the first.

@@ -13,3 +13,9 @@ and halves the gate current (1.1 pA). The reset is its own leaf, int_reset,
 with only NMOS on the summing-node side, since isq and the middle node never
 leave vref. The integrator now puts 0.95 pA into isq at fast_hot (operating
 point, isq held at vref).
+
+The pair is now 0.5/1 um. In the integrator at fast_hot its device on isq
+passes 0.16 pA (0.08 pA at typical), within the 0.2 pA allowed for the
+summing node, because both the width and |Vsg| are smaller and its drain
+sits 90 mV below the gate. The price is an offset sigma of 4.4 mV for the
+pair instead of 1.6 mV.
