@@ -78,9 +78,9 @@ the three corners) after the summing-node fix of
 `doc/failures/energy-corner-floor.md`, and the table gives those figures.
 Over mismatch few parts meet the energy rows
 (`doc/energy_mismatch.md`) and some parts flag in silence (`doc/silence.md`).
-The planted faults in the PGA (feedback capacitor), the sequencer and the
-core layout are caught. The energy-path fault is not counted, because its
-row, e_zero, already fails at fast_hot near-field without it.
+The planted faults in the PGA (feedback capacitor), the sequencer, the
+energy path (replica gates on vcm, e_zero 80.7 mV at typ near-field in a
+`signoff sim` of the patched copy) and the core layout are caught.
 Every open row, with its best figure, is in `signoff/pending`; the review
 table is `doc/design_review.rst`, the design failures met so far are in
 `doc/failures/`, and the layout is described in `doc/core_layout.md`.
