@@ -58,8 +58,9 @@ corners: all
 range-corners: all
 	signoff sim $(CONFIG) range_change --corner slow_cold,fast_hot --at incm=0,1 -j $(JOBS) | tee build/range_change.log
 
+# r_eff of every sample by bisection; the CI row decides in_band at the band edges alone
 mc: all
-	signoff sim $(CONFIG) threshold --corner slow_cold --at vdd=$(VDD) --samples 40 -j $(JOBS) --out build/signoff/mc | tee build/mc.log
+	THRESHOLD_SEARCH=flip signoff sim $(CONFIG) threshold --corner slow_cold --at vdd=$(VDD) --samples 40 -j $(JOBS) --out build/signoff/mc | tee build/mc.log
 
 # energy path over mismatch at typical, both ranges
 energy-mc: all

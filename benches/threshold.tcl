@@ -3,6 +3,10 @@ set bracket_high 0.80
 set band {0.4 0.6}
 set steps 3
 set refine_limit 4
+set edge_limit 5
+set edge_tolerance 1e-3
+set nl_init 0.3
+set share 0.005
 set vr 0.2
 
 # the first bracket sits around the flip of the nominal core at slow_cold (r_eff 0.505, E about
@@ -122,6 +126,49 @@ proc figures {low high nl_low nl_high} {
     }
     set ratio [expr {$nl / $flip}]
     list $ratio [expr {$ratio >= $least && $ratio <= $most ? 1 : 0}] $flip $nl
+}
+
+# in_band from compare cycles at the two edges of the band: FLAG must stay clear at E = NL / 0.6
+# and be set at E = NL / 0.4, with NL that of the cycle itself. The share moves NL by 0.005 E, so
+# each candidate solves E = (NL - 0.005 E) / r from the newest cycle. NL also creeps by up to
+# 0.2 % from one cycle to the next, so a cycle whose NL moved its edge past the candidate is
+# repeated, and a candidate within 0.1 % of its edge (0.0006 in r) counts as on it.
+proc band_edges {trial nl} {
+    global band edge_limit edge_tolerance share
+    lassign $band least most
+    set intercept [expr {$nl * (1 - $share)}]
+    set results {}
+    foreach ratio [list $most $least] want {0 1} {
+        set decided 0
+        for {set k 0} {$k < $edge_limit && !$decided} {incr k} {
+            set energy [expr {$intercept / ($ratio - $share)}]
+            lassign [{*}$trial $energy] flag nl
+            if {$nl <= 0} {
+                error "NL at [format %.4f $nl] V is not above vref"
+            }
+            set intercept [expr {$nl - $share * $energy}]
+            set edge [expr {$nl / $ratio}]
+            set on_edge [expr {abs($energy - $edge) <= $edge_tolerance * $edge}]
+            if {$want} {
+                set inner [expr {$energy <= $edge}]
+            } else {
+                set inner [expr {$energy >= $edge}]
+            }
+            set side [expr {$flag == $want}]
+            set decided [expr {$on_edge || ($side ? $inner : !$inner)}]
+        }
+        if {!$decided} {
+            error "NL kept moving the edge at r = $ratio past the candidate over $edge_limit compare cycles"
+        }
+        lappend results $side $nl
+    }
+    lassign $results clear_low nl_low set_high nl_high
+
+    # a flag set at the lower E and clear at the higher one is a comparator of the wrong sense
+    if {!$clear_low && !$set_high} {
+        error "FLAG is set at E = NL / $most and clear at E = NL / $least"
+    }
+    list [expr {$clear_low && $set_high}] $nl_low $nl_high
 }
 
 # frame timings in us: a compressed frame (INIT in 100 us, integration in 60 us) and a full one.
@@ -388,15 +435,23 @@ proc simulate {energy} {
     parse_trial [session_send [measure_commands $mode $k]]
 }
 
-# the whole search in one session; one that stops at a latch edge is repeated with a finer step limit
-proc search {mode} {
-    global bracket_low bracket_high start_low start_high steps refine_limit retried
+# the whole search in one session; one that stops at a latch edge is repeated with a finer step limit.
+# search is flip (bisection for r_eff) or edges (in_band alone, from the band edges)
+proc search {mode {search flip}} {
+    global bracket_low bracket_high start_low start_high steps refine_limit retried band nl_init share
     set first [expr {($start_low + $start_high) / 2.0}]
+    if {$search eq "edges"} {
+        set first [expr {$nl_init * (1 - $share) / ([lindex $band 1] - $share)}]
+    }
     foreach step {20u 5u 1u} {
         session_open trial_$step $mode $step $first
         set failed [catch {
-            set bracket [bisect simulate $start_low $start_high $steps $bracket_low $bracket_high]
-            refine simulate {*}$bracket $refine_limit
+            if {$search eq "edges"} {
+                band_edges simulate $nl_init
+            } else {
+                set bracket [bisect simulate $start_low $start_high $steps $bracket_low $bracket_high]
+                refine simulate {*}$bracket $refine_limit
+            }
         } result]
         session_close
         if {!$failed} {
@@ -422,18 +477,33 @@ if {[info exists argv0] && [file tail [info script]] eq [file tail $argv0]} {
     if {![info exists timings($mode)]} {
         fail "unknown frame mode $mode"
     }
+
+    # the short frame decides in_band at the band edges; THRESHOLD_SEARCH=flip (make mc) and the
+    # full frame bisect for r_eff
+    set search [expr {$mode eq "short" ? "edges" : "flip"}]
+    if {[info exists env(THRESHOLD_SEARCH)] && $env(THRESHOLD_SEARCH) ne ""} {
+        set search $env(THRESHOLD_SEARCH)
+    }
+    if {$search ni {edges flip}} {
+        fail "unknown search $search"
+    }
     set trial_count 0
     set retried 0
-    if {[catch {search $mode} result]} {
+    if {[catch {search $mode $search} result]} {
         fail $result
     }
-    if {[catch {figures {*}$result} values]} {
-        fail $values
+    if {$search eq "edges"} {
+        lassign $result in_band nl_low nl_high
+        puts "nl_mv = [format %.2f [expr {1000 * ($nl_low + $nl_high) / 2.0}]]"
+    } else {
+        if {[catch {figures {*}$result} values]} {
+            fail $values
+        }
+        lassign $values ratio in_band flip nl
+        puts "e_flip_mv = [format %.2f [expr {1000 * $flip}]]"
+        puts "nl_mv = [format %.2f [expr {1000 * $nl}]]"
+        puts "r_eff = [format %.4f $ratio]"
     }
-    lassign $values ratio in_band flip nl
-    puts "e_flip_mv = [format %.2f [expr {1000 * $flip}]]"
-    puts "nl_mv = [format %.2f [expr {1000 * $nl}]]"
-    puts "r_eff = [format %.4f $ratio]"
     puts "in_band = $in_band"
     puts "compare_cycles = $trial_count"
     puts "retried_searches = $retried"

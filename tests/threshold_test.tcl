@@ -124,6 +124,71 @@ check "NL is the mean of both ends in either order" [expr {
     [lindex [figures 0.6 0.6 0.30 0.31] 3] == [lindex [figures 0.6 0.6 0.31 0.30] 3]
     && abs([lindex [figures 0.6 0.6 0.30 0.31] 3] - 0.305) < 1e-12}]
 
+# in_band from the two band edges: E = NL / 0.6 must leave FLAG clear and E = NL / 0.4 set it
+set calls 0
+proc flat_counted {flip energy} {
+    global calls
+    incr calls
+    list [expr {$energy >= $flip ? 1 : 0}] 0.3
+}
+lassign [band_edges {flat_counted 0.62} 0.3] in_band nl_low nl_high
+check "edges: flip at r = 0.484 in band" [expr {$in_band == 1 && $calls <= 4}] "$in_band $calls calls"
+check "edges: NL of each edge cycle returned" [expr {$nl_low == 0.3 && $nl_high == 0.3}] "$nl_low $nl_high"
+check "edges: r = 0.6006 out of band" [expr {[lindex [band_edges {flat 0.4995} 0.3] 0] == 0}]
+check "edges: r = 0.5994 in band" [expr {[lindex [band_edges {flat 0.5005} 0.3] 0] == 1}]
+check "edges: r = 0.4005 in band" [expr {[lindex [band_edges {flat 0.7490} 0.3] 0] == 1}]
+check "edges: r = 0.3995 out of band" [expr {[lindex [band_edges {flat 0.7510} 0.3] 0] == 0}]
+check "edges: flip below the band edge E, r = 0.75, out of band" [expr {[lindex [band_edges {flat 0.40} 0.3] 0] == 0}]
+check "edges: flip above the band edge E, r = 0.33, out of band" [expr {[lindex [band_edges {flat 0.90} 0.3] 0] == 0}]
+
+# NL moved by the share: the edge is taken at the NL of the cycle itself, so a flip at r = 0.6003
+# of its own NL is out of band and one at r = 0.5997 in band, whatever NL the search starts from
+foreach {ratio expected} {0.6003 0 0.5997 1 0.4003 1 0.3997 0} {
+    set flip [expr {0.2985 / ($ratio - 0.005)}]
+    foreach start {0.29 0.3 0.31} {
+        set calls 0
+        proc moving {energy} [string map [list @flip $flip] {
+            global calls
+            incr calls
+            list [expr {$energy >= @flip ? 1 : 0}] [expr {0.2985 + 0.005 * $energy}]
+        }]
+        set result [band_edges moving $start]
+        check "edges: r = $ratio with NL moved, start $start" [expr {[lindex $result 0] == $expected && $calls <= 6}] "$result $calls calls"
+        if {$start == 0.3} {
+            check "edges: r = $ratio decided by one cycle at each edge" [expr {$calls == 2}] "$calls calls"
+        }
+    }
+}
+
+# NL that creeps up by 0.2 %, then 0.09 % and 0.04 % from cycle to cycle, as a slow_cold sample does
+foreach {ratio expected} {0.6015 0 0.5985 1 0.4010 1 0.3990 0} {
+    set creep 0
+    set calls 0
+    proc creeping {energy} [string map [list @ratio $ratio] {
+        global creep calls
+        incr calls
+        set creep [expr {$creep + 0.0006 * pow(0.43, $calls - 1)}]
+        set nl [expr {0.2985 + $creep + 0.005 * $energy}]
+        list [expr {$nl / $energy <= @ratio ? 1 : 0}] $nl
+    }]
+    set result [band_edges creeping 0.3]
+    check "edges: r = $ratio with NL creeping" [expr {[lindex $result 0] == $expected && $calls <= 6}] "$result $calls calls"
+}
+
+# an edge that NL keeps moving, a comparator of the wrong sense and NL at vref must fail
+set jump 0
+proc jumping {energy} {
+    global jump
+    incr jump
+    list 0 [expr {0.3 + 0.01 * $jump}]
+}
+check "edges: NL that keeps moving the edge fails" [catch {band_edges jumping 0.3}]
+check "edges: inverted flag fails" [catch {band_edges inverted 0.3}]
+proc at_vref {energy} {
+    list 0 0.0
+}
+check "edges: NL at vref fails" [catch {band_edges at_vref 0.3}]
+
 # trial output
 set good "trial_cmp = 1.2\ntrial_nl = 0.501647\ntrial_vref = 0.2\ntrial_supply = 1.2\n"
 lassign [parse_trial $good] flag nl
@@ -178,6 +243,23 @@ while {[gets stdin line] >= 0} {
 }
 set expected [expr {(0.2985 + 0.005 * 0.62) / 0.62}]
 
+# the short frame decides in_band at the band edges and prints no r_eff
+foreach {flip expected_band} {0.62 1 0.47 0 0.78 0} {
+    set folder [file join $work edges_$flip]
+    file mkdir $folder
+    fake_ngspice $folder "set stiff 0\n[string map [list 0.62 $flip] $comparator_062]"
+    lassign [run_script $folder] status output
+    set reported ""
+    regexp -line {^in_band = (\S+)$} $output -> reported
+    set cycles ""
+    regexp -line {^compare_cycles = (\S+)$} $output -> cycles
+    check "script: flip at $flip V, in_band $expected_band from the band edges" [expr {
+        $status == 0 && $reported eq $expected_band && $cycles ne "" && $cycles <= 4
+        && ![string match "*r_eff =*" $output]}] "$status $output"
+}
+
+# THRESHOLD_SEARCH=flip (make mc) bisects for r_eff
+set env(THRESHOLD_SEARCH) flip
 set folder [file join $work good]
 file mkdir $folder
 fake_ngspice $folder "set stiff 0\n$comparator_062"
@@ -246,5 +328,13 @@ file mkdir $folder
 fake_ngspice $folder [session_reply {doAnalyses: TRAN:  Timestep too small; time = 0.00093, timestep = 6e-18: trouble with node "e"}]
 lassign [run_script $folder] status output
 check "script fails when every step limit stops" [expr {$status != 0 && ![string match "*r_eff =*" $output]}] $output
+
+set env(THRESHOLD_SEARCH) middle
+set folder [file join $work unknown_search]
+file mkdir $folder
+fake_ngspice $folder "set stiff 0\n$comparator_062"
+lassign [run_script $folder] status output
+check "script fails on an unknown search" [expr {$status != 0 && ![string match "*in_band =*" $output]}] $output
+unset env(THRESHOLD_SEARCH)
 
 finish

@@ -25,6 +25,23 @@ keep the step short while the latch regenerates. A session that stops with
 'timestep too small' all the same is repeated with a step limit of 5 us,
 then 1 us.
 
+The sign-off row (`threshold_mc`, 40 samples in CI) needs only in_band, so
+the `threshold` bench does not bisect there. It runs one compare cycle at
+each edge of the band: FLAG must stay clear at E = NL / 0.6 and be set at
+E = NL / 0.4, with NL that of the cycle itself. Each candidate solves
+E = (NL - 0.005 E) / r from the newest cycle, because the share moves NL by
+0.005 E. NL also creeps by up to 0.2 % from cycle to cycle at slow_cold, so a
+cycle whose NL moved its edge past the candidate is repeated (at most five
+times), and a candidate within 0.1 % of its edge, 0.0006 in r, counts as on
+it. A flag set at the lower edge and clear at the upper one stops the bench
+with an error. `make mc` sets `THRESHOLD_SEARCH=flip` and runs the bisection
+above for r_eff, as does `threshold_full`.
+
+| Run (slow_cold, `--samples 4`, one core) | Compare cycles a sample | User time |
+|---|---|---|
+| bisection, revision 1d5a8c1 | 3 to 7 | 301 s |
+| band edges | 2 | 118 s |
+
 ## Run
 
 `make mc JOBS=2` ran `threshold` at slow_cold (ss, 1.08 V, 0 C, wcs
