@@ -39,8 +39,8 @@ above for r_eff, as does `threshold_full`.
 
 | Run (slow_cold, `--samples 4`, one core) | Compare cycles a sample | User time |
 |---|---|---|
-| bisection, revision 1d5a8c1 | 3 to 7 | 301 s |
-| band edges | 2 | 118 s |
+| bisection, revision bf01dc8 | 3 to 7 | 301 s |
+| band edges, revision 6015245 | 2 | 118 s |
 
 ## Run
 
