@@ -119,3 +119,8 @@ at fast_hot is the 33 uV on vcm_sense (the NMOS steering alone still tunnels
 into the sense resistors) and the mirror gate current, which pull the two
 ranges apart: near-field has 0.31 mV to its lower limit and far-field
 0.47 mV to its upper one. A lower-impedance vcm_sense would remove the first.
+
+At the crossings of `benches/crossings.toml` (energy_steps alone, revision
+6015245) every energy row is met except fast_wcs near-field, the fast corner
+at 1.32 V and 70 C with the wcs passives: e_zero -1.03 mV and e_ratio_max
+5.03, by 0.03 past each limit.
