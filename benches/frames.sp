@@ -1,6 +1,7 @@
 rolvad frames: INIT frame, then four frames of noise, burst, burst, noise
 .param far=1 b1code=9 b2code=0 thcode=8
 .include ../spice/rolvad.spice
+* noise and bursts as a B source of fixed tones, so the stimulus sets no transient breakpoints
 .include ../tests/cases/frames_input.spice
 
 * supplies and references

@@ -1,6 +1,7 @@
 rolvad range_change: FAR toggled both ways in steady noise, input dc at 0 V or at the supply
 .param incm=0 b1code=9 b2code=0 thcode=8
 .include ../spice/rolvad.spice
+* noise and bursts as a B source of fixed tones, so the stimulus sets no transient breakpoints
 .include ../tests/cases/range_input.spice
 
 * supplies and references, ramped with RSTN low as at power-up

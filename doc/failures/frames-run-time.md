@@ -70,3 +70,22 @@ device evaluation and the step that the stimulus breakpoints and trtol 1 set.
 The next step is to find what stops the compare edge at trtol 7 (the sampled
 node e at the compare and share edges also stops the threshold bench, see
 "One threshold sample stops at the share edge"), so that trtol 7 can return.
+
+## Breakpoint-free noise
+
+The noise and bursts of both decks are now a B source: the same 120 tones of
+the same seeds as a sum of sines in time, and the bursts with their
+raised-cosine edges as an expression. A B source sets no breakpoints, and
+its smooth waveform leaves the step to the truncation error of the circuit.
+Its level is 3.22 mV rms against 3.17 mV for the pwl, which lost some of the
+upper tones to linear interpolation at 20 us. Runs with `/usr/bin/time` of
+`signoff sim` at typ, one at a time beside one other job:
+
+| Bench | Before (revision bf01dc8) | After | Rows |
+|---|---|---|---|
+| frames, typ, far | 585 s user | 527 s user | as before; nl_track 0.657 mV (0.669), power 0.854 uW (0.850) |
+| range_change, typ, incm = 0 | 1179 s user | 677 s user | 0 frames to recover, 0 flag errors |
+
+The after runs carry the summing-node fix of the energy path as well, about
+40 more devices. frames gains less than range_change because its clock
+pulse, sequencer edges and trtol 1 still set most of its steps.
