@@ -279,7 +279,7 @@ C {iopin.sym} -1600 -200 0 1 {name=p11 lab=VSS}
 T {square-law devices are stacks of sixteen 0.5/0.13 um NMOS: the halo implant keeps Vgs at I0 near 0.13 V at fast_hot, where a long device needs a negative Vgs} -1300 -1000 0 0 0.3 0.3 {}
 T {swap trades the pair and replica roles of groups a and b, and the mirror halves with them} -1300 -950 0 0 0.3 0.3 {}
 T {the mirror is a low-voltage cascode, so the replica cascodes MC and MC2 keep their headroom at 1.08 V} -1300 -900 0 0 0.3 0.3 {}
-T {an amplifier drives the replica cascode MC so that nr sits at vref at every corner; the MCB and MCC stack, fed with a copy of the replica current, biases MC2} -1300 -850 0 0 0.3 0.3 {}
+T {an amplifier drives the replica cascode MC and holds nr at vref at every corner. The MCB and MCC stack carries a copy of the replica current and biases MC2} -1300 -850 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -1100 1100 0 0 {name=XSW VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -1140 1100 0 0 {name=l3 lab=swap}
 C {lab_pin.sym} -1060 1100 0 1 {name=l4 lab=swapb}
@@ -357,7 +357,7 @@ C {lab_pin.sym} 320 270 0 1 {name=l27 lab=da}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 100 0 0 {name=TA1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 100 0 0 {name=l28 lab=swapb}
 C {lab_pin.sym} -100 100 0 1 {name=l29 lab=VSS}
-T {gate steering, minimum size; the vcm_sense side is NMOS only} -70 135 0 0 0.2 0.2 {}
+T {gate steering, minimum size, NMOS only on the vcm_sense side} -70 135 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 100 0 0 {name=TA1P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 100 0 0 {name=l30 lab=swap}
 C {lab_pin.sym} 0 100 0 1 {name=l31 lab=VDD}
@@ -526,7 +526,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -450 0 0 {name=MQ3 l=1u w=0.3u ng=1 m=1 mode
 C {lab_pin.sym} 3080 -450 0 0 {name=l118 lab=vbp}
 C {lab_pin.sym} 3120 -450 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 3120 -380 0 1 {name=l120 lab=vcc}
-T {nr regulator: PMOS pair on vref and nr, load mirror of short-device stacks that stays saturated from 0.04 to 0.45 V} 3700 -300 0 0 0.3 0.3 {}
+T {amplifier holding nr at vref, its load a mirror of short-device stacks that stays saturated from 0.04 to 0.45 V} 3700 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -150 0 0 {name=MRT l=5u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3780 -150 0 0 {name=lr1 lab=ib}
 C {lab_pin.sym} 3820 -150 0 1 {name=lr2 lab=VDD}
@@ -543,7 +543,7 @@ C {lab_pin.sym} 3880 50 0 0 {name=lr9 lab=nr}
 C {lab_pin.sym} 3920 50 0 1 {name=lr10 lab=rt}
 C {lab_pin.sym} 3920 20 0 1 {name=lr11 lab=rt}
 C {lab_pin.sym} 3920 80 0 1 {name=lr12 lab=vg}
-T {pair, the device on nr narrow for little gate current} 3950 85 0 0 0.2 0.2 {}
+T {pair, narrow for little gate current on nr} 3950 85 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 300 0 0 {name=MS11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3720 300 3760 300 {lab=VSS}
 N 3720 330 3720 350 {lab=ms1_1}
@@ -661,4 +661,4 @@ C {lab_pin.sym} 3280 -200 0 0 {name=lr21 lab=vbp}
 C {lab_pin.sym} 3320 -200 0 1 {name=lr22 lab=VDD}
 C {lab_pin.sym} 3320 -230 0 1 {name=lr23 lab=nr}
 C {lab_pin.sym} 3320 -170 0 1 {name=lr24 lab=nr}
-T {leakage copy of MQO drain on nr: its gate edge and junction at the same voltages, so MQO leakage into isq cancels} 3350 -165 0 0 0.2 0.2 {}
+T {copy of the MQO drain leakage on nr, which the mirror returns to isq with the opposite sign} 3350 -165 0 0 0.2 0.2 {}
