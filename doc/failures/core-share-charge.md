@@ -17,9 +17,8 @@ The fix has three parts.
 - Every select and both branches have a dummy on their common node, driven
   from the switch's own gate through an inverter, so that the dummy opens just
   after the switch closes and returns its charge to the share network. The
-  dummy of a 0.2 um select is 0.17 um: a dummy of the select's width
-  overshot by about 4.5 uV a unit at typ, and one of 0.2 um and 0.25 um
-  bracket the balance at typ and fast_hot.
+  dummy of a 0.2 um select is 0.17 um, which balances ten units at typ within
+  2 uV. Each 10 nm of dummy width moves a ten-unit share by about 10 uV.
 - The link opens first. release (nshare through a kit delay cell) holds the
   pull-down of every select and branch driver and the closing of the holds,
   so every edge after the link lands on c1, nlbus or the units. A half-size
@@ -36,14 +35,16 @@ leakage over the deck's window. At fast_hot the off dummies pull about
 width: wider dummies on c1 made the fast_hot share worse (-130 uV for ten
 units with 0.3 um dummies at ehi).
 
-The silence bench at fast_hot on nominal devices
+The silence bench at typ on nominal devices (`signoff sim signoff/rolvad.toml
+silence --corner typ --schematic --samples 0`, revision 82eed86) reads +72 uV
+at code 0.995 and +85 uV at 0.95, a gap of 13 uV, against +108 and +316 uV
+recorded in core-nl-droop.md. The silence bench at fast_hot on nominal devices
 (`signoff sim signoff/rolvad.toml silence --corner fast_hot --schematic`,
-revision 82eed86) reads +132 uV at code 0.995
-and +245 uV at 0.95, against +179 and +511 uV before. The gap between the
-codes falls from 332 to 113 uV. The rest of the fast_hot error is the buffer
-input's gate current (+120 fA into NL at 0.21 V) against the off links' gate
-and junction leakage (about -26 fA) and the leakage of the off dummies during
-the share.
+revision 82eed86) reads +132 uV at code 0.995 and +245 uV at 0.95, against
++179 and +511 uV on revision bf01dc8. The gap between the codes falls from 332
+to 113 uV. The rest of the fast_hot error is the buffer input's gate current
+(+120 fA into NL at 0.21 V) against the off links' gate and junction leakage
+(about -26 fA) and the leakage of the off dummies during the share.
 
 Over six mismatch samples at fast_hot (`signoff sim signoff/rolvad.toml
 silence --corner fast_hot --schematic --samples 6 -j 2`, revision 82eed86)
