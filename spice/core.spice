@@ -49,9 +49,9 @@ xdrv_sampon_n samp_on sampb VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * share order. release is nshare through a kit delay cell. At the start the holds open on
 * nshare and the link closes on release. At the end the link opens on nshare alone, and the
-* selects, branches and holds move on release, so every edge after the link lands on nodes that
-* are held or resampled before the next share. The link needs no dummy: its channel and overlap
-* charge land on C_NL at both edges.
+* selects, branches and holds of c1 and c2 move on release, so every edge after the link lands
+* on nodes that are held or resampled before the next share. The link needs no dummy: its
+* channel and overlap charge land on C_NL at both edges.
 xnor_share nshare sh1 sh2 VDD VSS sg13g2_nor2_1
 xdly_release release nshare VDD VSS sg13g2_dlygate4sd3_1
 

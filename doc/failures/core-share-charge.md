@@ -77,9 +77,30 @@ about 390 uV over each hold at NL = 0.5 V there (droop_uv), mostly the gate
 and junction leakage of the off link (114 fA at 0.3 um) and INIT link (61 fA)
 to their gates at 0 V, so the wider link costs this row.
 
-## Simulator trap
+## Simulator trap (open)
 
-A first version that also held the pull-up of each select driver until
-release stopped every beta run at slow_cold with 'timestep too small' on e at
-the start of the second share. Closing the selects on their own edge, with
-only the opening held back, runs clean at every corner.
+In the core benches e is a node of device capacitance behind 100 kOhm, and
+several versions of the share order stopped with 'timestep too small' on e at
+a share edge. Holding the pull-up of each select driver until release stopped
+beta at slow_cold, so the selects close on their own edge. The bus hold was
+tried three ways: opened on nshare and closed on release (the version kept),
+moved on nshare at both edges, and driven as the complement of the link. Each
+stops one bench: the kept one the floor deck at slow_cold (5.5 ms, the start
+of its second share), the second beta at slow_cold (112.25 ms), the third
+beta at fast_hot (65 ms). The kept version runs beta at three corners,
+silence at typ and fast_hot with six samples, frames at typ and threshold at
+slow_cold, where one of two searches was repeated with a shorter step, as the
+bench already did on some samples before this change. The silence and
+threshold benches carry 1 pF on e for this reason. The beta and floor benches
+do not.
+
+## Floor at slow_cold (open)
+
+With the bus hold moved on nshare at both edges, the floor deck of signoff's
+slow_cold run, rerun by hand on the schematic core, finds the compare-2 floor
+at NL 20 mV above vref at 8.84 mV, as before the change (8.76 mV). At NL 300
+mV above vref the decision now changes three times over the V_F steps, so the
+deck gives no figure, where the core before the change gives 6.69 mV. The
+cause is not traced. The c1 hold now closes about 250 us earlier, on release
+at the end of the share instead of at the rise of cycle 31, and nlon carries
+22 more driver inverters.
