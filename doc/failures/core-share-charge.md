@@ -86,8 +86,9 @@ beta at slow_cold, so the selects close on their own edge. The bus hold was
 tried three ways: opened on nshare and closed on release (the version kept),
 moved on nshare at both edges, and driven as the complement of the link. Each
 stops one bench: the kept one the floor deck at slow_cold (5.5 ms, the start
-of its second share), the second beta at slow_cold (112.25 ms), the third
-beta at fast_hot (65 ms). The kept version runs beta at three corners,
+of its second share) and at typ (6.25 ms, at NL 300 mV above vref), the
+second beta at slow_cold (112.25 ms), the third beta at fast_hot (65 ms).
+1 pF on e did not cure the floor deck at slow_cold (it stopped at 11.75 ms). The kept version runs beta at three corners,
 silence at typ and fast_hot with six samples, frames at typ and threshold at
 slow_cold, where one of two searches was repeated with a shorter step, as the
 bench already did on some samples before this change. The silence and
