@@ -17,9 +17,8 @@ The fix has three parts.
 - Every select and both branches have a dummy on their common node, driven
   from the switch's own gate through an inverter, so that the dummy opens just
   after the switch closes and returns its charge to the share network. The
-  dummy of a 0.2 um select is 0.17 um: a dummy of the select's width
-  overshot by about 4.5 uV a unit at typ, and one of 0.2 um and 0.25 um
-  bracket the balance at typ and fast_hot.
+  dummy of a 0.2 um select is 0.17 um, which balances ten units at typ within
+  2 uV. Each 10 nm of dummy width moves a ten-unit share by about 10 uV.
 - The link opens first. release (nshare through a kit delay cell) holds the
   pull-down of every select and branch driver and the closing of the holds,
   so every edge after the link lands on c1, nlbus or the units. A half-size
@@ -36,14 +35,16 @@ leakage over the deck's window. At fast_hot the off dummies pull about
 width: wider dummies on c1 made the fast_hot share worse (-130 uV for ten
 units with 0.3 um dummies at ehi).
 
-The silence bench at fast_hot on nominal devices
+The silence bench at typ on nominal devices (`signoff sim signoff/rolvad.toml
+silence --corner typ --schematic --samples 0`, revision 82eed86) reads +72 uV
+at code 0.995 and +85 uV at 0.95, a gap of 13 uV, against +108 and +316 uV
+recorded in core-nl-droop.md. The silence bench at fast_hot on nominal devices
 (`signoff sim signoff/rolvad.toml silence --corner fast_hot --schematic`,
-revision 82eed86) reads +132 uV at code 0.995
-and +245 uV at 0.95, against +179 and +511 uV before. The gap between the
-codes falls from 332 to 113 uV. The rest of the fast_hot error is the buffer
-input's gate current (+120 fA into NL at 0.21 V) against the off links' gate
-and junction leakage (about -26 fA) and the leakage of the off dummies during
-the share.
+revision 82eed86) reads +132 uV at code 0.995 and +245 uV at 0.95, against
++179 and +511 uV on revision bf01dc8. The gap between the codes falls from 332
+to 113 uV. The rest of the fast_hot error is the buffer input's gate current
+(+120 fA into NL at 0.21 V) against the off links' gate and junction leakage
+(about -26 fA) and the leakage of the off dummies during the share.
 
 Over six mismatch samples at fast_hot (`signoff sim signoff/rolvad.toml
 silence --corner fast_hot --schematic --samples 6 -j 2`, revision 82eed86)
@@ -76,9 +77,31 @@ about 390 uV over each hold at NL = 0.5 V there (droop_uv), mostly the gate
 and junction leakage of the off link (114 fA at 0.3 um) and INIT link (61 fA)
 to their gates at 0 V, so the wider link costs this row.
 
-## Simulator trap
+## Simulator trap (open)
 
-A first version that also held the pull-up of each select driver until
-release stopped every beta run at slow_cold with 'timestep too small' on e at
-the start of the second share. Closing the selects on their own edge, with
-only the opening held back, runs clean at every corner.
+In the core benches e is a node of device capacitance behind 100 kOhm, and
+several versions of the share order stopped with 'timestep too small' on e at
+a share edge. Holding the pull-up of each select driver until release stopped
+beta at slow_cold, so the selects close on their own edge. The bus hold was
+tried three ways: opened on nshare and closed on release (the version kept),
+moved on nshare at both edges, and driven as the complement of the link. Each
+stops one bench: the kept one the floor deck at slow_cold (5.5 ms, the start
+of its second share) and at typ (6.25 ms, at NL 300 mV above vref), the
+second beta at slow_cold (112.25 ms), the third beta at fast_hot (65 ms).
+1 pF on e did not cure the floor deck at slow_cold (it stopped at 11.75 ms). The kept version runs beta at three corners,
+silence at typ and fast_hot with six samples, frames at typ and threshold at
+slow_cold, where one of two searches was repeated with a shorter step, as the
+bench already did on some samples before this change. The silence and
+threshold benches carry 1 pF on e for this reason. The beta and floor benches
+do not.
+
+## Floor at slow_cold (open)
+
+With the bus hold moved on nshare at both edges, the floor deck of signoff's
+slow_cold run, rerun by hand on the schematic core, finds the compare-2 floor
+at NL 20 mV above vref at 8.84 mV, as before the change (8.76 mV). At NL 300
+mV above vref the decision now changes three times over the V_F steps, so the
+deck gives no figure, where the core before the change gives 6.69 mV. The
+cause is not traced. The c1 hold now closes about 250 us earlier, on release
+at the end of the share instead of at the rise of cycle 31, and nlon carries
+22 more driver inverters.
