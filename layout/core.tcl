@@ -154,10 +154,10 @@ proc kit_cell {cell name args} {
 # share-path gate driver: on falls only once release is high, off drives the dummy
 proc share_driver {name in on off} {
     inv xinv_$name $in ${name}b
-    pmos xdrv_${name}_p $on ${name}b nlon nlon 0.15 0.13
+    pmos xdrv_${name}_p $on ${name}b nlhi nlhi 0.15 0.13
     nmos xdrv_${name}_n $on ${name}b ${name}_low 0.15 0.13
     nmos xdrv_${name}_r ${name}_low release VSS 0.15 0.13
-    driver xdrv_${name}d $off $on nlon
+    driver xdrv_${name}d $off $on nlhi
 }
 proc driver {name out in rail} {
     pmos ${name}_p $out $in $rail $rail 0.15 0.13
@@ -219,7 +219,7 @@ nmos ${b}_m7 nlh ${b}_mirror VSS 0.5 16
 section bottom
 
 # gate levels
-foreach {name level_in level_out} {xlevel_e1 e emid xlevel_e2 emid ehi xlevel_nl nlh nlon} {
+foreach {name level_in level_out} {xlevel_e1 e emid xlevel_e2 emid ehi xlevel_nl nlh nlon xlevel_nl2 nlon nlhi} {
     pmos ${name}_m1 $level_out ib VDD VDD 0.3 4
     pmos ${name}_m2 VSS $level_in $level_out VDD 0.15 4
 }
@@ -240,7 +240,7 @@ foreach array {1 2} {
     share_driver sh$array sh$array sh${array}_on sh${array}_off
 }
 kit_cell or2_1 xor_link linkb nshare release
-driver xdrv_link link_on linkb nlon
+driver xdrv_link link_on linkb nlhi
 inv xinv_nlinit nlinit nlinitb
 driver xdrv_nlinit nlinit_on nlinitb ehi
 kit_cell nand3_1 xnand_bus busb nshare release nlinitb
@@ -301,9 +301,12 @@ set extra_caps [list \
     [list xlevel_e1_c1 emid 8.2] \
     [list xlevel_e2_c1 ehi 8.2] \
     [list xlevel_nl_c1 nlon 8.2] \
+    [list xlevel_nl2_c1 nlhi 8.2] \
     [list xlatch_c1 xlatch_pending 5] \
     [list xcnlon_0 nlon 57.7] \
     [list xcnlon_1 nlon 57.7] \
+    [list xcnlhi_0 nlhi 57.7] \
+    [list xcnlhi_1 nlhi 57.7] \
     [list xcehi_0 ehi 57.7]]
 
 # generator cells and pin offsets of every device
@@ -814,11 +817,15 @@ foreach {block base} [list S 0 T $upper] {
     set z [expr {$z + 1.5}]
     set levels {}
     for {set k 0} {$k <= $count($block)} {incr k} { lappend levels [level_y [expr {$base + 2 * $k}]] }
-    foreach ty $levels {
-        rect m3 [expr {$a - 0.6}] [expr {$ty - 0.1}] [expr {$z + 0.6}] [expr {$ty + 0.1}]
-    }
+    set straps {}
     foreach x [list $a $z] {
         while {[clearance $x $used] < 0.6} { set x [expr {$x + 1.0}] }
+        lappend straps $x
+    }
+    foreach ty $levels {
+        rect m3 [expr {min($a, [lindex $straps 0]) - 0.6}] [expr {$ty - 0.1}] [expr {max($z, [lindex $straps 1]) + 0.6}] [expr {$ty + 0.1}]
+    }
+    foreach x $straps {
         set ys [concat $levels [track_y VSS]]
         rect m4 [expr {$x - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.1}] [tcl::mathfunc::max {*}$ys]
         foreach ty $ys { via3 $x $ty }

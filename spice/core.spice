@@ -46,6 +46,7 @@ xbuf nl nlh nlh ib VDD VSS nl_buf
 xlevel_e1 e emid ib VDD VSS level
 xlevel_e2 emid ehi ib VDD VSS level
 xlevel_nl nlh nlon ib VDD VSS level
+xlevel_nl2 nlon nlhi ib VDD VSS level
 
 * reservoirs: the followers source only a few nA, and the gate nets they feed carry about
 * 100 fF of track each on the drawn core. At the start of a share nlon fell from 0.9 to 0.27 V,
@@ -53,6 +54,8 @@ xlevel_nl nlh nlon ib VDD VSS level
 * unit pmos stayed on while e dipped, so the units kept E - 30 mV (extracted core, typ).
 xcnlon_0 nlon VSS cap_cmim w=57.7u l=57.7u
 xcnlon_1 nlon VSS cap_cmim w=57.7u l=57.7u
+xcnlhi_0 nlhi VSS cap_cmim w=57.7u l=57.7u
+xcnlhi_1 nlhi VSS cap_cmim w=57.7u l=57.7u
 xcehi_0 ehi VSS cap_cmim w=57.7u l=57.7u
 
 * sampling phase, closed at ehi rather than VDD to halve the charge the nmos gates leave on
@@ -69,7 +72,7 @@ xdly_release release nshare VDD VSS sg13g2_dlygate4sd3_1
 
 * share link
 xor_link linkb nshare release VDD VSS sg13g2_or2_1
-xdrv_link linkb link_on nlon VSS rail_drv
+xdrv_link linkb link_on nlhi VSS rail_drv
 xlink nl nlbus link_on VSS link
 
 * INIT path, closed at ehi because at nlon it is too weak to follow E up to 0.5 V at slow_cold
@@ -150,58 +153,58 @@ xr2sh4 r2_4 sbus e r2sh4_on r2sh4b VSS tswitch
 
 * array 1: units sample E on their own plates, the common node waits at nlh. Each select
 * driver holds its switch closed until release, so no select opens before the link.
-xdrv_sel1_0 sel1_0 release sel1_0_on sel1_0_off nlon VDD VSS share_drv
+xdrv_sel1_0 sel1_0 release sel1_0_on sel1_0_off nlhi VDD VSS share_drv
 xu1_0 e c1 samp_on sampoff sel1_0_on sel1_0_off VSS unit
-xdrv_sel1_1 sel1_1 release sel1_1_on sel1_1_off nlon VDD VSS share_drv
+xdrv_sel1_1 sel1_1 release sel1_1_on sel1_1_off nlhi VDD VSS share_drv
 xu1_1 e c1 samp_on sampoff sel1_1_on sel1_1_off VSS unit
-xdrv_sel1_2 sel1_2 release sel1_2_on sel1_2_off nlon VDD VSS share_drv
+xdrv_sel1_2 sel1_2 release sel1_2_on sel1_2_off nlhi VDD VSS share_drv
 xu1_2 e c1 samp_on sampoff sel1_2_on sel1_2_off VSS unit
-xdrv_sel1_3 sel1_3 release sel1_3_on sel1_3_off nlon VDD VSS share_drv
+xdrv_sel1_3 sel1_3 release sel1_3_on sel1_3_off nlhi VDD VSS share_drv
 xu1_3 e c1 samp_on sampoff sel1_3_on sel1_3_off VSS unit
-xdrv_sel1_4 sel1_4 release sel1_4_on sel1_4_off nlon VDD VSS share_drv
+xdrv_sel1_4 sel1_4 release sel1_4_on sel1_4_off nlhi VDD VSS share_drv
 xu1_4 e c1 samp_on sampoff sel1_4_on sel1_4_off VSS unit
-xdrv_sel1_5 sel1_5 release sel1_5_on sel1_5_off nlon VDD VSS share_drv
+xdrv_sel1_5 sel1_5 release sel1_5_on sel1_5_off nlhi VDD VSS share_drv
 xu1_5 e c1 samp_on sampoff sel1_5_on sel1_5_off VSS unit
-xdrv_sel1_6 sel1_6 release sel1_6_on sel1_6_off nlon VDD VSS share_drv
+xdrv_sel1_6 sel1_6 release sel1_6_on sel1_6_off nlhi VDD VSS share_drv
 xu1_6 e c1 samp_on sampoff sel1_6_on sel1_6_off VSS unit
-xdrv_sel1_7 sel1_7 release sel1_7_on sel1_7_off nlon VDD VSS share_drv
+xdrv_sel1_7 sel1_7 release sel1_7_on sel1_7_off nlhi VDD VSS share_drv
 xu1_7 e c1 samp_on sampoff sel1_7_on sel1_7_off VSS unit
-xdrv_sel1_8 sel1_8 release sel1_8_on sel1_8_off nlon VDD VSS share_drv
+xdrv_sel1_8 sel1_8 release sel1_8_on sel1_8_off nlhi VDD VSS share_drv
 xu1_8 e c1 samp_on sampoff sel1_8_on sel1_8_off VSS unit
-xdrv_sel1_9 sel1_9 release sel1_9_on sel1_9_off nlon VDD VSS share_drv
+xdrv_sel1_9 sel1_9 release sel1_9_on sel1_9_off nlhi VDD VSS share_drv
 xu1_9 e c1 samp_on sampoff sel1_9_on sel1_9_off VSS unit
 
 * branch and its dummy as for the selects; the hold opens on nshare and closes on release
-xdrv_sh1 sh1 release sh1_on sh1_off nlon VDD VSS share_drv
+xdrv_sh1 sh1 release sh1_on sh1_off nlhi VDD VSS share_drv
 xbranch1 c1 nlbus sh1_on sh1_off VSS branch
 xaoi_hold1 hold1b nshare release hold1 VDD VSS sg13g2_a21oi_1
 xdrv_hold1 hold1b hold1_on nlon VSS rail_drv
 xhold1 c1 nlh hold1_on VSS pass
 
 * array 2
-xdrv_sel2_0 sel2_0 release sel2_0_on sel2_0_off nlon VDD VSS share_drv
+xdrv_sel2_0 sel2_0 release sel2_0_on sel2_0_off nlhi VDD VSS share_drv
 xu2_0 e c2 samp_on sampoff sel2_0_on sel2_0_off VSS unit
-xdrv_sel2_1 sel2_1 release sel2_1_on sel2_1_off nlon VDD VSS share_drv
+xdrv_sel2_1 sel2_1 release sel2_1_on sel2_1_off nlhi VDD VSS share_drv
 xu2_1 e c2 samp_on sampoff sel2_1_on sel2_1_off VSS unit
-xdrv_sel2_2 sel2_2 release sel2_2_on sel2_2_off nlon VDD VSS share_drv
+xdrv_sel2_2 sel2_2 release sel2_2_on sel2_2_off nlhi VDD VSS share_drv
 xu2_2 e c2 samp_on sampoff sel2_2_on sel2_2_off VSS unit
-xdrv_sel2_3 sel2_3 release sel2_3_on sel2_3_off nlon VDD VSS share_drv
+xdrv_sel2_3 sel2_3 release sel2_3_on sel2_3_off nlhi VDD VSS share_drv
 xu2_3 e c2 samp_on sampoff sel2_3_on sel2_3_off VSS unit
-xdrv_sel2_4 sel2_4 release sel2_4_on sel2_4_off nlon VDD VSS share_drv
+xdrv_sel2_4 sel2_4 release sel2_4_on sel2_4_off nlhi VDD VSS share_drv
 xu2_4 e c2 samp_on sampoff sel2_4_on sel2_4_off VSS unit
-xdrv_sel2_5 sel2_5 release sel2_5_on sel2_5_off nlon VDD VSS share_drv
+xdrv_sel2_5 sel2_5 release sel2_5_on sel2_5_off nlhi VDD VSS share_drv
 xu2_5 e c2 samp_on sampoff sel2_5_on sel2_5_off VSS unit
-xdrv_sel2_6 sel2_6 release sel2_6_on sel2_6_off nlon VDD VSS share_drv
+xdrv_sel2_6 sel2_6 release sel2_6_on sel2_6_off nlhi VDD VSS share_drv
 xu2_6 e c2 samp_on sampoff sel2_6_on sel2_6_off VSS unit
-xdrv_sel2_7 sel2_7 release sel2_7_on sel2_7_off nlon VDD VSS share_drv
+xdrv_sel2_7 sel2_7 release sel2_7_on sel2_7_off nlhi VDD VSS share_drv
 xu2_7 e c2 samp_on sampoff sel2_7_on sel2_7_off VSS unit
-xdrv_sel2_8 sel2_8 release sel2_8_on sel2_8_off nlon VDD VSS share_drv
+xdrv_sel2_8 sel2_8 release sel2_8_on sel2_8_off nlhi VDD VSS share_drv
 xu2_8 e c2 samp_on sampoff sel2_8_on sel2_8_off VSS unit
-xdrv_sel2_9 sel2_9 release sel2_9_on sel2_9_off nlon VDD VSS share_drv
+xdrv_sel2_9 sel2_9 release sel2_9_on sel2_9_off nlhi VDD VSS share_drv
 xu2_9 e c2 samp_on sampoff sel2_9_on sel2_9_off VSS unit
 
 * branch and its dummy as for the selects; the hold opens on nshare and closes on release
-xdrv_sh2 sh2 release sh2_on sh2_off nlon VDD VSS share_drv
+xdrv_sh2 sh2 release sh2_on sh2_off nlhi VDD VSS share_drv
 xbranch2 c2 nlbus sh2_on sh2_off VSS branch
 xaoi_hold2 hold2b nshare release hold2 VDD VSS sg13g2_a21oi_1
 xdrv_hold2 hold2b hold2_on nlon VSS rail_drv
