@@ -151,13 +151,12 @@ proc kit_cell {cell name args} {
         mos $type ${name}_[string tolower $device] {*}$nets $w $l
     }
 }
-# share-path gate driver: on falls only once release is high, off drives the dummy
-proc share_driver {name in on off} {
+# share-path gate driver: on falls only once release is high
+proc share_driver {name in on} {
     inv xinv_$name $in ${name}b
     pmos xdrv_${name}_p $on ${name}b nlhi nlhi 0.15 0.13
     nmos xdrv_${name}_n $on ${name}b ${name}_low 0.15 0.13
     nmos xdrv_${name}_r ${name}_low release VSS 0.15 0.13
-    driver xdrv_${name}d $off $on nlhi
 }
 proc driver {name out in rail} {
     pmos ${name}_p $out $in $rail $rail 0.15 0.13
@@ -181,14 +180,11 @@ foreach array $pattern {
     nmos xse${array}_$k $u sel${array}_${k}_on c$array 0.2 0.13
 }
 
-# select drivers, array 1 at the start of row A and array 2 right of the field; the dummies
-# of array 1 left of the field, so that c1 stays off row A
+# select drivers, array 1 left of the field and array 2 right of it
 foreach array {1 2} {
+    section [expr {$array == 1 ? "left" : "right"}]
     for {set k 0} {$k < 10} {incr k} {
-        section [expr {$array == 1 ? "bottom" : "right"}]
-        share_driver sel${array}_$k sel${array}_$k sel${array}_${k}_on sel${array}_${k}_off
-        section [expr {$array == 1 ? "left" : "right"}]
-        nmos xse${array}_${k}_dummy c$array sel${array}_${k}_off c$array 0.17 0.13
+        share_driver sel${array}_$k sel${array}_$k sel${array}_${k}_on
     }
 }
 
@@ -237,7 +233,8 @@ kit_cell dlygate4sd3_1 xdly_release release nshare
 foreach array {1 2} {
     kit_cell a21oi_1 xaoi_hold$array hold${array}b nshare release hold$array
     driver xdrv_hold$array hold${array}_on hold${array}b nlon
-    share_driver sh$array sh$array sh${array}_on sh${array}_off
+    share_driver sh$array sh$array sh${array}_on
+    driver xdrv_shd$array sh${array}_off sh${array}_on nlhi
 }
 kit_cell or2_1 xor_link linkb nshare release
 driver xdrv_link link_on linkb nlhi
@@ -545,7 +542,7 @@ set order [lsort -command {apply {{a b} {
 # stubs of outp run on past their track to outm's, as far as those of outm.
 set lanes {{xlatch_outp} {xlatch_outm} {xlatch_p xlatch_q} {xlatch_pa xlatch_qa} {xlatch_floor xlatch_dummy}}
 # the common nodes take the tracks next to row B: every gate stub of a row B device passes the
-# tracks below its own, and a dummy's gate stub runs between its two c1 stubs
+# tracks below its own, and a branch dummy's gate stub runs between its two c1 stubs
 foreach class {A M B S T} {
     if {$class eq "T"} {
         foreach net $t_order { set tracknum($net) [lsearch $t_order $net] }

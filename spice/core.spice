@@ -153,58 +153,62 @@ xr2sh4 r2_4 sbus e r2sh4_on r2sh4b VSS tswitch
 
 * array 1: units sample E on their own plates, the common node waits at nlh. Each select
 * driver holds its switch closed until release, so no select opens before the link.
-xdrv_sel1_0 sel1_0 release sel1_0_on sel1_0_off nlhi VDD VSS share_drv
-xu1_0 e c1 samp_on sampoff sel1_0_on sel1_0_off VSS unit
-xdrv_sel1_1 sel1_1 release sel1_1_on sel1_1_off nlhi VDD VSS share_drv
-xu1_1 e c1 samp_on sampoff sel1_1_on sel1_1_off VSS unit
-xdrv_sel1_2 sel1_2 release sel1_2_on sel1_2_off nlhi VDD VSS share_drv
-xu1_2 e c1 samp_on sampoff sel1_2_on sel1_2_off VSS unit
-xdrv_sel1_3 sel1_3 release sel1_3_on sel1_3_off nlhi VDD VSS share_drv
-xu1_3 e c1 samp_on sampoff sel1_3_on sel1_3_off VSS unit
-xdrv_sel1_4 sel1_4 release sel1_4_on sel1_4_off nlhi VDD VSS share_drv
-xu1_4 e c1 samp_on sampoff sel1_4_on sel1_4_off VSS unit
-xdrv_sel1_5 sel1_5 release sel1_5_on sel1_5_off nlhi VDD VSS share_drv
-xu1_5 e c1 samp_on sampoff sel1_5_on sel1_5_off VSS unit
-xdrv_sel1_6 sel1_6 release sel1_6_on sel1_6_off nlhi VDD VSS share_drv
-xu1_6 e c1 samp_on sampoff sel1_6_on sel1_6_off VSS unit
-xdrv_sel1_7 sel1_7 release sel1_7_on sel1_7_off nlhi VDD VSS share_drv
-xu1_7 e c1 samp_on sampoff sel1_7_on sel1_7_off VSS unit
-xdrv_sel1_8 sel1_8 release sel1_8_on sel1_8_off nlhi VDD VSS share_drv
-xu1_8 e c1 samp_on sampoff sel1_8_on sel1_8_off VSS unit
-xdrv_sel1_9 sel1_9 release sel1_9_on sel1_9_off nlhi VDD VSS share_drv
-xu1_9 e c1 samp_on sampoff sel1_9_on sel1_9_off VSS unit
+xdrv_sel1_0 sel1_0 release sel1_0_on nlhi VDD VSS share_drv
+xu1_0 e c1 samp_on sampoff sel1_0_on VSS unit
+xdrv_sel1_1 sel1_1 release sel1_1_on nlhi VDD VSS share_drv
+xu1_1 e c1 samp_on sampoff sel1_1_on VSS unit
+xdrv_sel1_2 sel1_2 release sel1_2_on nlhi VDD VSS share_drv
+xu1_2 e c1 samp_on sampoff sel1_2_on VSS unit
+xdrv_sel1_3 sel1_3 release sel1_3_on nlhi VDD VSS share_drv
+xu1_3 e c1 samp_on sampoff sel1_3_on VSS unit
+xdrv_sel1_4 sel1_4 release sel1_4_on nlhi VDD VSS share_drv
+xu1_4 e c1 samp_on sampoff sel1_4_on VSS unit
+xdrv_sel1_5 sel1_5 release sel1_5_on nlhi VDD VSS share_drv
+xu1_5 e c1 samp_on sampoff sel1_5_on VSS unit
+xdrv_sel1_6 sel1_6 release sel1_6_on nlhi VDD VSS share_drv
+xu1_6 e c1 samp_on sampoff sel1_6_on VSS unit
+xdrv_sel1_7 sel1_7 release sel1_7_on nlhi VDD VSS share_drv
+xu1_7 e c1 samp_on sampoff sel1_7_on VSS unit
+xdrv_sel1_8 sel1_8 release sel1_8_on nlhi VDD VSS share_drv
+xu1_8 e c1 samp_on sampoff sel1_8_on VSS unit
+xdrv_sel1_9 sel1_9 release sel1_9_on nlhi VDD VSS share_drv
+xu1_9 e c1 samp_on sampoff sel1_9_on VSS unit
 
-* branch and its dummy as for the selects; the hold opens on nshare and closes on release
-xdrv_sh1 sh1 release sh1_on sh1_off nlhi VDD VSS share_drv
+* branch with a dummy on its common node, driven in antiphase; the hold opens on nshare and
+* closes on release
+xdrv_sh1 sh1 release sh1_on nlhi VDD VSS share_drv
+xdrv_shd1 sh1_on sh1_off nlhi VSS rail_drv
 xbranch1 c1 nlbus sh1_on sh1_off VSS branch
 xaoi_hold1 hold1b nshare release hold1 VDD VSS sg13g2_a21oi_1
 xdrv_hold1 hold1b hold1_on nlon VSS rail_drv
 xhold1 c1 nlh hold1_on VSS pass
 
 * array 2
-xdrv_sel2_0 sel2_0 release sel2_0_on sel2_0_off nlhi VDD VSS share_drv
-xu2_0 e c2 samp_on sampoff sel2_0_on sel2_0_off VSS unit
-xdrv_sel2_1 sel2_1 release sel2_1_on sel2_1_off nlhi VDD VSS share_drv
-xu2_1 e c2 samp_on sampoff sel2_1_on sel2_1_off VSS unit
-xdrv_sel2_2 sel2_2 release sel2_2_on sel2_2_off nlhi VDD VSS share_drv
-xu2_2 e c2 samp_on sampoff sel2_2_on sel2_2_off VSS unit
-xdrv_sel2_3 sel2_3 release sel2_3_on sel2_3_off nlhi VDD VSS share_drv
-xu2_3 e c2 samp_on sampoff sel2_3_on sel2_3_off VSS unit
-xdrv_sel2_4 sel2_4 release sel2_4_on sel2_4_off nlhi VDD VSS share_drv
-xu2_4 e c2 samp_on sampoff sel2_4_on sel2_4_off VSS unit
-xdrv_sel2_5 sel2_5 release sel2_5_on sel2_5_off nlhi VDD VSS share_drv
-xu2_5 e c2 samp_on sampoff sel2_5_on sel2_5_off VSS unit
-xdrv_sel2_6 sel2_6 release sel2_6_on sel2_6_off nlhi VDD VSS share_drv
-xu2_6 e c2 samp_on sampoff sel2_6_on sel2_6_off VSS unit
-xdrv_sel2_7 sel2_7 release sel2_7_on sel2_7_off nlhi VDD VSS share_drv
-xu2_7 e c2 samp_on sampoff sel2_7_on sel2_7_off VSS unit
-xdrv_sel2_8 sel2_8 release sel2_8_on sel2_8_off nlhi VDD VSS share_drv
-xu2_8 e c2 samp_on sampoff sel2_8_on sel2_8_off VSS unit
-xdrv_sel2_9 sel2_9 release sel2_9_on sel2_9_off nlhi VDD VSS share_drv
-xu2_9 e c2 samp_on sampoff sel2_9_on sel2_9_off VSS unit
+xdrv_sel2_0 sel2_0 release sel2_0_on nlhi VDD VSS share_drv
+xu2_0 e c2 samp_on sampoff sel2_0_on VSS unit
+xdrv_sel2_1 sel2_1 release sel2_1_on nlhi VDD VSS share_drv
+xu2_1 e c2 samp_on sampoff sel2_1_on VSS unit
+xdrv_sel2_2 sel2_2 release sel2_2_on nlhi VDD VSS share_drv
+xu2_2 e c2 samp_on sampoff sel2_2_on VSS unit
+xdrv_sel2_3 sel2_3 release sel2_3_on nlhi VDD VSS share_drv
+xu2_3 e c2 samp_on sampoff sel2_3_on VSS unit
+xdrv_sel2_4 sel2_4 release sel2_4_on nlhi VDD VSS share_drv
+xu2_4 e c2 samp_on sampoff sel2_4_on VSS unit
+xdrv_sel2_5 sel2_5 release sel2_5_on nlhi VDD VSS share_drv
+xu2_5 e c2 samp_on sampoff sel2_5_on VSS unit
+xdrv_sel2_6 sel2_6 release sel2_6_on nlhi VDD VSS share_drv
+xu2_6 e c2 samp_on sampoff sel2_6_on VSS unit
+xdrv_sel2_7 sel2_7 release sel2_7_on nlhi VDD VSS share_drv
+xu2_7 e c2 samp_on sampoff sel2_7_on VSS unit
+xdrv_sel2_8 sel2_8 release sel2_8_on nlhi VDD VSS share_drv
+xu2_8 e c2 samp_on sampoff sel2_8_on VSS unit
+xdrv_sel2_9 sel2_9 release sel2_9_on nlhi VDD VSS share_drv
+xu2_9 e c2 samp_on sampoff sel2_9_on VSS unit
 
-* branch and its dummy as for the selects; the hold opens on nshare and closes on release
-xdrv_sh2 sh2 release sh2_on sh2_off nlhi VDD VSS share_drv
+* branch with a dummy on its common node, driven in antiphase; the hold opens on nshare and
+* closes on release
+xdrv_sh2 sh2 release sh2_on nlhi VDD VSS share_drv
+xdrv_shd2 sh2_on sh2_off nlhi VSS rail_drv
 xbranch2 c2 nlbus sh2_on sh2_off VSS branch
 xaoi_hold2 hold2b nshare release hold2 VDD VSS sg13g2_a21oi_1
 xdrv_hold2 hold2b hold2_on nlon VSS rail_drv
