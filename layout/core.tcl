@@ -193,7 +193,7 @@ section left
 pass xhold1 c1 hold1_on nlh
 nmos xbranch1_dummy c1 sh1_off c1 0.3 0.13
 nmos xbranch1 c1 sh1_on nlbus 0.3 0.13
-nmos xlink nl link_on nlbus 0.3 0.13
+pass xlink nl link_on nlbus
 pass xlink_init nl nlinit_on nlbus
 pass xbus_hold nlbus bus_on nlh
 pass xbranch_init imid nlinit_on nlbus

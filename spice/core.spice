@@ -19,9 +19,10 @@
 * every switch on a held node is an nmos with its gate at 0 V when off, or a pmos whose gate
 * rests at ehi, two |Vgs| above E, and whose well is on e. One |Vgs| is too little once a
 * selected unit has shared onto an NL 300 mV above E. The share path (selects, branches, link)
-* and the holds close at nlon, one |Vgs| above NL: a gate far above its channel tunnels into
-* the share network at fast_hot (0.34 pA for a 0.3 um nmos 0.6 V above it) and leaves more
-* channel charge on C_NL.
+* closes at nlhi, two |Vgs| above NL, and the holds and the bus hold at nlon, one |Vgs| above
+* it: a gate far above its channel tunnels into the share network at fast_hot (0.34 pA for a
+* 0.3 um nmos 0.6 V above it), while at nlon ten units did not reach NL within the share at
+* slow_cold on the drawn core.
 
 * noise-level capacitor, 10 pF as ten plates of twenty units' area and sidewall each (25.77 um:
 * one plate of 81.6 um would exceed the kit's largest MIM device, MIM.g, 5625 um2). The plate
@@ -49,9 +50,10 @@ xlevel_nl nlh nlon ib VDD VSS level
 xlevel_nl2 nlon nlhi ib VDD VSS level
 
 * reservoirs: the followers source only a few nA, and the gate nets they feed carry about
-* 100 fF of track each on the drawn core. At the start of a share nlon fell from 0.9 to 0.27 V,
-* so ten units were still 13 % from NL at its end; as S opened, ehi fell to 0.62 V and the
-* unit pmos stayed on while e dipped, so the units kept E - 30 mV (extracted core, typ).
+* 100 fF of track each on the drawn core. Without them the share rail fell from 0.9 to 0.27 V
+* at the start of a share, so ten units were still 13 % from NL at its end, and as S opened ehi
+* fell to 0.62 V and the unit pmos stayed on while e dipped, so the units kept E - 30 mV
+* (extracted core, typ). nlon also feeds the follower that makes nlhi.
 xcnlon_0 nlon VSS cap_cmim w=57.7u l=57.7u
 xcnlon_1 nlon VSS cap_cmim w=57.7u l=57.7u
 xcnlhi_0 nlhi VSS cap_cmim w=57.7u l=57.7u
