@@ -4,9 +4,9 @@ Design review
 The plan was reviewed twice before any circuit existed, by reading only. The
 first round (R1 to R10) corrected the architecture before the blocks were
 built. The second round (S1 to S5) was taken up with the first transistor-level
-cut, and the review of that cut as built (V1 to V11) with the second. Each row names the test or run that covers it. Status gives what the
-``signoff run signoff/rolvad.toml`` of this revision shows, on the schematic
-netlists; a row still open is on ``signoff/pending`` with its best figure.
+cut, the review of that cut as built (V1 to V11) with the second, and the review of the drawn core (V12 to V17) with the third. Each row names the test or run that covers it. Status gives what the
+``signoff run signoff/rolvad.toml`` of this revision shows, with the decision core
+extracted from its layout; a row still open is on ``signoff/pending`` with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +238,70 @@ netlists; a row still open is on ``signoff/pending`` with its best figure.
        the low half of cycle 31.
      - ``seq_bench``; ``floor`` at fast_hot
      - fixed in the sequencer (seq_bench) and the core; floor at fast_hot 15.35 and 14.45 mV, monotonic in level
+   * - V12
+     - Share charge: the link and branches opened before the selects, and the
+       selects closed at ehi, so NL rose about 19 uV a selected unit in
+       silence (+303 uV for a ten-unit share on the extracted core at typ).
+     - major
+     - The link opens first and every other switch of the share moves on a
+       delayed release; branches carry a dummy in antiphase; the share path
+       closes at nlhi, two |Vgs| above NL. Select dummies, sized on the
+       schematic, took more charge than the selects left once their drawn
+       tracks coupled to c1 and c2, so the drawn core has none.
+     - ``silence`` (gap between codes 0.95 and 0.995), ``frames`` nl_err_mv
+     - @V12@
+   * - V13
+     - NL-buffer offset on the held path: nlbus and the common nodes wait at
+       nlh, so the off links carry about 10 fA a mV of buffer offset at
+       fast_hot, the spread of the fast_hot silence samples.
+     - major
+     - Auto-zero of the buffer on a capacitor during the share was simulated
+       and not kept: the zeroing switch carried the offset leakage instead
+       and its charge came back at the next share (-124 uV at code 0.995 at
+       fast_hot, two false flags). The holds of c1 and c2 stay closed until
+       the share starts.
+     - ``beta`` prints nlbus - nl; ``make silence`` over 40 samples
+     - @V13@
+   * - V14
+     - Share settling at slow_cold: ten units 7.8 % of E - NL from NL at the
+       end of the share (beta_095 12.2 % extracted).
+     - major
+     - On the drawn core the cause was the gate rails: nlon and ehi come
+       from followers that source a few nA, and the drawn gate tracks carry
+       about 100 fF each, so nlon fell from 0.9 to 0.27 V at the start of a
+       share. Reservoirs of 10 pF on nlon and nlhi and 5 pF on ehi, branches
+       0.3 um, selects 0.2 um, share path at nlhi.
+     - ``beta`` prints the unit-to-NL residual at the end of the share
+     - @V14@
+   * - V15
+     - E kept integrating after the sampling edge, 3/28 of E by compare 2,
+       while seven devices on C_r1 saw the difference; compare 2 came 750 us
+       after the share began.
+     - major
+     - The sequencer's freeze output steers the squarer current into vref
+       from the sampling edge to the integrator reset; compare 2 moves to the
+       high half of cycle 31, 1.25 ms after sampling and 500 us after the
+       share begins. The selected hold re-closes at the fall of cycle 31, not
+       earlier: with half-cycle steps and break-before-make it cannot close
+       before compare 2.
+     - ``frames`` at fast_hot prints the C_r1 hold of each frame; ``floor``
+       row ``cr1_hold``
+     - @V15@
+   * - V16
+     - CI cost: threshold_mc bisected every sample, and every corner of the
+       PWL noise was a breakpoint.
+     - major
+     - ``threshold`` decides in_band from one compare cycle at each band edge
+       (``make mc`` and ``threshold_full`` keep the bisection); frames and
+       range_change take a breakpoint-free B-source noise. The trtol 7 stop
+       was not looked at.
+     - user time of ``make test``
+     - @V16@
+   * - V17
+     - The frame timing was written out four times besides the sequencer.
+     - major
+     - ``make rtl`` records the sequencer's waveform (tb/seq_phases_tb.sv) and
+       benches/phases.tcl cuts the core benches' PWL phases, E sources and
+       measure times from it.
+     - moving compare 2 in rtl/seq.sv moved every core bench (tests/phases_test.tcl)
+     - fixed: one edit of seq.sv moved beta, floor, hold, silence, threshold and the model's core deck

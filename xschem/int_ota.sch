@@ -86,9 +86,9 @@ T {output mirror} 840 -285 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -320 0 0 {name=M8 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -320 0 1 {name=l5 lab=VDD}
 T {output source} 1040 -285 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=M1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {input pair, wells on the tail, narrow and short for 0.16 pA of gate current on isq at fast_hot} 440 -145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -180 0 0 {name=M2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -180 0 0 {name=M1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, wells on the tail to halve the gate current onto isq} 440 -145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -180 0 0 {name=M2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -180 0 0 {name=MQ7 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -180 0 1 {name=l8 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -180 0 0 {name=MQ8 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -279,7 +279,7 @@ C {iopin.sym} -1600 -200 0 1 {name=p11 lab=VSS}
 T {square-law devices are stacks of sixteen 0.5/0.13 um NMOS: the halo implant keeps Vgs at I0 near 0.13 V at fast_hot, where a long device needs a negative Vgs} -1300 -1000 0 0 0.3 0.3 {}
 T {swap trades the pair and replica roles of groups a and b, and the mirror halves with them} -1300 -950 0 0 0.3 0.3 {}
 T {the mirror is a low-voltage cascode, so the replica cascodes MC and MC2 keep their headroom at 1.08 V} -1300 -900 0 0 0.3 0.3 {}
-T {an amplifier drives the replica cascode MC and holds nr at vref at every corner. The MCB and MCC stack carries a copy of the replica current and biases MC2} -1300 -850 0 0 0.3 0.3 {}
+T {the MCB and MCC stack carries a copy of the replica current and holds the replica drain nr at vref} -1300 -850 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} -1100 1100 0 0 {name=XSW VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} -1140 1100 0 0 {name=l3 lab=swap}
 C {lab_pin.sym} -1060 1100 0 1 {name=l4 lab=swapb}
@@ -357,13 +357,16 @@ C {lab_pin.sym} 320 270 0 1 {name=l27 lab=da}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 100 0 0 {name=TA1N l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 100 0 0 {name=l28 lab=swapb}
 C {lab_pin.sym} -100 100 0 1 {name=l29 lab=VSS}
-T {gate steering, minimum size, NMOS only on the vcm_sense side} -70 135 0 0 0.2 0.2 {}
+T {gate steering, minimum size} -70 135 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 100 0 0 {name=TA1P l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 100 0 0 {name=l30 lab=swap}
 C {lab_pin.sym} 0 100 0 1 {name=l31 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 100 0 0 {name=TA1RN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 100 0 0 {name=l32 lab=swap}
 C {lab_pin.sym} 100 100 0 1 {name=l33 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 100 0 0 {name=TA1RP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 160 100 0 0 {name=l34 lab=swapb}
+C {lab_pin.sym} 200 100 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} -100 70 0 0 {name=l36 lab=vop}
 C {lab_pin.sym} 200 70 0 1 {name=l37 lab=vcm_sense}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MA21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -392,6 +395,9 @@ C {lab_pin.sym} 500 100 0 1 {name=l42 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 580 100 0 0 {name=TA2RN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 100 0 0 {name=l43 lab=swap}
 C {lab_pin.sym} 600 100 0 1 {name=l44 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 100 0 0 {name=TA2RP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 100 0 0 {name=l45 lab=swapb}
+C {lab_pin.sym} 700 100 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 400 70 0 0 {name=l47 lab=von}
 C {lab_pin.sym} 700 70 0 1 {name=l48 lab=vcm_sense}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MB11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -420,6 +426,9 @@ C {lab_pin.sym} 1000 100 0 1 {name=l53 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 100 0 0 {name=TB1RN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 100 0 0 {name=l54 lab=swapb}
 C {lab_pin.sym} 1100 100 0 1 {name=l55 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 100 0 0 {name=TB1RP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 100 0 0 {name=l56 lab=swap}
+C {lab_pin.sym} 1200 100 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 900 70 0 0 {name=l58 lab=vop}
 C {lab_pin.sym} 1200 70 0 1 {name=l59 lab=vcm_sense}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MB21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -448,6 +457,9 @@ C {lab_pin.sym} 1500 100 0 1 {name=l64 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 100 0 0 {name=TB2RN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1560 100 0 0 {name=l65 lab=swapb}
 C {lab_pin.sym} 1600 100 0 1 {name=l66 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 100 0 0 {name=TB2RP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1660 100 0 0 {name=l67 lab=swap}
+C {lab_pin.sym} 1700 100 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} 1400 70 0 0 {name=l69 lab=von}
 C {lab_pin.sym} 1700 70 0 1 {name=l70 lab=vcm_sense}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 100 0 0 {name=SDA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -472,7 +484,7 @@ C {lab_pin.sym} 2770 100 0 1 {name=l84 lab=VSS}
 C {lab_pin.sym} 2770 70 0 1 {name=l85 lab=db}
 C {lab_pin.sym} 2770 130 0 1 {name=l86 lab=nr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 500 0 0 {name=MC l=10u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2880 500 0 0 {name=l87 lab=vg}
+C {lab_pin.sym} 2880 500 0 0 {name=l87 lab=vcb}
 C {lab_pin.sym} 2920 500 0 1 {name=l88 lab=VSS}
 T {replica cascode} 2950 535 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 350 0 0 {name=MC2 l=10u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
@@ -489,14 +501,14 @@ C {lab_pin.sym} 3320 500 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 3320 600 0 1 {name=l95 lab=vref}
 C {lab_pin.sym} 3320 250 0 1 {name=l96 lab=vcc}
 C {lab_pin.sym} 3260 430 0 0 {name=l97 lab=vcb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -600 0 0 {name=MP1 l=20u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -600 0 0 {name=MP1 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 -600 0 0 {name=l98 lab=nm}
 C {lab_pin.sym} 2320 -600 0 1 {name=l99 lab=VDD}
-T {mirror half, narrow to keep its gate current off nm} 2350 -565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -600 0 0 {name=MP2 l=20u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {mirror half, long for matching} 2350 -565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -600 0 0 {name=MP2 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -600 0 0 {name=l100 lab=nm}
 C {lab_pin.sym} 2720 -600 0 1 {name=l101 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -600 0 0 {name=MP3 l=20u w=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -600 0 0 {name=MP3 l=20u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3080 -600 0 0 {name=l102 lab=nm}
 C {lab_pin.sym} 3120 -600 0 1 {name=l103 lab=VDD}
 T {copy for the cascode bias} 3150 -565 0 0 0.2 0.2 {}
@@ -526,139 +538,3 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -450 0 0 {name=MQ3 l=1u w=0.3u ng=1 m=1 mode
 C {lab_pin.sym} 3080 -450 0 0 {name=l118 lab=vbp}
 C {lab_pin.sym} 3120 -450 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 3120 -380 0 1 {name=l120 lab=vcc}
-T {amplifier holding nr at vref, its load a mirror of short-device stacks that stays saturated from 0.04 to 0.45 V} 3700 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -150 0 0 {name=MRT l=5u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3780 -150 0 0 {name=lr1 lab=ib}
-C {lab_pin.sym} 3820 -150 0 1 {name=lr2 lab=VDD}
-C {lab_pin.sym} 3820 -180 0 1 {name=lr3 lab=VDD}
-C {lab_pin.sym} 3820 -120 0 1 {name=lr4 lab=rt}
-T {tail, eight units} 3850 -115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3700 50 0 0 {name=MR1A l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3680 50 0 0 {name=lr5 lab=vref}
-C {lab_pin.sym} 3720 50 0 1 {name=lr6 lab=rt}
-C {lab_pin.sym} 3720 20 0 1 {name=lr7 lab=rt}
-C {lab_pin.sym} 3720 80 0 1 {name=lr8 lab=r1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3900 50 0 0 {name=MR2A l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3880 50 0 0 {name=lr9 lab=nr}
-C {lab_pin.sym} 3920 50 0 1 {name=lr10 lab=rt}
-C {lab_pin.sym} 3920 20 0 1 {name=lr11 lab=rt}
-C {lab_pin.sym} 3920 80 0 1 {name=lr12 lab=vg}
-T {pair, narrow for little gate current on nr} 3950 85 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 300 0 0 {name=MS11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 300 3760 300 {lab=VSS}
-N 3720 330 3720 350 {lab=ms1_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 380 0 0 {name=MS12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 380 3760 380 {lab=VSS}
-N 3720 410 3720 430 {lab=ms1_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 460 0 0 {name=MS13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 460 3760 460 {lab=VSS}
-N 3720 490 3720 510 {lab=ms1_3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 540 0 0 {name=MS14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 540 3760 540 {lab=VSS}
-N 3720 570 3720 590 {lab=ms1_4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 620 0 0 {name=MS15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 620 3760 620 {lab=VSS}
-N 3720 650 3720 670 {lab=ms1_5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 700 0 0 {name=MS16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 700 3760 700 {lab=VSS}
-N 3720 730 3720 750 {lab=ms1_6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 780 0 0 {name=MS17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 780 3760 780 {lab=VSS}
-N 3720 810 3720 830 {lab=ms1_7}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 860 0 0 {name=MS18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 860 3760 860 {lab=VSS}
-N 3720 890 3720 910 {lab=ms1_8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 940 0 0 {name=MS19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 940 3760 940 {lab=VSS}
-N 3720 970 3720 990 {lab=ms1_9}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1020 0 0 {name=MS110 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 1020 3760 1020 {lab=VSS}
-N 3720 1050 3720 1070 {lab=ms1_10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1100 0 0 {name=MS111 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 1100 3760 1100 {lab=VSS}
-N 3720 1130 3720 1150 {lab=ms1_11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1180 0 0 {name=MS112 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 1180 3760 1180 {lab=VSS}
-N 3720 1210 3720 1230 {lab=ms1_12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1260 0 0 {name=MS113 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 1260 3760 1260 {lab=VSS}
-N 3720 1290 3720 1310 {lab=ms1_13}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1340 0 0 {name=MS114 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 1340 3760 1340 {lab=VSS}
-N 3720 1370 3720 1390 {lab=ms1_14}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1420 0 0 {name=MS115 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 1420 3760 1420 {lab=VSS}
-N 3720 1450 3720 1470 {lab=ms1_15}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1500 0 0 {name=MS116 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3720 1500 3760 1500 {lab=VSS}
-N 3680 300 3680 1500 {lab=r1}
-N 3760 300 3760 1600 {lab=VSS}
-N 3720 1530 3720 1600 {lab=VSS}
-N 3720 1600 3760 1600 {lab=VSS}
-C {lab_pin.sym} 3720 270 0 1 {name=lr13 lab=r1}
-C {lab_pin.sym} 3680 300 0 0 {name=lr14 lab=r1}
-C {lab_pin.sym} 3760 1600 0 1 {name=lr15 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 300 0 0 {name=MS21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 300 3960 300 {lab=VSS}
-N 3920 330 3920 350 {lab=ms2_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 380 0 0 {name=MS22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 380 3960 380 {lab=VSS}
-N 3920 410 3920 430 {lab=ms2_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 460 0 0 {name=MS23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 460 3960 460 {lab=VSS}
-N 3920 490 3920 510 {lab=ms2_3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 540 0 0 {name=MS24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 540 3960 540 {lab=VSS}
-N 3920 570 3920 590 {lab=ms2_4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 620 0 0 {name=MS25 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 620 3960 620 {lab=VSS}
-N 3920 650 3920 670 {lab=ms2_5}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 700 0 0 {name=MS26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 700 3960 700 {lab=VSS}
-N 3920 730 3920 750 {lab=ms2_6}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 780 0 0 {name=MS27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 780 3960 780 {lab=VSS}
-N 3920 810 3920 830 {lab=ms2_7}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 860 0 0 {name=MS28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 860 3960 860 {lab=VSS}
-N 3920 890 3920 910 {lab=ms2_8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 940 0 0 {name=MS29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 940 3960 940 {lab=VSS}
-N 3920 970 3920 990 {lab=ms2_9}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1020 0 0 {name=MS210 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 1020 3960 1020 {lab=VSS}
-N 3920 1050 3920 1070 {lab=ms2_10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1100 0 0 {name=MS211 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 1100 3960 1100 {lab=VSS}
-N 3920 1130 3920 1150 {lab=ms2_11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1180 0 0 {name=MS212 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 1180 3960 1180 {lab=VSS}
-N 3920 1210 3920 1230 {lab=ms2_12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1260 0 0 {name=MS213 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 1260 3960 1260 {lab=VSS}
-N 3920 1290 3920 1310 {lab=ms2_13}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1340 0 0 {name=MS214 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 1340 3960 1340 {lab=VSS}
-N 3920 1370 3920 1390 {lab=ms2_14}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1420 0 0 {name=MS215 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 1420 3960 1420 {lab=VSS}
-N 3920 1450 3920 1470 {lab=ms2_15}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3900 1500 0 0 {name=MS216 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3920 1500 3960 1500 {lab=VSS}
-N 3880 300 3880 1500 {lab=r1}
-N 3960 300 3960 1600 {lab=VSS}
-N 3920 1530 3920 1600 {lab=VSS}
-N 3920 1600 3960 1600 {lab=VSS}
-C {lab_pin.sym} 3920 270 0 1 {name=lr16 lab=vg}
-C {lab_pin.sym} 3880 300 0 0 {name=lr17 lab=r1}
-C {lab_pin.sym} 3960 1600 0 1 {name=lr18 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 4200 300 0 0 {name=CG model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 4200 270 0 1 {name=lr19 lab=vg}
-C {lab_pin.sym} 4200 330 0 1 {name=lr20 lab=VSS}
-T {0.6 pF, loop well inside the nr pole} 4250 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -200 0 0 {name=MQR l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3280 -200 0 0 {name=lr21 lab=vbp}
-C {lab_pin.sym} 3320 -200 0 1 {name=lr22 lab=VDD}
-C {lab_pin.sym} 3320 -230 0 1 {name=lr23 lab=nr}
-C {lab_pin.sym} 3320 -170 0 1 {name=lr24 lab=nr}
-T {copy of the MQO drain leakage on nr, which the mirror returns to isq with the opposite sign} 3350 -165 0 0 0.2 0.2 {}

@@ -105,3 +105,13 @@ deck gives no figure, where the core before the change gives 6.69 mV. The
 cause is not traced. The c1 hold now closes about 250 us earlier, on release
 at the end of the share instead of at the rise of cycle 31, and nlon carries
 22 more driver inverters.
+
+## On the drawn core
+
+The select dummies did not survive extraction. Their gate tracks couple to c1
+and c2 as well, so on the extracted core they took more charge from the
+common node than the selects left there (beta at code 0.995 read 31 % at typ,
+an offset of -0.24 mV a share), and they are removed. The branch dummies stay.
+The share path also closes at nlhi instead of nlon, because at nlon ten units
+did not settle at slow_cold on the drawn core, and the link is back at
+0.15 um. Both steps are recorded in layout-gate-rail-sag.md.

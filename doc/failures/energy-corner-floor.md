@@ -124,3 +124,7 @@ At the crossings of `benches/crossings.toml` (energy_steps alone, revision
 6015245) every energy row is met except fast_wcs near-field, the fast corner
 at 1.32 V and 70 C with the wcs passives: e_zero -1.03 mV and e_ratio_max
 5.03, by 0.03 past each limit.
+
+The replica-drain amplifier and the smaller OTA pair described above were
+taken out again: with them the PGA and squarer found no operating point at
+slow_cold (doc/failures/energy-squarer-slow-cold.md).

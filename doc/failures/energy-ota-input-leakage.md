@@ -19,3 +19,7 @@ passes 0.16 pA (0.08 pA at typical), within the 0.2 pA allowed for the
 summing node, because both the width and |Vsg| are smaller and its drain
 sits 90 mV below the gate. The price is an offset sigma of 4.4 mV for the
 pair instead of 1.6 mV.
+
+The 0.5/1 um pair is not in the product: it went with the replica-drain
+amplifier, which stopped the slow_cold benches
+(doc/failures/energy-squarer-slow-cold.md).

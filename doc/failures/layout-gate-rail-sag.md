@@ -32,7 +32,32 @@ enough there; 10 pF on ehi left the units 3.3 mV low, and 5 pF is drawn.
 | and 5 pF on ehi | 5.31 % | 22.4 % | -0.11 % |
 
 The second step moved the common nodes to the top of their shielded block:
-the gate stub of each dummy on c1 ran between the dummy's two c1 stubs across
-the block, 1.33 fF from every sel1_k_off to c1, and now 0.27 fF. The remaining
-miss at code 0.995 is an offset of the share, not a ratio: with E below NL the
-realized value reads high, and with E above it reads low.
+the gate stub of each select dummy on c1 ran between the dummy's two c1 stubs
+across the block, 1.33 fF from every sel1_k_off to c1, and then 0.27 fF.
+
+Two faults were left after these steps, found with `signoff sim
+signoff/rolvad.toml beta` at the three corners on the extracted core:
+
+- At slow_cold beta at code 0.95 read 81 %: in the first share, with NL
+  300 mV above vref and E above it, the units were still 75 % of E - NL from
+  NL at its end. nlon, one |Vgs| of a pmos above NL, leaves the link, branch
+  and selects below threshold there (0.42 V from gate to NL), and runs by hand
+  with 20 and 40 pF on nlon did not settle either. The share path now closes
+  at nlhi, a second follower above nlon, with the 10 pF moved to it.
+- At typ beta at code 0.995 read 31 %, an offset of -0.24 mV a share. The
+  select dummies, sized on the schematic, now took more charge from the
+  common node than the selects left there, because their drawn gate tracks
+  couple to c1 and c2. Without them each selected unit adds a little charge
+  instead of taking it away.
+
+| Extracted core, beta at 0.95 / 0.995 | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| share path at nlon, 10 pF on nlon, 5 pF on ehi | 5.31 / 22.4 % | 81.3 / 12.3 % | 26.8 / 52.0 % |
+| share path at nlhi | 6.14 / 31.0 % | 3.62 / 13.5 % | 11.7 / 63.3 % |
+| no select dummies | 3.21 / 12.7 % | 2.73 / 9.99 % | 3.22 / 33.0 % |
+| link back to 0.15 um | 3.10 / 11.4 % | 2.64 / 9.10 % | 3.00 / 30.7 % |
+
+The last row is the design as drawn. At fast_hot NL falls about 0.4 mV over
+each 16 ms hold (the off link, the INIT link and the buffer input), which is
+the miss at code 0.995 there; the share residual at the end of the share is
+under 0.1 % at every corner.
