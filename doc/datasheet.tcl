@@ -203,20 +203,28 @@ lappend curves "100*(1-x) with lines dashtype 2 title 'code'"
 plot datasheet_beta "set xlabel 'beta code'\nset ylabel '1 - beta (%)'\nset xrange \[0.945:1.0\]\nset key right top\nplot [join $curves {, }]"
 set fill(BETA_CAPTION) "Realized 1 - beta against the code, at the three corners. Extracted decision core, from the share runs of the model bench (far-field runs) in the run named above. The design places the realized value 4.8 % below the code at code 0.95."
 
-# effective threshold over mismatch
-set rows {}
+# threshold over mismatch: the bench decides each sample at the two edges of the band
+set inside 0
+set outside 0
+set stopped {}
 foreach folder [lsort -dictionary [glob -nocomplain -directory [file join $spec threshold] slow_cold_sample_*]] {
     regexp {sample_(\d+)$} $folder -> sample
-    set values [figures [file join $folder command.log] {r_eff}]
-    lappend rows [list $sample [dict get $values r_eff]]
+    set log [file join $folder command.log]
+    if {![file exists $log] || ![regexp -line {^in_band = ([01])\s*$} [slurp $log] -> value]} {
+        lappend stopped $sample
+        continue
+    }
+    if {$value} { incr inside } else { incr outside }
 }
-if {[llength $rows] == 0} {
+set samples [expr {$inside + $outside + [llength $stopped]}]
+if {$samples == 0} {
     datasheet_fail "no threshold samples in $spec"
 }
-set samples [llength $rows]
-set path [data reff $rows]
-plot datasheet_reff "set xlabel 'mismatch sample'\nset ylabel 'r_eff = NL / E at the flip'\nset yrange \[0.35:0.65\]\nplot '$path' using 1:2 with points pointtype 7 title 'slow_cold, 1.08 V', 0.4 with lines dashtype 2 title 'band', 0.6 with lines dashtype 2 notitle"
-set fill(REFF_CAPTION) "Effective threshold at TH = 8 (NL over the E that flips compare 2, NL 300 mV above VREF) for $samples mismatch samples at slow_cold. Extracted decision core, threshold bench of the run named above."
+set fill(REFF_TEXT) "At TH = 8 the threshold bench of the run named above decides each of $samples mismatch samples at slow_cold at the two edges of the band, with NL 300 mV above VREF: FLAG must stay clear at E = NL / 0.6 and be set at E = NL / 0.4. $inside samples are in band and $outside outside"
+if {[llength $stopped] > 0} {
+    append fill(REFF_TEXT) ", and sample[expr {[llength $stopped] > 1 ? "s" : ""}] [join $stopped {, }] stopped without a result"
+}
+append fill(REFF_TEXT) ". `make mc` bisects r_eff over the same samples."
 
 # frames waveform
 set wave [columns [file join [run_dir frames typ 1] frames_wave.txt] 6]

@@ -249,7 +249,7 @@ extracted from its layout; a row still open is on ``signoff/pending`` with its b
        schematic, took more charge than the selects left once their drawn
        tracks coupled to c1 and c2, so the drawn core has none.
      - ``silence`` (gap between codes 0.95 and 0.995), ``frames`` nl_err_mv
-     - @V12@
+     - open: beta at code 0.95 met at every corner (3.10 % worst, typ); silence at slow_cold gives +62.7 uV at code 0.995 and +383.5 uV at 0.95, about 35 uV a selected unit without select dummies; frames nl_err_mv 0.92 at typ (CI run of revision 6c0a5d1, extracted core)
    * - V13
      - NL-buffer offset on the held path: nlbus and the common nodes wait at
        nlh, so the off links carry about 10 fA a mV of buffer offset at
@@ -261,7 +261,7 @@ extracted from its layout; a row still open is on ``signoff/pending`` with its b
        fast_hot, two false flags). The holds of c1 and c2 stay closed until
        the share starts.
      - ``beta`` prints nlbus - nl; ``make silence`` over 40 samples
-     - @V13@
+     - open: nlbus - nl -3.9 mV at typ; make silence (revision dc91397): 1 of 40 samples flag at slow_cold and 10 of 40 at fast_hot, the code-0.995 error spans -767 to +794 uV at fast_hot
    * - V14
      - Share settling at slow_cold: ten units 7.8 % of E - NL from NL at the
        end of the share (beta_095 12.2 % extracted).
@@ -272,7 +272,7 @@ extracted from its layout; a row still open is on ``signoff/pending`` with its b
        share. Reservoirs of 10 pF on nlon and nlhi and 5 pF on ehi, branches
        0.3 um, selects 0.2 um, share path at nlhi.
      - ``beta`` prints the unit-to-NL residual at the end of the share
-     - @V14@
+     - fixed: share residual under 0.1 % at every corner; beta at code 0.95 2.64 % at slow_cold (CI run of revision 6c0a5d1, extracted core)
    * - V15
      - E kept integrating after the sampling edge, 3/28 of E by compare 2,
        while seven devices on C_r1 saw the difference; compare 2 came 750 us
@@ -286,7 +286,7 @@ extracted from its layout; a row still open is on ``signoff/pending`` with its b
        before compare 2.
      - ``frames`` at fast_hot prints the C_r1 hold of each frame; ``floor``
        row ``cr1_hold``
-     - @V15@
+     - fixed: cr1_hold -1.70 mV at fast_hot in floor and met at every corner in signoff/core.toml (CI run of revision 6c0a5d1)
    * - V16
      - CI cost: threshold_mc bisected every sample, and every corner of the
        PWL noise was a breakpoint.
@@ -296,7 +296,7 @@ extracted from its layout; a row still open is on ``signoff/pending`` with its b
        range_change take a breakpoint-free B-source noise. The trtol 7 stop
        was not looked at.
      - user time of ``make test``
-     - @V16@
+     - open: 205 CPU-minutes in the CI run of revision 6c0a5d1 with make silence beside it, not a quiet figure; threshold 118 s of user time for 4 slow_cold samples against 301 s; range_change at typ 677 s against 1179 s
    * - V17
      - The frame timing was written out four times besides the sequencer.
      - major

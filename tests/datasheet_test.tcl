@@ -83,10 +83,10 @@ if {$code == 0} {
     check "far-field power is analog plus logic" [expr {[string match "*| far-field | 0.850 | 0.060 | 0.910 | uW |*" $text]}]
     check "near-field power is its own" [expr {[string match "*| near-field | 0.700 | 0.060 | 0.760 | uW |*" $text]}]
     check "slow_cold far-field E row" [expr {[string match "*| slow_cold | far-field | 601.0 | 150.3 | 37.56 | 9.39 | -0.50 | mV |*" $text]}]
-    check "threshold samples counted" [expr {[string match "*for 3 mismatch samples*" $text]}]
+    check "threshold samples counted" [expr {[string match "*each of 3 mismatch samples*" $text] && [string match "*3 samples are in band and 0 outside.*" $text]}]
     check "fixed SNR of the sweep named" [expr {[string match "*at an SNR of 15 dB*" $text]}]
     check "no placeholder left" [expr {![regexp {@[A-Z_]+@} $text]}]
-    foreach name {pga squarer energy beta reff frames level snr} {
+    foreach name {pga squarer energy beta frames level snr} {
         check "plot $name written" [expr {[file size [file join $out datasheet_$name.png]] > 0}]
     }
 }

@@ -22,67 +22,67 @@ near-field (PGA 0 dB, C_int 10 pF) and far-field (+12 dB, 40 pF).
 ## Results
 
 Figures come from the `signoff run signoff/rolvad.toml` that `make test` ran on
-a clean clone of revision 6a1069e with nothing else running (SIGNOFF OPEN,
-exit 0; 32 minutes and 183 CPU-minutes of user time on 8 cores; a second
-quiet run of revision 3144cb4 gave the same figures in 38 minutes and 220
-CPU-minutes), at
-the worst of the corners each row is judged at: typ (tt, 1.2 V, 27 C),
-slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The decision core
-is drawn (`layout/core.tcl`), so every bench that contains it simulates its
-extracted netlist, while the PGA, squarer, integrator and bias are schematic.
-signoff's own table labels these mixed netlists "schematic". Where the
-schematic core reads differently, its figure is given beside, with the run
-recorded in `doc/`. The model rows compare the real-number model with the
-transistors at the same corner.
+a clean clone of revision 6c0a5d1 (SIGNOFF OPEN, exit 0; 38 minutes and 205
+CPU-minutes of user time on 8 cores, with `make silence` and the model's
+flag-rate sweep running beside it for most of that time), at the worst of the
+corners each row is judged at: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
+0 C) and fast_hot (ff, 1.32 V, 70 C). The decision core is drawn
+(`layout/core.tcl`), so every bench that contains it simulates its extracted
+netlist, while the PGA, squarer, integrator and bias are schematic. signoff's
+own table labels these mixed netlists "schematic". The model rows compare the
+real-number model with the transistors at the same corner.
 
 | Row | Limit | Worst figure (corner, range), core netlist | Bench |
 |---|---|---|---|
 | Flags against the reference, four frames | 0 frames | 0 at every corner far-field, 0 at typ near-field (extracted) | frames |
 | Flags against the meant pattern 0, 1, 1, 0 | 0 frames | 0, as above | frames |
-| Supply power over a frame, IBIAS and VREF included | at most 1.7 uW at typ | 0.85 uW (typ, far), 0.84 uW (typ, near); the sequencer adds 0.06 uW (seq_flow) | frames |
-| NL against the reference chain over four frames | at most 0.5 mV | missed: 0.67 mV (typ, far), 0.75 mV (typ, near); 0.20 mV at fast_hot (extracted) | frames |
-| Smallest E ratio of a 6 dB step, FS to -18 dBFS | at least 3 | 3.22 (fast_hot, far) | energy_steps |
-| Largest E ratio of a 6 dB step | at most 5 | 4.52 (fast_hot, near) | energy_steps |
-| Zero-input E | -1.0 to +2.0 mV | -0.69 mV (fast_hot, near) to +1.53 mV (fast_hot, far) | energy_steps |
+| Supply power over a frame, IBIAS and VREF included | at most 1.7 uW at typ | 0.86 uW (typ, far), 0.85 uW (typ, near); the sequencer adds 0.06 uW (seq_flow) | frames |
+| NL against the reference chain over four frames | at most 0.5 mV | missed: 0.92 mV (typ, far), 0.95 mV (typ, near); 0.81 to 0.92 mV over the corners far-field | frames |
+| Smallest E ratio of a 6 dB step, FS to -18 dBFS | at least 3 | missed at fast_hot near-field (-73.4); met elsewhere | energy_steps |
+| Largest E ratio of a 6 dB step | at most 5 | missed at fast_hot near-field (5.13) | energy_steps |
+| Zero-input E | -1.0 to +2.0 mV | missed at fast_hot near-field (-4.96 mV); +0.80 mV at worst elsewhere | energy_steps |
 | PGA differential phase margin, squarer load | at least 55 deg | 82.9 deg (fast_hot, near) | pga_ac |
 | PGA common-mode loop phase margin | at least 45 deg | 79.1 deg (fast_hot, near) | pga_ac |
 | PGA high-pass edge | 100 to 600 Hz | 144 to 274 Hz | pga_ac |
 | PGA low-pass edge | 4760 to 8840 Hz | 6199 to 8065 Hz | pga_ac |
 | PGA input noise, 300 Hz to 6.8 kHz (stretch, typ, far) | at most 15 uV | 16.1 uV | pga_noise |
-| Integrator phase margin, worst of three loads | at least 45 deg | 87.35 deg (fast_hot, far) | int_ac |
+| Integrator phase margin, worst of three loads | at least 45 deg | 87.7 deg (fast_hot, far) | int_ac |
 | NL buffer phase margin | at least 45 deg | 83.4 deg (fast_hot) | nlbuf_ac |
-| Start-up, inputs at 0 V / at the supply | at most 5 ms | 0.40 / 0.37 ms (slow_cold) | startup, startup_high |
-| Realized 1 - beta at code 0.95 | within 10 % | missed: 12.2 % (slow_cold); 3.4 % at typ (extracted) | beta |
-| Realized 1 - beta at code 0.995 | within 20 % | missed: 38.0 % (fast_hot); 9.8 % at typ (extracted) | beta |
-| Compare-2 floor, latch and buffer | 5 to 15 mV | missed: 4.27 mV (slow_cold); up to 14.0 mV at fast_hot (extracted) | floor |
-| C_r1 at compare 2 against the sampled E | within 2 mV | missed: -2.51 mV (fast_hot) in floor; met at every corner in signoff/core.toml | floor, hold |
-| NL error of one frame in silence | within 15 uV | missed: +398 uV (fast_hot, extracted) | silence |
-| Frames that flag in silence, nominal and 2 mismatch samples at each extreme | 0 | missed: fast_hot sample 1 flags 2 frames (extracted); over 40 samples 3 flag at slow_cold and 7 at fast_hot (`make silence`, doc/silence.md) | silence |
-| Threshold ratio at TH = 8, full frame at fast_hot | 0.4 to 0.6 | 0.524 (extracted) | threshold_full |
-| Threshold ratio at TH = 8, 40 mismatch samples at slow_cold | 38 of 40 in band | 40 of 40 (extracted) | threshold |
+| Start-up, inputs at 0 V / at the supply | at most 5 ms | 1.56 / 1.56 ms (slow_cold) | startup, startup_high |
+| Realized 1 - beta at code 0.95 | within 10 % | 3.10 % (typ) | beta |
+| Realized 1 - beta at code 0.995 | within 20 % | missed: 30.7 % (fast_hot); 11.4 % at typ, 9.10 % at slow_cold | beta |
+| Compare-2 floor, latch and buffer | 5 to 15 mV | missed: 4.62 mV (slow_cold); up to 12.75 mV elsewhere | floor |
+| C_r1 at compare 2 against the sampled E | within 2 mV | -1.70 mV (fast_hot) in floor; met at every corner in signoff/core.toml | floor, hold |
+| NL error of one frame in silence | within 15 uV | missed: +569 uV (fast_hot) | silence |
+| Frames that flag in silence, nominal and 2 mismatch samples at each extreme | 0 | 0; over 40 samples 1 flags at slow_cold and 10 at fast_hot (`make silence`, doc/silence.md) | silence |
+| Threshold ratio at TH = 8, full frame at fast_hot | 0.4 to 0.6 | 0.524 | threshold_full |
+| Threshold ratio at TH = 8, 40 mismatch samples at slow_cold, decided at the band edges | 38 of 40 in band | not measured: 39 of 39 in band, sample 11 stopped ('timestep too small' on e) | threshold |
 | Range change, recovery and flags (typ, inputs at 0 V and at the supply) | at most 1 frame, 0 errors | 0 frames, 0 errors | range_change |
 | Model E against the transistors, full scale and -12 dBFS | within 10 % | 5.35 % (slow_cold, near); far-field 2.2 to 2.7 % | model |
-| Model decisions against the reference, 500 frames of synthetic speech (stretch) | at least 95 % | 97.8 % (fast_hot, near); 98.8 to 99.6 % elsewhere | model_frames |
+| Model decisions against the reference, 500 frames of synthetic speech (stretch) | at least 95 % | 96.4 % (fast_hot, near); up to 99.6 % elsewhere | model_frames |
 | Sequencer bench around the model's core, reset test | 0 failures, 0 unknown | 0, 0 | seq_bench, seq_reset |
-| Sequencer through the OpenROAD flow: routing violations, worst setup and hold slack with 5 % derate | 0, at least 0 ns | 0; setup 150 us at both corners, hold 0.399 ns (slow) and 0.164 ns (fast) | seq_flow |
+| Sequencer through the OpenROAD flow: routing violations, worst setup and hold slack with 5 % derate | 0, at least 0 ns | 0; setup 150 us at both corners, hold 0.452 ns (slow) and 0.190 ns (fast) | seq_flow |
 | Drawn core: DRC, LVS, extracted C_r1 hold at three corners | 0 errors, match, within 2 mV | SIGNOFF PASS of signoff/core.toml | core.toml |
 
-The whole detector decides right at every corner, on the drawn core too. On
-the schematic core the NL chain misses its budget by the core's own error of a
-frame, +0.07 to +0.37 mV against 15 uV (buffer input gate current and switch
-channel charge). C_NL is ten plates of 25.77 um: as 200 units in parallel, each with the
-kit's 55 mOhm plate resistor, NL drifted by millivolts a hold from ngspice's
-round-off alone (`doc/failures/layout-nl-hold-drift.md`). The
-energy rows were last run by hand (`signoff sim` of energy_steps and int_ac at
-the three corners) after the summing-node fix of
-`doc/failures/energy-corner-floor.md`, and the table gives those figures.
-Over mismatch few parts meet the energy rows
-(`doc/energy_mismatch.md`) and some parts flag in silence (`doc/silence.md`).
-The planted faults in the PGA (feedback capacitor), the sequencer, the
-energy path (replica gates on vcm, e_zero 80.7 mV at typ near-field in a
-`signoff sim` of the patched copy) and the core layout are caught.
-Every open row, with its best figure, is in `signoff/pending`; the review
-table is `doc/design_review.rst`, the design failures met so far are in
+The whole detector decides right at every corner, on the drawn core too. The
+share path was redrawn for charge balance and settling: the link opens
+first, the branches carry dummies, and the share switches close at nlhi, two
+|Vgs| above NL. On the drawn core the gate levels could not source the charge
+of the drawn gate tracks, so nlon, nlhi and ehi carry reservoir capacitors
+(`doc/failures/layout-gate-rail-sag.md`). E is frozen from the sampling edge
+to the reset, which holds C_r1 within 2 mV at every corner. The NL chain
+still misses its budget: the core adds +0.38 to +0.57 mV to NL in each frame
+of silence against 15 uV, from the buffer input's gate current and about
+35 uV a selected unit, and at fast_hot the buffer offset on the held path
+makes parts flag in silence (`doc/silence.md`). The near-field energy path
+fails at fast_hot (zero-input E of -5 mV from summing-node leakage); a
+squarer that met it stopped the slow_cold benches and is not in the product
+(`doc/failures/energy-squarer-slow-cold.md`), so the energy-path fault is not
+counted. Over mismatch few parts meet the energy rows
+(`doc/energy_mismatch.md`). The planted faults in the PGA (feedback
+capacitor), the sequencer and the core layout are caught. Every open row, with
+its best figure, is in `signoff/pending`; the review table is
+`doc/design_review.rst`, the design failures met so far are in
 `doc/failures/`, and the layout is described in `doc/core_layout.md`.
 
 ## Model
@@ -234,7 +234,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells: pga_ota, pseudo_res, squarer, int_ota, int_reset, nl_buf, level, strongarm, bias |
+| `xschem/` | leaf cells: pga_ota, pseudo_res, squarer, int_ota, int_reset, bias, and the decision core's nl_buf, level, strongarm, unit, share_drv, gate_drv, rail_drv, tswitch, pass, link, branch, sample |
 | `spice/` | blocks above the leaves: pga, integrator, core, and the top `rolvad` |
 | `layout/` | the decision core drawn by a Magic script (`core.tcl`) and its hold bench |
 | `rtl/` | frame sequencer (`seq.sv`) and its d_cosim wrapper |

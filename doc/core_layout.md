@@ -4,29 +4,35 @@ The decision core (subcircuit `core` of `spice/core.spice`) is drawn by
 `layout/core.tcl`, a Magic script that places the kit's device generator
 cells, draws every wire, and writes `build/layout/core.gds`. `make layout`
 runs it and `make core` adds the sign-off and the core's benches on the
-extracted netlist. The kit's standard cells of the schematic (inverters,
-nor2, nor3, nand2) are drawn as their kit transistors at the kit's sizes,
-which LVS matches against the flattened cells.
+extracted netlist. The schematic is built of xschem leaves (a unit with its
+sampling and select switches, share-path and gate drivers, T-switches, pass
+switches, the link, the branches and S), which LVS flattens. The kit's
+standard cells of the schematic are drawn as their kit transistors at the
+kit's sizes: inverters, nor2 and nand2 from short procedures, and the delay,
+or2, nand3 and a21oi cells from the kit's own transistor netlist.
 
 ![Core layout](core_layout.png)
 
 The figure is `build/layout/core.gds` of this revision rendered by KLayout (`make layout-png`, layout/render.py)
-(text hidden), 957 um wide; `core_layout_middle.png` shows the arrays, the
+(text hidden), 1244 um wide; `core_layout_middle.png` shows the arrays, the
 ratio units and their switches (x from 290 to 550 um).
 
 ## Floorplan
 
-From top to bottom the core has four bands across its width of 957 um.
+From top to bottom the core has four bands across its width of 1244 um.
 
 | Band | Height | Contents |
 |---|---|---|
 | Unit field | 46 um | 160 MIM units of 5.72 um and ten C_NL plates of 25.77 um in 72 columns and 5 rows, pitch 12 by 9.6 um |
-| Row B | 12 um | unit switches under the arrays, select drivers, share switches and NL buffer |
-| Channel | 43 um | 69 metal3 track levels, two of them shielded blocks |
-| Row A | 12 um | gate levels, sampling drivers and S, share drivers, C_r2 groups, latch |
+| Row B | 12 um | unit switches under the arrays, select drivers, share switches with the branch dummies, and NL buffer |
+| Channel | 57 um | 75 metal3 track levels, two of them shielded blocks |
+| Row A | 12 um | gate levels, sampling drivers and S, share logic and drivers, C_r2 groups, latch |
 
-The buffer, gate-level and latch capacitors (16.3, 8.2 and 5 um MIMs) sit to
-the right of the field. Each device of rows A and B has its pins on a 1 um
+The buffer, gate-level and latch capacitors (16.3, 8.2 and 5 um MIMs) and the
+five 5 pF reservoirs of nlon, nlhi and ehi (57.7 um MIMs) sit to the right of
+the field. The reservoirs carry the charge of the drawn gate tracks, about
+100 fF a switch, which the gate levels cannot source
+(doc/failures/layout-gate-rail-sag.md). Each device of rows A and B has its pins on a 1 um
 grid, row A on whole microns and row B on half microns, so the metal2 stubs
 of the two rows never overlap. Every pin drops on metal2 to its net's metal3
 track, and every field connection comes down on metal4. The nmos bodies are
@@ -74,10 +80,12 @@ shields on VSS, tied at both ends to the VSS track:
 | Block | Nets |
 |---|---|
 | next to row A | sbus, r2_0 to r2_4, r2mid0 to r2mid4, imid, latch nodes p, q, pa, qa, outp, outm, tail, floor, dummy, source |
-| next to row B | nl, nlh, nlbus, c1, c2, buffer tail and mirror |
+| next to row B | from row B down: c1, c2, nlbus, nlh, nl, buffer tail and mirror |
 
 Without the shields sbus and samp_on coupled by 55 fF and nl and sampoff by
-58 fF. The latch's two halves are mirrored about its tail source m1, with
+58 fF. c1 and c2 take the lanes next to row B, because every gate stub of a
+row B device passes the lanes below its own: with c1 at the bottom of the
+block a dummy's gate stub ran between its two c1 stubs, 1.33 fF to c1. The latch's two halves are mirrored about its tail source m1, with
 drain and source exchanged and the body tap on the outer side in the right
 half, and each pair of nodes shares a lane of the shielded block. outp and
 outm span both halves and take neighbouring lanes, and the stubs of outp run
@@ -86,43 +94,22 @@ each.
 
 ## Checks
 
-`signoff run signoff/core.toml -j 1` of this revision gives SIGNOFF PASS in
-2.3 minutes. It runs DRC with the kit's KLayout deck, LVS with netgen,
-extraction by Magic with capacitance only, the planted fault, and the C_r1
-hold row at typ, slow_cold and fast_hot on the extracted netlist. The hold
-bench (`layout/hold.sp`) is the first frame of the floor bench after its
-INIT frame, so it costs a fifteenth of the floor bench.
+`signoff run signoff/core.toml`, as `make test` ran it in the CI run of
+revision 6c0a5d1, gives SIGNOFF PASS. It runs DRC with the kit's KLayout
+deck, LVS with netgen, extraction by Magic with capacitance only, the planted
+fault, and the C_r1 hold row at typ, slow_cold and fast_hot on the extracted
+netlist. The hold bench (`layout/hold.sp`) is the first frame of the floor
+bench after its INIT frame, with its phases cut from the sequencer's table.
 
 | Check | Result |
 |---|---|
 | DRC | no errors (density and antenna rules not run) |
-| LVS | match: 287 transistors, 360 MIM units and the five capacitors of the buffer, the gate levels and the latch |
-| Area | 112,580 um2 (957 by 118 um) |
-| cr1_hold (limit -2 to +2 mV) | -1.05 mV at typ, -0.81 at slow_cold, -1.87 at fast_hot |
+| LVS | match: 421 devices and 40 ports, after netgen joins the parallel MIM units |
+| Area | 168,162 um2 (1244 by 135 um) |
+| cr1_hold (limit -2 to +2 mV) | -1.03 mV at typ, -0.72 at slow_cold, -1.33 at fast_hot |
 | planted fault (one ratio pair on group 3, `tests/faults/ratio_unit_on_wrong_group.patch`) | caught by LVS |
 
-The core's benches in `signoff/rolvad.toml` now run on the extracted netlist.
-At typ (`signoff sim signoff/rolvad.toml BENCH --corner typ`):
-
-| Row | Schematic with wire-load estimate | Extracted |
-|---|---|---|
-| beta_095 (at most 10 %) | 3.38 % | 5.87 % |
-| beta_0995 (at most 20 %) | 9.48 % | 31.2 %, missed |
-| floor at NL 20 / 300 mV above vref (5 to 15 mV) | 10.5 / 7.8 mV | 9.06 / 5.36 mV |
-| cr1_hold, floor bench (-2 to +2 mV) | | -1.08 mV (-2.27 mV at NL 300 mV, printed only) |
-| threshold_full r_eff (0.4 to 0.6) | not run at typ (0.479 at fast_hot) | 0.536 (0.524 at fast_hot), before the latch outputs were balanced |
-
-The threshold ratio moves up by about the extracted load of sbus (150 fF
-beside the 400 fF of C_r1, against 66 fF beside the 400 fF of C_r2 group 3).
-At slow_cold the floor bench reads 6.54 and 3.58 mV (schematic 8.7 and
-6.6 mV), so the floor at NL 300 mV misses on the extracted core, and at
-fast_hot it finds no flip within its thirteen frames at NL 20 mV (V_F
-reaches 7.3 mV above NL in the run before outp was balanced), as the
-schematic's 15.35 mV there already suggests.
-
-On the extracted core NL rises about 0.3 mV over each 16 ms hold of the beta
-bench at typ, against less than 20 uV on the schematic, and that sets the
-beta_0995 figure. The same deck with every extracted coupling capacitor
-removed keeps NL flat, but with either half of them removed NL still rises
-0.17 or 0.28 mV, so no single wire causes it. The attempts are in
-`doc/failures/layout-nl-hold-drift.md`.
+The core's rows in `signoff/rolvad.toml` run on the extracted netlist, and the
+README gives their figures. How the share path and the gate levels were
+brought to settle on the drawn core, with beta at the three corners after each
+step, is recorded in `doc/failures/layout-gate-rail-sag.md`.

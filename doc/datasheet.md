@@ -10,7 +10,7 @@ and a StrongARM latch compares E with NL twice a frame. A SystemVerilog
 sequencer drives every switch. Two ranges are offered: near-field (PGA 0 dB,
 C_int 10 pF) and far-field (+12 dB, 40 pF).
 
-Every figure of this datasheet comes from `signoff run signoff/rolvad.toml` on revision 6a1069e (SIGNOFF OPEN), read from its
+Every figure of this datasheet comes from `signoff run signoff/rolvad.toml` on revision 6c0a5d1 (SIGNOFF OPEN), read from its
 build/signoff/rolvad folder by `make datasheet`, unless its caption names another run.
 
 ## Design
@@ -84,50 +84,50 @@ is listed with its best figure and reason in `signoff/pending`.
 |---|---|---|---|---|---|---|---|
 | Far-field, four frames of tone bursts in noise, NL preset: frames whose flag differs from the reference equations | at most 0 | 0 | frames | typ far=1 | 0 | 0 | met on the schematic |
 | Near-field, four frames of tone bursts in noise, NL preset: frames whose flag differs from the reference equations | at most 0 | 0 | frames | typ far=0 | 0 | 0 | met on the schematic |
-| Supply power averaged over one frame, bias reference included | at most 1.7 | 0.84968 | uW | typ far=1 | 0.83794 | 0.84968 | met on the schematic |
-| Power-up from 0 V: PGA output common mode, integrator output and NL buffer within 10 mV of final | at most 5 | 0.4045 | ms | slow_cold | 0.256 | 0.4045 | met on the schematic |
-| Full scale down to -18 dB: smallest E ratio of a 6 dB input step | at least 3 | -71.835 |  | fast_hot far=0 | -71.835 | 3.9627 | missed on the schematic |
-| Full scale down to -18 dB: largest E ratio of a 6 dB input step | at most 5 | 5.1276 |  | fast_hot far=0 | 4.0835 | 5.1276 | missed on the schematic |
+| Supply power averaged over one frame, bias reference included | at most 1.7 | 0.85859 | uW | typ far=1 | 0.84687 | 0.85859 | met on the schematic |
+| Power-up from 0 V: PGA output common mode, integrator output and NL buffer within 10 mV of final | at most 5 | 1.561 | ms | slow_cold | 0.576 | 1.561 | met on the schematic |
+| Full scale down to -18 dB: smallest E ratio of a 6 dB input step | at least 3 | -73.448 |  | fast_hot far=0 | -73.448 | 3.9621 | missed on the schematic |
+| Full scale down to -18 dB: largest E ratio of a 6 dB input step | at most 5 | 5.1271 |  | fast_hot far=0 | 4.0832 | 5.1271 | missed on the schematic |
 | PGA differential loop phase margin with the squarer load | at least 55 | 82.9 | deg | fast_hot far=0 | 82.9 | 107.1 | met on the schematic |
 | PGA high-pass edge (-3 dB) | at least 100, at most 600 | 143.94 | Hz | slow_cold far=1 | 143.94 | 274.34 | met on the schematic |
 | PGA low-pass edge (-3 dB), 6.8 kHz within 30 % | at least 4760, at most 8840 | 8065.1 | Hz | fast_hot far=0 | 6199.2 | 8065.1 | met on the schematic |
 | PGA common-mode feedback loop phase margin | at least 45 | 79.14 | deg | fast_hot far=0 | 79.14 | 96.67 | met on the schematic |
 | Integrator OTA phase margin, worst of integrate and reset configurations | at least 45 | 87.7 | deg | fast_hot far=1 | 87.7 | 91.45 | met on the schematic |
 | NL buffer (T-switch middle-node driver) phase margin | at least 45 | 83.38 | deg | fast_hot | 83.38 | 85.17 | met on the schematic |
-| Realized 1-beta against code 0.95 after a 16 ms hold, worst of both arrays | at most 10 | 12.165 | % | slow_cold | 3.3977 | 12.165 | missed on the schematic |
-| Realized 1-beta against code 0.995 after a 16 ms hold, worst of both arrays | at most 20 | 38.021 | % | fast_hot | 9.814 | 38.021 | missed on the schematic |
-| Share of 40 mismatch samples (1.08 V, slow, 0 C, NL 300 mV above reset) whose effective threshold at code 0.5 lies in 0.4 to 0.6 | at least 0.95 | 1 |  | slow_cold, mean of 40 samples | 1 | 1 | met |
-| Model frame energy E against the transistors | at most 10 | 5.35 | % | slow_cold far=0 | 2.225 | 5.35 | met on the schematic |
-| Model decisions agreeing with the reference on 500 synthetic frames | at least 95 | 97.8 | % | fast_hot far=0 | 97.8 | 99.6 | met on the schematic (stretch) |
+| Realized 1-beta against code 0.95 after a 16 ms hold, worst of both arrays | at most 10 | 3.0964 | % | typ | 2.6437 | 3.0964 | met on the schematic |
+| Realized 1-beta against code 0.995 after a 16 ms hold, worst of both arrays | at most 20 | 30.65 | % | fast_hot | 9.0986 | 30.65 | missed on the schematic |
+| Share of 40 mismatch samples (1.08 V, slow, 0 C, NL 300 mV above reset) whose effective threshold at code 0.5 lies in 0.4 to 0.6 | at least 0.95 |  |  |  |  |  | not measured |
+| Model frame energy E against the transistors | at most 10 | 5.351 | % | slow_cold far=0 | 2.222 | 5.351 | met on the schematic |
+| Model decisions agreeing with the reference on 500 synthetic frames | at least 95 | 96.4 | % | fast_hot far=0 | 96.4 | 99.6 | met on the schematic (stretch) |
 | PGA input-referred noise, 300 Hz to 6.8 kHz, schematic .noise | at most 15 | 16.127 | uV | typ far=1 | 16.127 | 16.127 | missed on the schematic (stretch) |
 | Self-checking sequencer bench around the model: failed checks | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Icarus reset test: outputs unknown after reset | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Sequencer worst setup slack, slow corner, 5 % derate | at least 0 | 1.5e+05 | ns | typ | 1.5e+05 | 1.5e+05 | met |
-| Sequencer worst hold slack, slow corner, 5 % derate | at least 0 | 0.3991 | ns | typ | 0.3991 | 0.3991 | met |
+| Sequencer worst hold slack, slow corner, 5 % derate | at least 0 | 0.4524 | ns | typ | 0.4524 | 0.4524 | met |
 | Sequencer worst setup slack, fast corner, 5 % derate | at least 0 | 1.5e+05 | ns | typ | 1.5e+05 | 1.5e+05 | met |
-| Sequencer worst hold slack, fast corner, 5 % derate | at least 0 | 0.1644 | ns | typ | 0.1644 | 0.1644 | met |
+| Sequencer worst hold slack, fast corner, 5 % derate | at least 0 | 0.1903 | ns | typ | 0.1903 | 0.1903 | met |
 | Far-field frames: flags that differ from the meant pattern 0, 1, 1, 0 | at most 0 | 0 | frames | typ far=1 | 0 | 0 | met on the schematic |
 | Near-field frames: flags that differ from the meant pattern 0, 1, 1, 0 | at most 0 | 0 | frames | typ far=0 | 0 | 0 | met on the schematic |
-| Far-field frames: largest distance of NL(1) to NL(4) from the reference chain fed with the measured NL0 and E | at most 0.5 | 0.6692 | mV | typ far=1 | 0.1996 | 0.6692 | missed on the schematic |
-| Near-field frames: largest distance of NL(1) to NL(4) from the reference chain fed with the measured NL0 and E | at most 0.5 | 0.7539 | mV | typ far=0 | 0.7539 | 0.7539 | missed on the schematic |
+| Far-field frames: largest distance of NL(1) to NL(4) from the reference chain fed with the measured NL0 and E | at most 0.5 | 0.9196 | mV | typ far=1 | 0.8122 | 0.9196 | missed on the schematic |
+| Near-field frames: largest distance of NL(1) to NL(4) from the reference chain fed with the measured NL0 and E | at most 0.5 | 0.9539 | mV | typ far=0 | 0.9539 | 0.9539 | missed on the schematic |
 | FAR toggled both ways in steady noise, input dc at 0 V and at the supply: frames after each NL preset that still decide wrong | at most 1 | 0 | frames | typ incm=0 | 0 | 0 | met on the schematic |
 | FAR toggled both ways in steady noise with one burst, input dc at 0 V and at the supply: flags of frames 1 to 8 that differ from the intended ones | at most 0 | 0 | frames | typ incm=0 | 0 | 0 | met on the schematic |
-| Power-up from 0 V with the inputs at the supply: PGA output common mode, integrator output and NL buffer within 10 mV of VCM and VREF | at most 5 | 0.3704 | ms | slow_cold | 0.256 | 0.3704 | met on the schematic |
-| Frame energy E with zero input (squarer residue, leakage, reset charge, offset) | at least -1, at most 2 | -4.9688 | mV | fast_hot far=0 | -4.9688 | 0.80058 | missed on the schematic |
-| Compare-2 floor of latch and NL buffer together, NL 20 mV and 300 mV above vref | at least 5, at most 15 | 4.2675 | mV | slow_cold | 4.2675 | 14.037 | missed on the schematic |
-| C_r1 at compare 2 against the sampled E, 1.5 ms after the sampling edge, E up to 20 mV above NL, NL 20 mV above vref | at least -2, at most 2 | -2.51 | mV | fast_hot | -2.51 | -0.8191 | missed on the schematic |
+| Power-up from 0 V with the inputs at the supply: PGA output common mode, integrator output and NL buffer within 10 mV of VCM and VREF | at most 5 | 1.561 | ms | slow_cold | 0.576 | 1.561 | met on the schematic |
+| Frame energy E with zero input (squarer residue, leakage, reset charge, offset) | at least -1, at most 2 | -4.9645 | mV | fast_hot far=0 | -4.9645 | 0.80195 | missed on the schematic |
+| Compare-2 floor of latch and NL buffer together, NL 20 mV and 300 mV above vref | at least 5, at most 15 | 4.6223 | mV | slow_cold | 4.6223 | 12.751 | missed on the schematic |
+| C_r1 at compare 2 against the sampled E, 1.25 ms after the sampling edge, E up to 20 mV above NL, NL 20 mV above vref | at least -2, at most 2 | -1.6952 | mV | fast_hot | -1.6952 | -0.7221 | met on the schematic |
 | Steady E 10 mV above vref from the equilibrium NL of the measured frame error, codes 0.995 and 0.95, and 0.995 twice: frames that flag | at most 0 | 0 | frames | typ | 0 | 0 | met |
-| NL error of one frame against the reference, E = NL 10 mV above vref, leakage and share, worst of codes 0.995 and 0.95 | at least -15, at most 15 | 398.45 | uV | fast_hot | 295.8 | 398.45 | missed |
-| Effective threshold at code 0.5 over a full-length frame, NL 300 mV above vref, nominal devices | at least 0.4, at most 0.6 | 0.5238 |  | fast_hot | 0.5238 | 0.5238 | met |
-| Silence with mismatch: frames that flag, every sample | at most 0 | 2 | frames | fast_hot sample 1 | 0 | 2 | missed |
+| NL error of one frame against the reference, E = NL 10 mV above vref, leakage and share, worst of codes 0.995 and 0.95 | at least -15, at most 15 | 569.1 | uV | fast_hot | 383.45 | 569.1 | missed |
+| Effective threshold at code 0.5 over a full-length frame, NL 300 mV above vref, nominal devices | at least 0.4, at most 0.6 | 0.5237 |  | fast_hot | 0.5237 | 0.5237 | met |
+| Silence with mismatch: frames that flag, every sample | at most 0 | 0 | frames | slow_cold sample 1 | 0 | 0 | met |
 
 ### Power
 
 | Range | Analog blocks and drivers (frames, typ) | Sequencer (seq_flow) | Total | Unit |
 |---|---|---|---|---|
-| far-field | 0.850 | 0.059 | 0.909 | uW |
-| near-field | 0.838 | 0.059 | 0.897 | uW |
+| far-field | 0.859 | 0.058 | 0.917 | uW |
+| near-field | 0.847 | 0.058 | 0.905 | uW |
 
 The analog figure is the supply power of the whole circuit over one frame at typ, IBIAS and VREF included, with the sequencer as an ideal co-simulated model. The sequencer's figure is the flow's power report at the typical library with one frame's activity. The specification's limit is 1.7 uW at typical.
 
@@ -156,12 +156,12 @@ scale follows U_T squared and the slope factor of the square-law devices.
 
 | Corner | Range | E at 0 dBFS | -6 dBFS | -12 dBFS | -18 dBFS | zero input | Unit |
 |---|---|---|---|---|---|---|---|
-| typ | far-field | 363.6 | 87.6 | 22.06 | 5.96 | 0.62 | mV |
+| typ | far-field | 363.5 | 87.5 | 22.06 | 5.96 | 0.62 | mV |
 | typ | near-field | 363.0 | 86.0 | 21.70 | 5.96 | 0.74 | mV |
-| slow_cold | far-field | 507.9 | 120.3 | 29.69 | 7.49 | 0.14 | mV |
-| slow_cold | near-field | 525.0 | 120.5 | 29.80 | 7.72 | 0.41 | mV |
+| slow_cold | far-field | 507.2 | 120.2 | 29.66 | 7.49 | 0.15 | mV |
+| slow_cold | near-field | 524.8 | 120.5 | 29.80 | 7.72 | 0.42 | mV |
 | fast_hot | far-field | 285.3 | 69.9 | 17.85 | 5.05 | 0.80 | mV |
-| fast_hot | near-field | 318.5 | 72.8 | 14.20 | -0.20 | -4.97 | mV |
+| fast_hot | near-field | 318.4 | 72.8 | 14.20 | -0.19 | -4.96 | mV |
 
 ![PGA response](datasheet_pga.png)
 
@@ -187,9 +187,7 @@ twice the tracked noise by 20 mV.
 
 Realized 1 - beta against the code, at the three corners. Extracted decision core, from the share runs of the model bench (far-field runs) in the run named above. The design places the realized value 4.8 % below the code at code 0.95.
 
-![Effective threshold over mismatch](datasheet_reff.png)
-
-Effective threshold at TH = 8 (NL over the E that flips compare 2, NL 300 mV above VREF) for 40 mismatch samples at slow_cold. Extracted decision core, threshold bench of the run named above.
+At TH = 8 the threshold bench of the run named above decides each of 40 mismatch samples at slow_cold at the two edges of the band, with NL 300 mV above VREF: FLAG must stay clear at E = NL / 0.6 and be set at E = NL / 0.4. 39 samples are in band and 0 outside, and sample 11 stopped without a result. `make mc` bisects r_eff over the same samples.
 
 ![Frames](datasheet_frames.png)
 
