@@ -141,9 +141,10 @@ cycle.
 |---|---|
 | 0 (high half) | integrator reset, C_r2 at VREF |
 | 1 to 28 (to the falling edge of 28) | integration, 14.0 ms; the units of both arrays and C_r1 sample E |
+| falling edge of 28 to next 0 | E frozen: the squarer current flows into VREF |
 | 29 (high half) | compare 1, E on C_r1 against NL(i-1); the array is picked at the falling edge |
 | 30 (high half) | share of the picked array with C_NL; C_r2 onto C_r1 |
-| 31 (low half) | compare 2, r E against NL(i) + V_fl |
+| 31 (high half) | compare 2, r E against NL(i) + V_fl |
 | next 0 (rising edge) | FLAG updated |
 
 ### Energy path
@@ -232,7 +233,7 @@ gives r = 1, where compare 2 flags only when E exceeds NL by the floor.
 
 ![Decision core layout](core_layout.png)
 
-The decision core is drawn in Magic by `layout/core.tcl` and is 957 um wide.
+The decision core is drawn in Magic by `layout/core.tcl` and is 1244 um wide.
 signoff/core.toml judges its DRC, LVS and the extracted C_r1 hold. The
 figure is rendered by `make layout-png`; `core_layout.md` describes the
 floorplan.
