@@ -296,7 +296,7 @@ extracted from its layout; a row still open is on ``signoff/pending`` with its b
        range_change take a breakpoint-free B-source noise. The trtol 7 stop
        was not looked at.
      - user time of ``make test``
-     - open: 205 CPU-minutes in the CI run of revision 6c0a5d1 with make silence beside it, not a quiet figure; threshold 118 s of user time for 4 slow_cold samples against 301 s; range_change at typ 677 s against 1179 s
+     - open: 216 CPU-minutes and 33 minutes in the quiet CI run of revision b7ef99c, against 200; threshold 118 s of user time for 4 slow_cold samples against 301 s; range_change at typ 677 s against 1179 s
    * - V17
      - The frame timing was written out four times besides the sequencer.
      - major

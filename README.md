@@ -22,15 +22,15 @@ near-field (PGA 0 dB, C_int 10 pF) and far-field (+12 dB, 40 pF).
 ## Results
 
 Figures come from the `signoff run signoff/rolvad.toml` that `make test` ran on
-a clean clone of revision 6c0a5d1 (SIGNOFF OPEN, exit 0; 38 minutes and 205
-CPU-minutes of user time on 8 cores, with `make silence` and the model's
-flag-rate sweep running beside it for most of that time), at the worst of the
+a clean clone of revision 6c0a5d1 (SIGNOFF OPEN, exit 0), at the worst of the
 corners each row is judged at: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
 0 C) and fast_hot (ff, 1.32 V, 70 C). The decision core is drawn
 (`layout/core.tcl`), so every bench that contains it simulates its extracted
 netlist, while the PGA, squarer, integrator and bias are schematic. signoff's
 own table labels these mixed netlists "schematic". The model rows compare the
-real-number model with the transistors at the same corner.
+real-number model with the transistors at the same corner. A quiet run of
+revision b7ef99c gave the same figures in 33 minutes and 216 CPU-minutes of
+user time on 8 cores.
 
 | Row | Limit | Worst figure (corner, range), core netlist | Bench |
 |---|---|---|---|
