@@ -110,33 +110,24 @@ proc nand2 {name a b y} {
     nmos ${name}_n1 ${name}_net1 $b VSS 0.74 0.13
     nmos ${name}_n0 $y $a ${name}_net1 0.74 0.13
 }
-proc nor3 {name a b c y} {
-    pmos ${name}_p0 ${name}_net3 $a VDD VDD 1.12 0.13
-    pmos ${name}_p1 ${name}_net2 $b ${name}_net3 VDD 1.12 0.13
-    pmos ${name}_p2 $y $c ${name}_net2 VDD 1.12 0.13
-    nmos ${name}_n0 $y $a VSS 0.77 0.13
-    nmos ${name}_n1 $y $b VSS 0.77 0.13
-    nmos ${name}_n2 $y $c VSS 0.77 0.13
-}
 proc pass {name d g s} { nmos $name $d $g $s 0.15 0.13 }
 
 # other kit cells, drawn from the kit's own transistor netlist
 proc kit_cell {cell name args} {
-    if {![info exists ::kit_cells]} {
+    if {![info exists ::kit_ports]} {
         set fh [open $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl]
-        set text [read $fh]
-        close $fh
-        foreach line [split $text \n] {
+        foreach line [split [read $fh] \n] {
             if {[string match {.SUBCKT *} $line]} {
                 set current [lindex $line 1]
-                dict set ::kit_cells $current [list [lrange $line 2 end] {}]
+                dict set ::kit_ports $current [lrange $line 2 end]
             } elseif {[string match {M*} $line]} {
-                dict set ::kit_cells $current [list [lindex [dict get $::kit_cells $current] 0] \
-                    [concat [lindex [dict get $::kit_cells $current] 1] [list $line]]]
+                dict lappend ::kit_devices $current $line
             }
         }
+        close $fh
     }
-    lassign [dict get $::kit_cells sg13g2_$cell] ports body
+    set ports [dict get $::kit_ports sg13g2_$cell]
+    set body [dict get $::kit_devices sg13g2_$cell]
     set map {VDD VDD VSS VSS}
     foreach port [lrange $ports 0 end-2] net $args { lappend map $port $net }
     foreach line $body {
@@ -545,7 +536,8 @@ set lanes {{xlatch_outp} {xlatch_outm} {xlatch_p xlatch_q} {xlatch_pa xlatch_qa}
 # tracks below its own, and a branch dummy's gate stub runs between its two c1 stubs
 foreach class {A M B S T} {
     if {$class eq "T"} {
-        foreach net $t_order { set tracknum($net) [lsearch $t_order $net] }
+        set t 0
+        foreach net $t_order { set tracknum($net) $t; incr t }
         set count(T) [llength $t_order]
         continue
     }
@@ -590,7 +582,6 @@ foreach block {S T} {
     }
 }
 puts "[llength $placed] devices, [array size span] nets, $ntracks tracks"
-foreach net {nl nlh c1 c2 nlbus xbuf_tail xbuf_mirror} { puts "track $net $tracknum($net) of $ntracks" }
 
 # rows and channel
 set channel 1.0
