@@ -212,8 +212,9 @@ reset, and C_NL and both arrays sit on the integrator output at VREF. FLAG is
 sampling bus through integration, so NL(0) = E(0), and FLAG stays 0. The INIT
 frame also resets the PGA in its cycle 0, because the range switches leave
 their reset setting on the edge that starts it. The PGA output common mode,
-the integrator output and the NL buffer settle within 10 mV in under 0.5 ms
-of a supply ramp (startup rows).
+the integrator output and the NL buffer settle within 10 mV in at most 1.6 ms
+of a supply ramp, the NL buffer last (startup rows: 0.58 ms at fast_hot,
+1.56 ms at slow_cold).
 
 ### Range change
 
